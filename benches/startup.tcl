@@ -1,0 +1,146 @@
+# ------------------------------------------------------------------------------
+# startup.tcl   Start-up figures of the bias generator
+# ------------------------------------------------------------------------------
+
+lappend auto_path [file join [pwd] meas]
+package require hfmeas
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# Multiplier current in uA at each corner, read as ref_bias_ua of this
+# testbench at ramp_us = 10 on the schematic of the whole amplifier. The
+# pulse-started run must give more than half of it, because a bias dead in both
+# runs would read a ratio near 1.
+set design_ua {
+    tt        50.2
+    ss_hot    46.5
+    ss_cold   33.4
+    ff_cold   51.9
+}
+
+set copy_current  50e-6
+set window        10e-6
+set vdd_tolerance 0.01
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc fail {message} {
+    puts stderr "startup: $message"
+    exit 1
+}
+
+# Time-weighted mean over the last span seconds of a run. The steps are
+# uneven, so samples are not simply averaged.
+proc late_mean {times values span} {
+    set end   [lindex $times end]
+    set start [expr {$end - $span}]
+    if {$start < [lindex $times 0]} {
+        error "run of [expr {$end - [lindex $times 0]}] s is shorter than the $span s window"
+    }
+    set area 0.0
+    set previousTime  [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $start} {
+            set left      $previousTime
+            set leftValue $previousValue
+            if {$left < $start} {
+                set leftValue [expr {$previousValue + ($value - $previousValue) * ($start - $previousTime) / ($time - $previousTime)}]
+                set left      $start
+            }
+            set area [expr {$area + 0.5 * ($time - $left) * ($value + $leftValue)}]
+        }
+        set previousTime  $time
+        set previousValue $value
+    }
+    return [expr {$area / $span}]
+}
+
+# An extracted bias cell may name its inner nets xbias_NET.
+proc bias_net {plot name} {
+    foreach vector [list "v(xdut.xbias.$name)" "v(xdut.xbias_$name)"] {
+        if {[dict exists [dict get $plot data] $vector]} {
+            return [dict get $plot data $vector]
+        }
+    }
+    return [hfmeas::raw::vector $plot "v(xdut.xbias.$name)"]
+}
+
+# Multiplier current, start-up current and supply power at the end of one run.
+proc late_figures {path vdd} {
+    global copy_current window vdd_tolerance
+
+    set plot  [hfmeas::raw::plot [hfmeas::raw::read $path] "Transient*"]
+    set times [hfmeas::raw::vector $plot time]
+
+    set supply  [hfmeas::raw::vector $plot v(vdd)]
+    set settled [late_mean $times $supply $window]
+    if {abs($settled - $vdd) > $vdd_tolerance * $vdd} {
+        error "[file tail $path]: supply at the end is $settled V, not the corner's $vdd V"
+    }
+
+    set resistance [expr {[late_mean $times [hfmeas::raw::vector $plot v(copy)] $window] / $copy_current}]
+    if {$resistance <= 0.0} {
+        error "[file tail $path]: the copy of Rb reads $resistance ohm"
+    }
+
+    set tail   [late_mean $times [bias_net $plot tail] $window]
+    set across [lmap high [bias_net $plot kick] low [bias_net $plot ngate] {expr {$high - $low}}]
+    set power  [lmap volts $supply amperes [hfmeas::raw::vector $plot i(vsupply)] {expr {-$volts * $amperes}}]
+
+    return [dict create \
+        bias_ua    [expr {1e6 * $tail / $resistance}] \
+        startup_ua [expr {1e6 * [late_mean $times $across $window] / $resistance}] \
+        power_mw   [expr {1e3 * [late_mean $times $power $window]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+foreach variable {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists env($variable)]} {
+        fail "$variable is not set"
+    }
+}
+set corner $env(SIGNOFF_CORNER)
+if {![dict exists $design_ua $corner]} {
+    fail "no design value of the multiplier current for corner '$corner'"
+}
+set design [dict get $design_ua $corner]
+
+# ------------------------------------------------------------------------------
+# Both runs
+# ------------------------------------------------------------------------------
+
+try {
+    set vdd   [hfmeas::Number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set ramp  [late_figures [file join $env(SIGNOFF_DIR) startup_ramp.raw] $vdd]
+    set kick  [late_figures [file join $env(SIGNOFF_DIR) startup_kick.raw] $vdd]
+} on error message {
+    fail $message
+}
+
+# ------------------------------------------------------------------------------
+# Dead bias
+# ------------------------------------------------------------------------------
+
+set reference [dict get $kick bias_ua]
+if {$reference <= 0.5 * $design} {
+    fail [format "the pulse-started run gives %.3g uA of multiplier current at %s, not above half of the design value %.3g uA, so the bias is dead and no ratio is taken" \
+        $reference $corner $design]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+hfmeas::emit bias_ratio  [expr {[dict get $ramp bias_ua] / $reference}]
+hfmeas::emit bias_ua     [dict get $ramp bias_ua]
+hfmeas::emit ref_bias_ua $reference
+hfmeas::emit startup_ua  [dict get $ramp startup_ua]
+hfmeas::emit power_mw    [dict get $ramp power_mw]

@@ -1,0 +1,285 @@
+haulfront noise budget
+######################
+
+1 Design
+========
+
+haulfront cancels the noise of its matching device M1. M1's channel noise
+current appears at x and at y with the same sign, while the signal appears
+with opposite signs. M2 senses x and the follower M3 senses y, and both drive
+z, so M1's noise largely cancels at z and the signal adds. Any other current
+into y (the load Mp and its gate line vbp) cancels the same way. What remains
+is the feedback resistor Rf, M2, M3 and the bleed at z, the output follower
+M4 with its sink M5 and the mixer load, the bias lines, and the part of M1
+that the operating point does not cancel.
+
+The budget writes each of these as a term of the noise factor F at 900 MHz,
+from operating-point values and a gamma for each device. The budget testbench
+(command bench ``budget``) evaluates it at every run and sets it against
+ngspice ``.noise`` of the same netlist. NF is referred to a 290 K source at
+every corner, as in the noise testbench.
+
+2 Noise factor
+==============
+
+2.1 First-order form
+--------------------
+
+The first-order form, after Radio Frequency Circuit Design Oral Notes,
+question 30, with the bleed, the output stage, the bias lines and the pole
+loss added, is::
+
+    F = 1 + Rs/Rf + L (gamma (gm2 + gm3) Rs / (gm3 Rf)^2
+                       + gamma gm_b Rs / (gm3 Rf)^2 + F_out + F_bias)
+
+It assumes gm1 = 1/Rs and gm2/gm3 = 1 + Rf/Rs, so that the signal current
+into z is gm3 Rf/Rs and M1 cancels exactly. The drawn circuit is away from
+that point. At typical gm2/gm3 is 4.3 against 1 + Rf/Rs = 6.9, and gm1 is
+26 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -4.6. The signal
+current into z per volt of source EMF is then 85 mS instead of 109 mS, and M1
+is under-cancelled. With the same gammas and losses the first-order form reads
+2.1 dB at typical and 2.2 dB at slow hot, 1.3 dB and 1.8 dB below
+``.noise``. The budget therefore uses the node equations at x and y.
+
+2.2 Form used
+-------------
+
+With the source EMF as input and every noise current taken into z with z
+held at AC ground, the noise factor is::
+
+    F = 1 + F_Rf + F_M1 + L (F_M2 + F_M3 + F_b + F_out) + F_bias
+
+Every term is a noise current at z over the source's own, 4 k T0 Rs K^2,
+where T0 is 290 K and K is the signal current into z per volt of source EMF.
+The node equations at x and y give, with Gs = 1/Rs, Gf = 1/Rf and
+go = gds1 + gdsp (ro1 in parallel with rop)::
+
+    D     = Gs Gf + (Gs + Gf) go + Gf gm1
+    K     = Gs (gm3 (gm1 - Gf) + gm2 (Gf + go)) / D
+    Hy    = (gm3 (Gs + Gf) - gm2 Gf) / D
+    Hf    = (gm3 (Gs + gm1) + gm2 go) / D
+    vy/vx = (1 - gm1 Rf) / (1 + go Rf)
+
+Hy is the current into z for a unit current into y (M1, Mp, vbp) and Hf the
+same for a unit current through Rf. At the ideal point K = gm3 Rf/Rs, Hy = 0
+and Hf = gm3 Rf, which gives the first-order form back. M3's gate follows y
+through Cc3 with a gain of 1.005 at 900 MHz, so it is taken as 1.
+
+3 Terms
+=======
+
+3.1 Device gamma
+----------------
+
+Each device's drain noise is written S_i = 4 k T gamma gm at the corner
+temperature T. gamma comes from a ``.noise`` run of one device alone, of the
+same instance parameters, at its own terminal VGS, VDS and VBS from the
+amplifier's operating point, with gate and drain held by ideal sources::
+
+    gamma = S_id(900 MHz) / (4 k T gm)
+
+This gamma holds the channel noise, the flicker noise at 900 MHz, which is
+still a large share in these minimum-length devices, and the noise of the
+series and body resistances. It is the figure at 900 MHz and not a thermal
+gamma. The table below gives it at both corners run.
+
+=========================  ========  ========
+Device                     tt        ss_hot
+=========================  ========  ========
+M1 (l = 0.15)              1.86      1.93
+Mp (pfet, l = 0.5)         1.05      1.11
+M2 unit finger             1.85      1.94
+M3 unit finger             1.84      1.80
+bleed (pfet, l = 1)        2.07      2.52
+M4 (l = 0.15)              1.89      1.94
+M5 (l = 0.5)               2.01      2.07
+=========================  ========  ========
+
+3.2 Term equations
+------------------
+
+The terms are, with N = Rs K^2 and the ratio T/T0 applied to every device
+and resistor::
+
+    F_Rf   = (T/T0) Gf Hf^2 / N
+    F_M1   = (T/T0) (gamma1 gm1 + gammap gmp) Hy^2 / N
+    F_M2   = (T/T0) gamma2 gm2 / N
+    F_M3   = (T/T0) gamma3 gm3 / N
+    F_b    = (T/T0) (gammab gmb + Gb^2 Rsb) / ((1 + Gb Rsb)^2 N)
+    F_out  = (T/T0) (gamma4 gm4 + gamma5 gm5 + 1/RL) (Gz/gm4)^2 / N
+    F_bias = (S_vbp (gmp Hy)^2 + L (S_gb (gmb / (1 + Gb Rsb))^2
+              + S_g3 gm3^2 + S_g4 Gz^2 + S_g5 (gm5 Gz/gm4)^2)) / (4 k T0 N)
+
+where:
+
+- Gb = gmb + gmbs_b + gds_b is the bleed's source conductance, and Rsb its
+  degeneration, taken as the drop from vdd to the bleed's source over its
+  current,
+- Gz = gm3 + gds2 + gds3 + gds_b / (1 + Gb Rsb) is the conductance at z,
+  with gmbs3 added if M3's body is not at its source,
+- RL is the 1 kohm of the mixer load, whose noise is part of F_out,
+- S_vbp, S_gb and S_g5 are the noise densities at the gates of Mp, the bleed
+  and M5, and S_g3 and S_g4 those across Cc3 and Cc4 (M3's gate against y,
+  M4's gate against z), each from a ``.noise`` run of the amplifier with that
+  node as output.
+
+A current at y or through Rf sees the same x and y network as the signal, so
+F_Rf and F_M1 carry no L. F_Rf reduces to (T/T0) Rs/Rf at the ideal point.
+
+3.3 Signal loss
+---------------
+
+L is the loss of the signal current into z at 900 MHz against the
+operating-point value K::
+
+    K_900 = |gm3 v(g3) - gm2 v(x)| / |vs|
+    L     = (K / K_900)^2
+
+with v(x) and v(g3) from an AC run of the amplifier at 900 MHz. It holds the
+x and y poles, the reactance of Cin and the load that vbp puts on y. The
+noise at z and at the output is not cut by it. At typical ``|vy/vx|`` is 4.61
+from the operating point and 4.32 in the AC run at 900 MHz. Part of the
+difference comes from vbp, which has no decoupling at Mp's gate and follows
+y by about 2% through Mp's gate-drain capacitance. With 100 pF added from
+vbp to vdd in a copy of the deck, ``|vy/vx|`` at 455 MHz rose from 4.33 to 4.47.
+
+4 Figures
+=========
+
+The figures below come from the schematic, from
+``signoff sim signoff/haulfront.toml budget --corner tt`` and
+``--corner ss_hot``. A provisional bias block (ideal current references into
+diode-connected devices) stood in for hf_bias, which was not written yet.
+F_bias and part of F_M1 depend on that block, so the figures must be taken
+again with hf_bias. The operating point is given in the table below.
+
+==============================  ==========  ==========
+Quantity                        tt          ss_hot
+==============================  ==========  ==========
+Rf                              294.0 ohm   333.3 ohm
+gm1                             26.1 mS     23.8 mS
+gm2                             80.5 mS     68.7 mS
+gm3                             18.6 mS     15.9 mS
+gm4                             32.6 mS     29.6 mS
+Gz                              24.4 mS     19.7 mS
+gmb / (1 + Gb Rsb)              3.26 mS     2.76 mS
+Rsb                             89.1 ohm    102.2 ohm
+vy/vx, operating point          -4.61       -5.10
+vy/vx, AC at 900 MHz            -4.32       -4.85
+K                               85.0 mS     78.1 mS
+K_900                           81.8 mS     75.6 mS
+L                               1.082       1.067
+==============================  ==========  ==========
+
+The terms at 900 MHz are given in the table below, with L included in the
+terms that carry it.
+
+==============================  ==========  ==========
+Term                            tt          ss_hot
+==============================  ==========  ==========
+F_Rf                            0.252       0.294
+F_M1 (M1, Mp)                   0.114       0.225
+L F_M2                          0.461       0.575
+L F_M3                          0.106       0.123
+L F_b (bleed, Rsb)              0.018       0.025
+L F_out (M4, M5, RL)            0.166       0.169
+F_bias                          0.011       0.016
+F                               2.127       2.427
+NF, budget                      3.28 dB     3.85 dB
+NF, .noise                      3.41 dB     3.97 dB
+Difference                      0.13 dB     0.12 dB
+==============================  ==========  ==========
+
+The specification's noise_budget row holds the difference to 0.5 dB at the
+typical corner. The slow hot corner (ss, 1.62 V, 85 C) was run once for this
+document. The slow cold and fast cold corners were also run once and gave
+differences of 0.08 dB and 0.18 dB.
+
+5 Budget against .noise by device
+=================================
+
+The amplifier deck of the budget testbench was run once more with every
+device's contribution printed, and each contribution was referred to the
+source as onoise squared over the gain squared, over 4 k T0 Rs. Grouped as the
+terms, the split is given in the table below.
+
+==============================  ========  ========  ========  ========
+Term                            tt        tt        ss_hot    ss_hot
+                                budget    .noise    budget    .noise
+==============================  ========  ========  ========  ========
+F_Rf                            0.252     0.250     0.294     0.289
+F_M1 (M1, Mp)                   0.114     0.128     0.225     0.252
+L F_M2                          0.461     0.474     0.575     0.578
+L F_M3                          0.106     0.109     0.123     0.124
+L F_b (bleed, Rsb)              0.018     0.021     0.025     0.029
+L F_out (M4, M5, RL)            0.166     0.201     0.169     0.205
+F_bias (bias block, Rb3, Rb4)   0.011     0.011     0.016     0.016
+==============================  ========  ========  ========  ========
+
+The budget reads about 0.1 dB low at both corners. Most of it is F_out, which
+is 0.035 low. At 900 MHz M4's gate is not an AC ground for noise at rfout,
+because g4 returns to z through Cc4 and rises by about 6% of rfout through
+M4's gate-source capacitance. The rest is the residue of M1, which the x and
+y poles move away from its low-frequency value.
+
+6 Testbench
+===========
+
+The budget testbench is a command bench. It starts in the project root, reads
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP, and writes its
+decks, raw files and logs in SIGNOFF_DIR, with a .spiceinit that sets one
+ngspice thread and the hsa compatibility mode. Each deck includes the header,
+the netlist and ip/hf_lna.spice, with the noiseless 50 ohm source, the 0.5 pF
+and 1 kohm load and the supply of the noise testbench. ngspice runs twice, one
+process at a time:
+
+1. The amplifier deck takes the operating point, an AC point at 900 MHz, the
+   ``.noise`` of rfout for the simulated NF, and the ``.noise`` of each bias
+   gate.
+2. The one-device deck holds one copy of each distinct device, at the
+   terminal voltages of the first, and takes its drain noise at 900 MHz.
+
+Every device is found by its nets in the netlist, because extraction renames
+devices. The classes are listed in the table below.
+
+========  ==========  ==========================
+Class     Block       Nets
+========  ==========  ==========================
+M1        hf_match    drain y, gate x, source vss
+Mp        hf_match    drain y, source vdd
+M2        hf_cancel   drain z, gate x, source vss
+M3        hf_cancel   drain vdd, source z
+bleed     hf_cancel   drain z, body vdd
+M4        hf_outbuf   drain vdd, source rfout
+M5        hf_outbuf   drain rfout, source vss
+========  ==========  ==========================
+
+Rf is every resistor between x and y in hf_match, taken in parallel. Its
+value is read from the kit's head and body resistors at the operating point.
+A class of several devices sums their gm, gds and current, and each device
+keeps the gamma of its own parameters.
+
+The testbench prints the figures below as ``name = value`` lines. Only
+error_db is held to a limit.
+
+================  ===========================================================
+Figure            Meaning
+================  ===========================================================
+nf_budget_db      NF from the budget, dB
+nf_sim_db         NF from ``.noise`` at 900 MHz, dB
+error_db          Absolute difference of the two, dB
+f_rf ... f_bias   Terms of section 4, L included where it applies
+loss              L
+signal_ms         K, mS
+signal_ac_ms      K_900, mS
+gain_xy           vy/vx from the operating point
+gain_xy_ac        vy/vx from the AC run at 900 MHz
+gamma_m1 ...      gamma of each class, gm-weighted
+rf_ohm ...        Operating-point values of section 4 (``rf_ohm``, ``gm1_ms`` and so on)
+================  ===========================================================
+
+The testbench exits non-zero with a message, and prints no figure, when a
+device class or Rf is not found by its nets, when ngspice exits non-zero or
+writes an error line, when a raw file is missing or garbled, or when any
+value is not a finite number or a gm, current or resistance is not positive.
+A run takes about 2 s at each corner.
