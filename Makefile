@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup signoff test tcltest pending clean
+.PHONY: all setup signoff test tcltest pending crossings clean
 
 all: setup signoff
 
@@ -24,6 +24,10 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: tcltest pending signoff
+
+# outside CI, results in build/crossings.txt
+crossings: setup
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

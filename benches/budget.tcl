@@ -43,25 +43,10 @@ set load_ohm    1000.0
 
 # ports and elements of one subcircuit
 proc Subcircuit {path subckt} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                Fail "$path: continuation line with nothing to continue"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
+    if {[catch {hfmeas::netlist::lines $path} entries]} {
+        Fail $entries
     }
+    set lines [lmap entry $entries {lindex $entry 1}]
 
     set inside 0
     set ports  {}

@@ -118,21 +118,23 @@ corner (50.2, 46.5, 33.4 and 51.9 uA at tt, ss_hot, ss_cold and ff_cold), so a
 bias dead in both runs cannot read a ratio near 1. A start-up injector that
 never turns off still reads a ratio of 1, and is seen in startup_ua instead.
 
-The results below were taken on the schematic of the whole amplifier. The run
-time is the wall time of one run of the testbench with its post script, on one
-ngspice thread.
+The results below were taken on the schematic of the whole amplifier with
+``signoff sim signoff/haulfront.toml startup --corner CORNER --at ramp_us=N``.
+The power column was taken again on the circuit as committed with this
+document, the run times on the first cut. The run time is the wall time of one
+run of the testbench with its post script, on one ngspice thread.
 
 ========= ======= ========== ======= ============ ======== ========
 Corner    ramp_us bias_ratio bias_ua startup_ua   power_mw Run time
 ========= ======= ========== ======= ============ ======== ========
-tt        10      1.000      50.16   2.9e-5       22.56    4.4 s
-tt        1000    1.000      50.16   2.9e-5       22.56    2.2 s
-ss_hot    10      1.000      46.55   2.7e-6       17.55    4.1 s
-ss_hot    1000    1.000      46.55   2.7e-6       17.55    1.9 s
-ss_cold   10      1.000      33.43   8.4e-7       12.30    4.6 s
-ss_cold   1000    1.000      33.43   8.4e-7       12.30    2.2 s
-ff_cold   10      1.000      51.93   7.0e-4       29.51    3.8 s
-ff_cold   1000    1.000      51.93   7.0e-4       29.51    1.9 s
+tt        10      1.000      50.16   2.9e-5       23.72    4.4 s
+tt        1000    1.000      50.16   2.9e-5       23.72    2.2 s
+ss_hot    10      1.000      46.55   2.7e-6       18.82    4.1 s
+ss_hot    1000    1.000      46.55   2.7e-6       18.82    1.9 s
+ss_cold   10      1.000      33.43   8.4e-7       13.04    4.6 s
+ss_cold   1000    1.000      33.43   8.4e-7       13.04    2.2 s
+ff_cold   10      1.000      51.93   7.0e-4       30.88    3.8 s
+ff_cold   1000    1.000      51.93   7.0e-4       30.88    1.9 s
 ========= ======= ========== ======= ============ ======== ========
 
 With XS3 removed the ratio falls below 2e-5 at every corner and both ramps,

@@ -34,12 +34,13 @@ loss added, is::
 
 It assumes gm1 = 1/Rs and gm2/gm3 = 1 + Rf/Rs, so that the signal current
 into z is gm3 Rf/Rs and M1 cancels exactly. The drawn circuit is away from
-that point. At typical gm2/gm3 is 4.3 against 1 + Rf/Rs = 6.9, and gm1 is
-26 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -4.6. The signal
-current into z per volt of source EMF is then 85 mS instead of 109 mS, and M1
-is under-cancelled. With the same gammas and losses the first-order form reads
-2.1 dB at typical and 2.2 dB at slow hot, 1.3 dB and 1.8 dB below
-``.noise``. The budget therefore uses the node equations at x and y.
+that point. At typical gm2/gm3 is 5.0 against 1 + Rf/Rs = 6.9, and gm1 is
+26 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -4.7. The signal
+current into z per volt of source EMF is then 83 mS instead of the 99 mS of
+gm3 Rf/Rs, and M1 is under-cancelled. On the first cut of the circuit (70
+fingers of M2 and 8 of M3) the first-order form, with the same gammas and
+losses, read 1.3 dB below ``.noise`` at typical and 1.8 dB below at slow hot.
+The budget therefore uses the node equations at x and y.
 
 2.2 Form used
 -------------
@@ -86,13 +87,13 @@ gamma. The table below gives it at both corners run.
 =========================  ========  ========
 Device                     tt        ss_hot
 =========================  ========  ========
-M1 (l = 0.15)              1.86      1.93
-Mp (pfet, l = 0.5)         1.05      1.11
+M1 (l = 0.15)              1.87      1.92
+Mp (pfet, l = 0.5)         1.04      1.07
 M2 unit finger             1.85      1.94
-M3 unit finger             1.84      1.80
-bleed (pfet, l = 1)        2.07      2.52
-M4 (l = 0.15)              1.89      1.94
-M5 (l = 0.5)               2.01      2.07
+M3 unit finger             1.83      1.78
+bleed (pfet, l = 0.5)      1.03      1.06
+M4 (l = 0.15)              1.87      1.91
+M5 (l = 0.5)               2.00      2.06
 =========================  ========  ========
 
 3.2 Term equations
@@ -136,39 +137,36 @@ operating-point value K::
     L     = (K / K_900)^2
 
 with v(x) and v(g3) from an AC run of the amplifier at 900 MHz. It holds the
-x and y poles, the reactance of Cin and the load that vbp puts on y. The
-noise at z and at the output is not cut by it. At typical ``|vy/vx|`` is 4.61
-from the operating point and 4.32 in the AC run at 900 MHz. Part of the
-difference comes from vbp, which has no decoupling at Mp's gate and follows
-y by about 2% through Mp's gate-drain capacitance. With 100 pF added from
-vbp to vdd in a copy of the deck, ``|vy/vx|`` at 455 MHz rose from 4.33 to 4.47.
+x and y poles and the reactance of Cin. The noise at z and at the output is
+not cut by it. At typical ``|vy/vx|`` is 4.67 from the operating point and
+4.45 in the AC run at 900 MHz. Mp's gate is held to vdd by its own RC filter,
+because without it vbp followed y by about 2% through Mp's gate-drain
+capacitance and ``|vy/vx|`` at 900 MHz fell to 4.32.
 
 4 Figures
 =========
 
 The figures below come from the schematic, from
 ``signoff sim signoff/haulfront.toml budget --corner tt`` and
-``--corner ss_hot``. A provisional bias block (ideal current references into
-diode-connected devices) stood in for hf_bias, which was not written yet.
-F_bias and part of F_M1 depend on that block, so the figures must be taken
-again with hf_bias. The operating point is given in the table below.
+``--corner ss_hot`` on the circuit as committed with this document. The
+operating point is given in the table below.
 
 ==============================  ==========  ==========
 Quantity                        tt          ss_hot
 ==============================  ==========  ==========
 Rf                              294.0 ohm   333.3 ohm
-gm1                             26.1 mS     23.8 mS
-gm2                             80.5 mS     68.7 mS
-gm3                             18.6 mS     15.9 mS
-gm4                             32.6 mS     29.6 mS
-Gz                              24.4 mS     19.7 mS
-gmb / (1 + Gb Rsb)              3.26 mS     2.76 mS
-Rsb                             89.1 ohm    102.2 ohm
-vy/vx, operating point          -4.61       -5.10
-vy/vx, AC at 900 MHz            -4.32       -4.85
-K                               85.0 mS     78.1 mS
-K_900                           81.8 mS     75.6 mS
-L                               1.082       1.067
+gm1                             26.5 mS     22.9 mS
+gm2                             84.1 mS     69.0 mS
+gm3                             16.8 mS     14.2 mS
+gm4                             32.1 mS     27.6 mS
+Gz                              22.9 mS     18.0 mS
+gmb / (1 + Gb Rsb)              7.25 mS     6.25 mS
+Rsb                             42.4 ohm    49.0 ohm
+vy/vx, operating point          -4.67       -5.01
+vy/vx, AC at 900 MHz            -4.45       -4.85
+K                               82.8 mS     73.8 mS
+K_900                           79.7 mS     71.4 mS
+L                               1.080       1.068
 ==============================  ==========  ==========
 
 The terms at 900 MHz are given in the table below, with L included in the
@@ -177,31 +175,32 @@ terms that carry it.
 ==============================  ==========  ==========
 Term                            tt          ss_hot
 ==============================  ==========  ==========
-F_Rf                            0.252       0.294
-F_M1 (M1, Mp)                   0.114       0.225
-L F_M2                          0.461       0.575
-L F_M3                          0.106       0.123
-L F_b (bleed, Rsb)              0.018       0.025
-L F_out (M4, M5, RL)            0.166       0.169
-F_bias                          0.011       0.016
-F                               2.127       2.427
-NF, budget                      3.28 dB     3.85 dB
-NF, .noise                      3.41 dB     3.97 dB
-Difference                      0.13 dB     0.12 dB
+F_Rf                            0.226       0.274
+F_M1 (M1, Mp)                   0.058       0.159
+L F_M2                          0.508       0.646
+L F_M3                          0.101       0.123
+L F_b (bleed, Rsb)              0.026       0.034
+L F_out (M4, M5, RL)            0.155       0.169
+F_bias                          0.003       0.002
+NF, budget                      3.17 dB     3.81 dB
+NF, .noise                      3.31 dB     3.92 dB
+Difference                      0.13 dB     0.11 dB
 ==============================  ==========  ==========
 
 The specification's noise_budget row holds the difference to 0.5 dB at the
-typical corner. The slow hot corner (ss, 1.62 V, 85 C) was run once for this
-document. The slow cold and fast cold corners were also run once and gave
-differences of 0.08 dB and 0.18 dB.
+typical corner. The other two corners were run once for this document and
+gave differences of 0.07 dB (ss_cold) and 0.19 dB (ff_cold).
 
 5 Budget against .noise by device
 =================================
 
 The amplifier deck of the budget testbench was run once more with every
 device's contribution printed, and each contribution was referred to the
-source as onoise squared over the gain squared, over 4 k T0 Rs. Grouped as the
-terms, the split is given in the table below.
+source as onoise squared over the gain squared, over 4 k T0 Rs. This was done
+on the first cut of the circuit (70 fingers of M2, 8 of M3, a bleed of l = 1
+and a provisional bias block of ideal references), and has not been repeated
+on the circuit of section 4. Grouped as the terms, the split is given in the
+table below.
 
 ==============================  ========  ========  ========  ========
 Term                            tt        tt        ss_hot    ss_hot
@@ -260,7 +259,7 @@ A class of several devices sums their gm, gds and current, and each device
 keeps the gamma of its own parameters.
 
 The testbench prints the figures below as ``name = value`` lines. Only
-error_db is held to a limit.
+error_db and m2_margin_v are held to limits.
 
 ================  ===========================================================
 Figure            Meaning
@@ -276,6 +275,7 @@ gain_xy           vy/vx from the operating point
 gain_xy_ac        vy/vx from the AC run at 900 MHz
 gamma_m1 ...      gamma of each class, gm-weighted
 rf_ohm ...        Operating-point values of section 4 (``rf_ohm``, ``gm1_ms`` and so on)
+m2_margin_v       Least VDS - VDSsat over the M2 fingers, V (own row m2_headroom)
 ================  ===========================================================
 
 The testbench exits non-zero with a message, and prints no figure, when a

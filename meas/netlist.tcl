@@ -7,10 +7,10 @@ namespace eval hfmeas::netlist {
 }
 
 # ------------------------------------------------------------------------------
-# Logical lines
+# Logical lines, each {number text}
 # ------------------------------------------------------------------------------
 
-proc hfmeas::netlist::Lines {path} {
+proc hfmeas::netlist::lines {path} {
     if {![file isfile $path]} {
         error "netlist $path: no such file"
     }
@@ -67,7 +67,7 @@ proc hfmeas::netlist::devices {path subckt pins} {
     set inside  0
     set seen    0
     set found   {}
-    foreach entry [Lines $path] {
+    foreach entry [lines $path] {
         lassign $entry number line
         set line   [regsub -all {\s*=\s*} $line =]
         set tokens [regexp -all -inline {\S+} $line]

@@ -1,0 +1,157 @@
+haulfront design review
+#######################
+
+1 Findings and their cover
+==========================
+
+The plan was reviewed twice before any circuit existed, by reading and by hand
+calculation. The table below keeps every finding that held for the plan, with
+its severity, the fix or the reason for none, the test or run that covers it
+and what that run gave on the schematic. R1 to R12 are the first review, S1 to
+S5 the second. Runs named ``signoff run`` are the whole sign-off run of
+signoff/haulfront.toml on the circuit as committed with this document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - high
+     - M3 carries all of gm2 vx on a small standing current and cuts off at
+       vx = I3/gm2, which puts IIP3 near -12 dBm.
+     - M3's gate returns to vdd through Rb3, so z = vdd - VGS3, and I3 is
+       5.0 mA at tt (4.1 mA at ss_hot) with an overdrive near 0.5 V. The bleed
+       is 32 to 35% of I2, above the plan's 30%, because a smaller bleed
+       raises VGS3 and takes headroom from M2 (S2).
+     - iip3 row on the model: not built yet. Transistor compression and
+       two-tone runs at tt and ss_cold: not run yet.
+   * - R2
+     - high
+     - A cubic fitted at 20 MHz, below Cin's corner, against the port voltage
+       reads IIP3 17 to 27 dB high.
+     - Superseded by S5: the cubic is fitted against the source EMF from
+       900 MHz compression runs through 50 ohm and Cin.
+     - tcltest: a known cubic behind 20 pF, fitted from 900 MHz compression,
+       gives IIP3 0.14 dB above the closed form (0.13 dB of it is the 20 pF
+       divider). The model itself is not built yet.
+   * - R3
+     - high
+     - One bias line fed both Mp, where its noise cancels, and the bleed, where
+       it does not.
+     - The bleed, M5 and Mp each have their own line and their own 20 kohm and
+       5 pF gate filter (1.6 MHz) beside the device.
+     - Budget bench, tt and ss_hot: the bias lines give 0.003 and 0.002 of F,
+       the bleed 0.026 and 0.034, together under 3% of the excess noise.
+   * - R4
+     - high
+     - The noise budget left out the bleed, the bias lines, M4 and M5 and the
+       pole loss.
+     - doc/noise_budget.rst writes every term on the node equations at x and
+       y, with gamma from one-device runs at 900 MHz.
+     - noise_budget row: 0.13 dB at tt (limit 0.5 dB). nf row: worst 4.26 dB
+       at ss_hot over 10 seeds a corner.
+   * - R5
+     - high
+     - Node x carries 1.3 to 2 pF, and with Rin near 65 ohm S11 at 1 GHz
+       misses -9 dB.
+     - gm1 set for Rin near 50 ohm with ro1 and rop, Cin 29 pF, unit fingers
+       of 5 um for M2.
+     - s11 row: worst -13.46 dB at ff_cold. On the extracted core: not drawn
+       yet.
+   * - R6
+     - medium
+     - gds2, ro1 with rop and gmb3 cost 2 to 4 dB of gain.
+     - M3 with its body at z, z at vdd - VGS3, and the gain taken from the
+       operating point.
+     - gain row: worst 14.66 dB at ff_cold. gain_target: 15.51 dB at tt.
+   * - R7
+     - medium
+     - The start-up and stability figures pass broken circuits (a start-up
+       branch that never turns off, a dead bias, an oscillation).
+     - The startup bench runs ramps of 10 us and 1 ms, prints the start-up
+       branch's current and the absolute bias current, and fails when the
+       pulse-started run is under half its design current. The quiet row
+       reads rfout after an input step.
+     - startup row: 0.99999 to 1.000 at every corner and ramp. quiet row:
+       worst 1.19 mV (limit 5 mV). Planted fault startup_injector_off (the
+       injector's gate tied to vdd) fails the startup row. The hf_bias
+       layout row on the start-up current: not drawn yet.
+   * - R8
+     - medium
+     - A resistor's temp= in ngspice 45 is offset by tnom, so a source at
+       16.85 C sits at 317 K and NF reads low when hot.
+     - The source resistor is noiseless (noisy=0) and NF is referred to 290 K
+       in the measurement, whatever the corner temperature.
+     - tcltest: a 3.01 dB matched attenuator reads 2.56, 3.01 and 3.49 dB at
+       -40, 16.85 and 85 C, the known answers of S1.
+   * - R9
+     - medium
+     - A quiet window at 20 ps steps over a 10 us ramp takes minutes a run.
+     - The tone bench ramps in 1 us with steps of at most 1 ns, and a 10 ps
+       breakpoint clock holds fine steps only over the quiet window and the
+       tone. The startup bench takes coarse steps.
+     - Timed once at tt: tone 19 s, ac 1.6 s, noise 2.4 s for 10 seeds,
+       startup 2 to 4 s a ramp, budget 2 s. The whole sign-off run takes 28 s
+       on 8 cores.
+   * - R10
+     - medium
+     - I3 = I2 - Ib magnifies a mirror error of M1 to M2 by I2/I3.
+     - M1 and M2 share length and current density, and M1 will be placed
+       beside M2. The bleed is above 30% of I2 (R1).
+     - Two-tone at ss_cold with five seeds: not run yet (needs the model and
+       the two-tone bench).
+   * - R11
+     - low
+     - A res_high_po might be silent in .noise.
+     - None needed, the combined models make it noisy.
+     - tcltest: a lone res_high_po reads 4kTR of its operating-point
+       resistance within 1e-6.
+   * - R12
+     - low
+     - An S-parameter port left on rfout draws 7 mA and moves the gain.
+     - Gain and S11 come from a copy with the mixer load alone. K comes from
+       two further copies, each with a 50 ohm port behind 10 nF.
+     - ac bench: gain_900_db from the copy without ports.
+   * - S1
+     - high
+     - An attenuator test that expects NF equal to its loss at -40 and 85 C
+       forces the source to the corner temperature, which hides 0.6 dB at
+       ss_hot.
+     - The known answer is F = 1 + (L - 1) T/290 with the attenuator at T.
+     - tcltest: 3.49 dB at 85 C and 2.56 dB at -40 C for 3.01 dB of loss.
+   * - S2
+     - high
+     - M3 over M2 runs out of headroom at slow and hot, where the constant-gm
+       current and VGS3 are high.
+     - The stack is budgeted at every corner. In this bias the currents at
+       ss_hot are 7% below tt, because Rb is high there, and the bleed tracks
+       I2 by the same law. The own row m2_headroom holds VDS - VDSsat of M2
+       to 0.2 V at every corner.
+     - m2_headroom row: 0.37 V at ss_hot, z at 0.51 V. The IIP3 part of the
+       case waits for the model.
+   * - S3
+     - high
+     - A start-up too weak for a 1 ms ramp passes when both runs stay dead.
+     - The pulse fires 5 us after the ramp ends, and the script fails unless
+       the pulse-started current is above half its design value.
+     - startup row and the startup_injector_off fault, as R7.
+   * - S4
+     - high
+     - K is taken with the output follower at a false operating point.
+     - Port 2 sits behind 10 nF with the mixer load kept, and the ac script
+       fails unless both copies sit within 10 mV of the main copy's rfout.
+     - ac bench: rfout 0.428 V in all three copies at tt. stability row:
+       least K 17.2.
+   * - S5
+     - high
+     - A cubic fitted against v(x) puts M1's cancelled distortion back into
+       the model.
+     - The cubic is fitted against the source EMF, from gain compression in
+       short 900 MHz transistor transients through 50 ohm and Cin at each
+       corner.
+     - Not built yet: listed in signoff/pending with the model.

@@ -1,0 +1,70 @@
+haulfront design failures
+#########################
+
+Each failure below was met in a simulation of the schematic. It gives the case,
+its cause and the fix. Figures name the run that gave them.
+
+1 Noise figure of the first cut
+===============================
+
+The first cut (Rf 254 ohm, 48 fingers of M2, 5 of M3, a 2 mA bleed) read NF
+4.2 dB at 900 MHz and 4.8 dB at 400 MHz at tt, in a plain ngspice .noise run
+with an ideal stand-in bias. M2 gave 54% of the output noise. gm3 was 11.6 mS
+and gm2/gm3 was 4.8, so the signal current into z was small against the noise
+of M2. The kit's flicker noise of the minimum-length devices is still large at
+these frequencies: at 400 MHz it was 0.55 of the thermal noise power in M2, 1.2
+in M3 and 0.9 in M4, which is why NF rises toward the low band edge.
+
+Rf was raised to 300 ohm and gm2 and gm3 were raised with current (70 and 8
+fingers), which gave 3.4 dB at 900 MHz and 3.9 dB at 400 MHz in the same run.
+Channel lengths of 0.2 and 0.25 um for M1 and M2, and 0.25 to 0.3 um for M3 and
+M4, were tried in the same bench and did not lower NF, because the extra gate
+capacitance and the lower gm cost more than the flicker noise saved.
+
+2 Bleed reference below ground
+==============================
+
+A single pfet_01v8 finger of w=5 l=1 needs a source-gate voltage of 1.77 V at
+100 uA in the kit's models, whose pfet threshold is near 1 V. With its 0.2 V
+degeneration, the vbb reference would sit below ground at 1.8 V. Both pfet
+references (vbp and vbb) became two fingers of w=5 l=0.5, with 1 kohm of
+degeneration for vbb, which puts vbb at 0.33 V at tt and 0.16 V at ss_cold.
+
+3 Bleed not a copy of its reference
+===================================
+
+With an eight-finger l=1 vbb unit in hf_bias and a bleed built from 24 single
+w=5 fingers in hf_cancel, the bleed carried 0.76 mA instead of 2.4 mA. I3 rose
+to 6 mA, gm2/gm3 fell to 4.0 and z fell to 0.49 V at ss_hot (probe bench at
+the four corners). The load Mp and the bleed now repeat their reference unit
+exactly, 24 times, the bleed with its degeneration divided by 24, and the
+bleed reads 2.35 mA at tt.
+
+4 Start-up diode too weak when cold
+===================================
+
+A diode-connected start-up device from the pfet gate node to the nfet gate node
+of the beta multiplier left the core near 1 nA 30 us after a 10 us ramp at ss,
+1.62 V and -40 C, because the idle core holds its pfet gate only 0.8 V below
+vdd. The start-up now senses the core current in a long diode and gates an
+injector from it (doc/hf_bias.rst, section 2).
+
+5 Mp's gate following y
+=======================
+
+Mp's gate-drain capacitance let vbp follow y by about 2% at 900 MHz, which
+cut |vy/vx| from 4.61 at the operating point to 4.32 (budget bench, tt, first
+cut). Mp's gate now has its own 20 kohm and 5 pF filter to vdd, and the gain
+rose by 0.13 dB.
+
+6 Noise figure at slow and hot
+==============================
+
+With 70 fingers of M2 and 8 of M3 and the real bias, the nf row read 4.34 dB
+at ss_hot and 4.48 dB on its worst mismatch sample, 0.02 dB inside the limit
+(`signoff run`, 10 samples a corner). gm2/gm3 was 4.2 at ss_hot against
+1 + Rf/Rs = 7.7, so M1 was under-cancelled (9.7% of the output noise). More
+fingers of M3 made it worse (10 fingers 4.54 dB, 12 fingers 4.74 dB), fewer
+helped (6 fingers 4.23 dB) at the cost of headroom at z. 74 fingers of M2 and
+7 of M3 read 4.17 dB at ss_hot with 0.37 V of M2 headroom, and 4.26 dB on the
+worst mismatch sample.
