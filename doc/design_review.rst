@@ -25,8 +25,8 @@ signoff/haulfront.toml on the circuit as committed with this document.
      - M3 carries all of gm2 vx on a small standing current and cuts off at
        vx = I3/gm2, which puts IIP3 near -12 dBm.
      - M3's gate returns to vdd through Rb3, so z = vdd - VGS3, and I3 is
-       5.0 mA at tt (4.1 mA at ss_hot) with an overdrive near 0.5 V. The bleed
-       is 32 to 35% of I2, above the plan's 30%, because a smaller bleed
+       5.2 mA at tt (4.2 mA at ss_hot) with an overdrive near 0.5 V. The bleed
+       is 31 to 35% of I2, above the plan's 30%, because a smaller bleed
        raises VGS3 and takes headroom from M2 (S2).
      - iip3 row on the model: not built yet. Transistor compression and
        two-tone runs at tt and ss_cold: not run yet.
@@ -45,15 +45,15 @@ signoff/haulfront.toml on the circuit as committed with this document.
        it does not.
      - The bleed, M5 and Mp each have their own line and their own 20 kohm and
        5 pF gate filter (1.6 MHz) beside the device.
-     - Budget bench, tt and ss_hot: the bias lines give 0.003 and 0.002 of F,
-       the bleed 0.026 and 0.034, together under 3% of the excess noise.
+     - Budget bench, tt and ss_hot: the bias lines give 0.002 of F at both,
+       the bleed 0.020 and 0.028, together about 2% of the excess noise.
    * - R4
      - high
      - The noise budget left out the bleed, the bias lines, M4 and M5 and the
        pole loss.
      - doc/noise_budget.rst writes every term on the node equations at x and
        y, with gamma from one-device runs at 900 MHz.
-     - noise_budget row: 0.13 dB at tt (limit 0.5 dB). nf row: worst 4.26 dB
+     - noise_budget row: 0.10 dB at tt (limit 0.5 dB). nf row: worst 4.10 dB
        at ss_hot over 10 seeds a corner.
    * - R5
      - high
@@ -61,14 +61,14 @@ signoff/haulfront.toml on the circuit as committed with this document.
        misses -9 dB.
      - gm1 set for Rin near 50 ohm with ro1 and rop, Cin 29 pF, unit fingers
        of 5 um for M2.
-     - s11 row: worst -13.46 dB at ff_cold. On the extracted core: not drawn
+     - s11 row: worst -11.52 dB at ff_cold. On the extracted core: not drawn
        yet.
    * - R6
      - medium
      - gds2, ro1 with rop and gmb3 cost 2 to 4 dB of gain.
      - M3 with its body at z, z at vdd - VGS3, and the gain taken from the
        operating point.
-     - gain row: worst 14.66 dB at ff_cold. gain_target: 15.51 dB at tt.
+     - gain row: worst 17.07 dB at ss_cold. gain_target: 17.94 dB at tt.
    * - R7
      - medium
      - The start-up and stability figures pass broken circuits (a start-up
@@ -78,7 +78,7 @@ signoff/haulfront.toml on the circuit as committed with this document.
        pulse-started run is under half its design current. The quiet row
        reads rfout after an input step.
      - startup row: 0.99999 to 1.000 at every corner and ramp. quiet row:
-       worst 1.19 mV (limit 5 mV). Planted fault startup_injector_off (the
+       worst 1.16 mV (limit 5 mV). Planted fault startup_injector_off (the
        injector's gate tied to vdd) fails the startup row. The hf_bias
        layout row on the start-up current: not drawn yet.
    * - R8
@@ -96,7 +96,7 @@ signoff/haulfront.toml on the circuit as committed with this document.
        breakpoint clock holds fine steps only over the quiet window and the
        tone. The startup bench takes coarse steps.
      - Timed once at tt: tone 19 s, ac 1.6 s, noise 2.4 s for 10 seeds,
-       startup 2 to 4 s a ramp, budget 2 s. The whole sign-off run takes 28 s
+       startup 2 to 4 s a ramp, budget 2 s. The whole sign-off run takes 33 s
        on 8 cores.
    * - R10
      - medium
@@ -132,7 +132,7 @@ signoff/haulfront.toml on the circuit as committed with this document.
        ss_hot are 7% below tt, because Rb is high there, and the bleed tracks
        I2 by the same law. The own row m2_headroom holds VDS - VDSsat of M2
        to 0.2 V at every corner.
-     - m2_headroom row: 0.37 V at ss_hot, z at 0.51 V. The IIP3 part of the
+     - m2_headroom row: 0.36 V at ss_hot, z at 0.50 V. The IIP3 part of the
        case waits for the model.
    * - S3
      - high
@@ -146,7 +146,7 @@ signoff/haulfront.toml on the circuit as committed with this document.
      - Port 2 sits behind 10 nF with the mixer load kept, and the ac script
        fails unless both copies sit within 10 mV of the main copy's rfout.
      - ac bench: rfout 0.428 V in all three copies at tt. stability row:
-       least K 17.2.
+       least K 16.9.
    * - S5
      - high
      - A cubic fitted against v(x) puts M1's cancelled distortion back into

@@ -34,9 +34,9 @@ loss added, is::
 
 It assumes gm1 = 1/Rs and gm2/gm3 = 1 + Rf/Rs, so that the signal current
 into z is gm3 Rf/Rs and M1 cancels exactly. The drawn circuit is away from
-that point. At typical gm2/gm3 is 5.0 against 1 + Rf/Rs = 6.9, and gm1 is
-26 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -4.7. The signal
-current into z per volt of source EMF is then 83 mS instead of the 99 mS of
+that point. At typical gm2/gm3 is 5.3 against 1 + Rf/Rs = 8.1, and gm1 is
+28 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -6.7. The signal
+current into z per volt of source EMF is then 98 mS instead of the 121 mS of
 gm3 Rf/Rs, and M1 is under-cancelled. On the first cut of the circuit (70
 fingers of M2 and 8 of M3) the first-order form, with the same gammas and
 losses, read 1.3 dB below ``.noise`` at typical and 1.8 dB below at slow hot.
@@ -87,10 +87,10 @@ gamma. The table below gives it at both corners run.
 =========================  ========  ========
 Device                     tt        ss_hot
 =========================  ========  ========
-M1 (l = 0.15)              1.87      1.92
+M1 (l = 0.18)              2.00      2.12
 Mp (pfet, l = 0.5)         1.04      1.07
-M2 unit finger             1.85      1.94
-M3 unit finger             1.83      1.78
+M2 unit finger (l = 0.18)  1.97      2.10
+M3 unit finger (l = 0.15)  1.83      1.78
 bleed (pfet, l = 0.5)      1.03      1.06
 M4 (l = 0.15)              1.87      1.91
 M5 (l = 0.5)               2.00      2.06
@@ -138,8 +138,8 @@ operating-point value K::
 
 with v(x) and v(g3) from an AC run of the amplifier at 900 MHz. It holds the
 x and y poles and the reactance of Cin. The noise at z and at the output is
-not cut by it. At typical ``|vy/vx|`` is 4.67 from the operating point and
-4.45 in the AC run at 900 MHz. Mp's gate is held to vdd by its own RC filter,
+not cut by it. At typical ``|vy/vx|`` is 6.71 from the operating point and
+6.28 in the AC run at 900 MHz. Mp's gate is held to vdd by its own RC filter,
 because without it vbp followed y by about 2% through Mp's gate-drain
 capacitance and ``|vy/vx|`` at 900 MHz fell to 4.32.
 
@@ -154,19 +154,19 @@ operating point is given in the table below.
 ==============================  ==========  ==========
 Quantity                        tt          ss_hot
 ==============================  ==========  ==========
-Rf                              294.0 ohm   333.3 ohm
-gm1                             26.5 mS     22.9 mS
-gm2                             84.1 mS     69.0 mS
-gm3                             16.8 mS     14.2 mS
+Rf                              356.4 ohm   404.2 ohm
+gm1                             27.8 mS     23.3 mS
+gm2                             90.0 mS     70.3 mS
+gm3                             16.9 mS     14.3 mS
 gm4                             32.1 mS     27.6 mS
-Gz                              22.9 mS     18.0 mS
-gmb / (1 + Gb Rsb)              7.25 mS     6.25 mS
+Gz                              21.0 mS     18.0 mS
+gmb / (1 + Gb Rsb)              7.26 mS     6.26 mS
 Rsb                             42.4 ohm    49.0 ohm
-vy/vx, operating point          -4.67       -5.01
-vy/vx, AC at 900 MHz            -4.45       -4.85
-K                               82.8 mS     73.8 mS
-K_900                           79.7 mS     71.4 mS
-L                               1.080       1.068
+vy/vx, operating point          -6.71       -6.07
+vy/vx, AC at 900 MHz            -6.28       -5.77
+K                               97.8 mS     83.8 mS
+K_900                           91.3 mS     78.7 mS
+L                               1.149       1.134
 ==============================  ==========  ==========
 
 The terms at 900 MHz are given in the table below, with L included in the
@@ -175,21 +175,21 @@ terms that carry it.
 ==============================  ==========  ==========
 Term                            tt          ss_hot
 ==============================  ==========  ==========
-F_Rf                            0.226       0.274
-F_M1 (M1, Mp)                   0.058       0.159
-L F_M2                          0.508       0.646
-L F_M3                          0.101       0.123
-L F_b (bleed, Rsb)              0.026       0.034
-L F_out (M4, M5, RL)            0.155       0.169
-F_bias                          0.003       0.002
-NF, budget                      3.17 dB     3.81 dB
-NF, .noise                      3.31 dB     3.92 dB
-Difference                      0.13 dB     0.11 dB
+F_Rf                            0.201       0.248
+F_M1 (M1, Mp)                   0.109       0.278
+L F_M2                          0.441       0.588
+L F_M3                          0.077       0.101
+L F_b (bleed, Rsb)              0.020       0.028
+L F_out (M4, M5, RL)            0.099       0.139
+F_bias                          0.002       0.002
+NF, budget                      2.90 dB     3.77 dB
+NF, .noise                      3.00 dB     3.87 dB
+Difference                      0.10 dB     0.10 dB
 ==============================  ==========  ==========
 
 The specification's noise_budget row holds the difference to 0.5 dB at the
 typical corner. The other two corners were run once for this document and
-gave differences of 0.07 dB (ss_cold) and 0.19 dB (ff_cold).
+gave differences of 0.06 dB (ss_cold) and 0.13 dB (ff_cold).
 
 5 Budget against .noise by device
 =================================
@@ -197,8 +197,10 @@ gave differences of 0.07 dB (ss_cold) and 0.19 dB (ff_cold).
 The amplifier deck of the budget testbench was run once more with every
 device's contribution printed, and each contribution was referred to the
 source as onoise squared over the gain squared, over 4 k T0 Rs. This was done
-on the first cut of the circuit (70 fingers of M2, 8 of M3, a bleed of l = 1
-and a provisional bias block of ideal references), and has not been repeated
+on the first cut of the circuit (Rf of 300 ohm, 70 fingers of M2 and 8 of M3,
+all 0.15 um long, a bleed of l = 1 and a provisional bias block of ideal
+references), and
+has not been repeated
 on the circuit of section 4. Grouped as the terms, the split is given in the
 table below.
 

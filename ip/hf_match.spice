@@ -7,11 +7,13 @@
 * input coupling, 16 units of 30 x 30 um (29 pF), under 14 ohm of reactance at 0.4 GHz
 XCin  rfin x            sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 
-* matching device, gm1 near 26 mS so that Rin is 50 ohm with ro1 and rop in the loop
-XM1   y x vss vss       sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
+* matching device, gm1 near 28 mS so that Rin is 50 ohm with ro1 and rop in the loop.
+* 0.18 um, because at 0.15 um ro1 halves at fast and hot and |vy/vx| falls to 3.4.
+XM1   y x vss vss       sky130_fd_pr__nfet_01v8 w=132 l=0.18 nf=22 ad=19.14 as=20.88 pd=138.4 ps=151
 
-* feedback resistor, 300 ohm, wide for a small head share
-XRf   y x vss           sky130_fd_pr__res_high_po w=5.73 l=3.9
+* feedback resistor, 360 ohm, wide for a small head share. Above the 300 ohm of the
+* first cut, because Rs/Rf and the M2 term both fall, which buys 0.4 dB at ss_hot.
+XRf   y x vss           sky130_fd_pr__res_high_po w=5.73 l=5.0
 
 * load, 24 units of the vbp reference (2.4 mA); its noise cancels at z with M1's
 XMp   y gp vdd vdd      sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
