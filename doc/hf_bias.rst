@@ -127,14 +127,14 @@ run of the testbench with its post script, on one ngspice thread.
 ========= ======= ========== ======= ============ ======== ========
 Corner    ramp_us bias_ratio bias_ua startup_ua   power_mw Run time
 ========= ======= ========== ======= ============ ======== ========
-tt        10      1.000      50.16   2.9e-5       23.72    4.4 s
-tt        1000    1.000      50.16   2.9e-5       23.72    2.2 s
-ss_hot    10      1.000      46.55   2.7e-6       18.82    4.1 s
-ss_hot    1000    1.000      46.55   2.7e-6       18.82    1.9 s
-ss_cold   10      1.000      33.43   8.4e-7       13.04    4.6 s
-ss_cold   1000    1.000      33.43   8.4e-7       13.04    2.2 s
-ff_cold   10      1.000      51.93   7.0e-4       30.88    3.8 s
-ff_cold   1000    1.000      51.93   7.0e-4       30.88    1.9 s
+tt        10      1.000      50.16   2.9e-5       24.11    4.4 s
+tt        1000    1.000      50.16   2.9e-5       24.11    2.2 s
+ss_hot    10      1.000      46.55   2.7e-6       18.98    4.1 s
+ss_hot    1000    1.000      46.55   2.7e-6       18.98    1.9 s
+ss_cold   10      1.000      33.43   8.4e-7       13.20    4.6 s
+ss_cold   1000    1.000      33.43   8.4e-7       13.20    2.2 s
+ff_cold   10      1.000      51.93   7.0e-4       29.30    3.8 s
+ff_cold   1000    1.000      51.93   7.0e-4       29.30    1.9 s
 ========= ======= ========== ======= ============ ======== ========
 
 With XS3 removed the ratio falls below 2e-5 at every corner and both ramps,

@@ -10,7 +10,7 @@
 
 * 74 unit fingers of 6 um at M1's length and current density (7.6 mA at tt),
 * 0.18 um long to hold gds2 down at z at fast and hot. gm2/gm3 sits near 5
-* against 1 + Rf/Rs = 7, which gave the least noise at ss_hot. Fewer fingers of
+* against 1 + Rf/Rs = 8, which gave the least noise at ss_hot. Fewer fingers of
 * M3 would close the gap but push z below 0.45 V there.
 * Each finger is its own instance so that each draws its own mismatch.
 XM2_1   z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -19,7 +19,7 @@ XRf   y x vss           sky130_fd_pr__res_high_po w=5.73 l=5.0
 XMp   y gp vdd vdd      sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * Mp's gate is held to vdd by 5 pF behind 20 kohm. Without it, Cgd of Mp
-* drags vbp with y and the feedback node loses 0.3 dB of swing.
+* drags vbp with y and |vy/vx| drops by 6% at 900 MHz.
 XRgp  vbp gp vss        sky130_fd_pr__res_high_po w=0.69 l=40
 XCgp  gp vdd            sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

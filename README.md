@@ -63,6 +63,9 @@ measured because the Verilog-A model does not exist yet.
 | Model gain against transistors (model_gain)       | at most 1 dB     |           |                  | not measured       |
 | Two-tone IIP3, model (iip3)                       | at least -10 dBm |           |                  | not measured       |
 
+Supply power reaches 29.3 mW at ff_cold (1.98 V), from the startup bench of
+the same run. The specification bounds power at the typical corner only.
+
 Everything that is not met or not built yet is listed in signoff/pending,
 which the test command prints. The noise budget is written in
 doc/noise_budget.rst, the bias generator in doc/hf_bias.rst, the review of the
