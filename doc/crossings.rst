@@ -42,7 +42,8 @@ is the third pass, on the circuit as committed.
 
 The startup bench did not give figures at the crossings. Its script holds the
 design value of the multiplier current for the four sign-off corners only and
-refuses any other corner, as it must. An earlier run of the same bench, with
+refuses any other corner, as it must. For that reason ``make crossings`` ends with a
+non-zero status. An earlier run of the same bench, with
 the first vbp and vbb units, started the multiplier on both ramps at seven
 crossings (doc/hf_bias.rst, section 5).
 

@@ -47,4 +47,9 @@ for line in "${crossings[@]}"; do
     done
 done
 cat "$result"
+
+# a run that printed no figures is a failure, not a result
+if grep -Ev '^[a-z]+ [a-z_]+( ramp_us=[0-9.]+)?: [a-z0-9_]+=' "$result" >/dev/null; then
+    status=1
+fi
 exit $status
