@@ -31,10 +31,10 @@ hfmeas::emit nf_900_db [hfmeas::nf_db $input $source_ohm]
 
 # M1 is found by its nets, since extraction renames devices. Its share is
 # taken of the whole output noise with the source's own 290 K noise added back.
-set netlist [file join $folder cells.spice]
-set devices [hfmeas::netlist::devices $netlist hf_match {d y g x s vss}]
-if {[llength $devices] == 0} {
-    puts stderr "noise: no device with drain y, gate x and source vss in hf_match"
+set netlist   [file join $folder cells.spice]
+set schematic [file join [pwd] ip hf_match.spice]
+if {[catch {hfmeas::netlist::checked $netlist $schematic hf_match {d y g x s vss}} devices]} {
+    puts stderr "noise: M1: $devices"
     exit 1
 }
 set m1 0.0

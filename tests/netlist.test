@@ -40,6 +40,66 @@ test netlist-other-subckt {devices of another subcircuit are not returned} -body
 } -result X0
 
 # ------------------------------------------------------------------------------
+# Diffusions in either order
+# ------------------------------------------------------------------------------
+
+set schematic [file join $hftest::cases fingers_schematic.spice]
+set extracted [file join $hftest::cases fingers_extracted.spice]
+set missing   [file join $hftest::cases fingers_missing.spice]
+
+test netlist-swapped {fingers written source first are found with the others} -body {
+    hfmeas::netlist::devices $extracted hf_stage {d out g in s vss}
+} -result {X0 X1 X2 X3}
+
+test netlist-swapped-source {a source asked for alone is found on either diffusion} -body {
+    hfmeas::netlist::devices $extracted hf_stage {s out g in}
+} -result {X0 X1 X2 X3}
+
+test netlist-diffusions-once {one net cannot stand for both diffusions} -body {
+    hfmeas::netlist::devices $extracted hf_stage {d vss s vss}
+} -result X5
+
+test netlist-width {total width adds metres, suffixes and plain microns} -body {
+    format %.6g [hfmeas::netlist::width $extracted hf_stage {d out g in s vss}]
+} -result 24
+
+test netlist-width-multiplier {m multiplies a device's width} -setup {
+    set path [file join [hftest::folder width] m.spice]
+    hftest::write_file $path ".subckt hf_stage a b
+X0 a b 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.18 m=3
+.ends
+"
+} -body {
+    format %.6g [hfmeas::netlist::width $path hf_stage {d a g b}]
+} -result 18
+
+test netlist-checked {every finger found gives the schematic's width} -body {
+    hfmeas::netlist::checked $extracted $schematic hf_stage {d out g in s vss}
+} -result {X0 X1 X2 X3}
+
+test netlist-checked-missing {a lost finger fails the width check} -body {
+    hfmeas::netlist::checked $missing $schematic hf_stage {d out g in s vss}
+} -returnCodes error -match glob -result {*add up to 18 um, against 24 um*}
+
+test netlist-width-garbled {a width that is no length fails} -setup {
+    set path [file join [hftest::folder width] bad.spice]
+    hftest::write_file $path ".subckt hf_stage a b\nX0 a b 0 0 sky130_fd_pr__nfet_01v8 w=six l=0.18\n.ends\n"
+} -body {
+    hfmeas::netlist::width $path hf_stage {d a}
+} -returnCodes error -match glob -result {*width 'six' is not a length*}
+
+test netlist-width-absent {a device with no w fails} -setup {
+    set path [file join [hftest::folder width] now.spice]
+    hftest::write_file $path ".subckt hf_stage a b\nX0 a b 0 0 sky130_fd_pr__nfet_01v8 l=0.18\n.ends\n"
+} -body {
+    hfmeas::netlist::width $path hf_stage {d a}
+} -returnCodes error -match glob -result {*has no w*}
+
+test netlist-checked-empty-schematic {a schematic with no such device fails} -body {
+    hfmeas::netlist::checked $extracted $schematic hf_stage {d vdd g in}
+} -returnCodes error -match glob -result {*no device of 'hf_stage' matches*}
+
+# ------------------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------------------
 
