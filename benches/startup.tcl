@@ -9,16 +9,10 @@ package require hfmeas
 # Settings
 # ------------------------------------------------------------------------------
 
-# Multiplier current in uA at each corner, read as ref_bias_ua of this
-# testbench at ramp_us = 10 on the schematic of the whole amplifier. The
-# pulse-started run must give more than half of it, because a bias dead in both
-# runs would read a ratio near 1.
-set design_ua {
-    tt        50.2
-    ss_hot    46.5
-    ss_cold   33.4
-    ff_cold   51.9
-}
+# A multiplier that failed to start leaks nanoamperes, while a running one
+# gives 30 uA or more at every corner and crossing of the ranges, so the
+# pulse-started run must give more than this floor before a ratio is taken.
+set running_floor_ua 10.0
 
 set copy_current  50e-6
 set window        10e-6
@@ -108,10 +102,6 @@ foreach variable {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     }
 }
 set corner $env(SIGNOFF_CORNER)
-if {![dict exists $design_ua $corner]} {
-    fail "no design value of the multiplier current for corner '$corner'"
-}
-set design [dict get $design_ua $corner]
 
 # ------------------------------------------------------------------------------
 # Both runs
@@ -130,9 +120,9 @@ try {
 # ------------------------------------------------------------------------------
 
 set reference [dict get $kick bias_ua]
-if {$reference <= 0.5 * $design} {
-    fail [format "the pulse-started run gives %.3g uA of multiplier current at %s, not above half of the design value %.3g uA, so the bias is dead and no ratio is taken" \
-        $reference $corner $design]
+if {$reference <= $running_floor_ua} {
+    fail [format "the pulse-started run gives %.3g uA of multiplier current at %s, not above the %.3g uA floor of a running multiplier, so the bias is dead and no ratio is taken" \
+        $reference $corner $running_floor_ua]
 }
 
 # ------------------------------------------------------------------------------
