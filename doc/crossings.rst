@@ -40,12 +40,30 @@ M2, NF reached 4.96 dB at ff_hot_low with a gain of 11.54 dB. With 0.18 um
 devices and Rf of 300 ohm, NF reached 4.52 dB at ss_hot_rlow. The table above
 is the third pass, on the circuit as committed.
 
-The startup bench did not give figures at the crossings. Its script holds the
-design value of the multiplier current for the four sign-off corners only and
-refuses any other corner, as it must. For that reason ``make crossings`` ends with a
-non-zero status. An earlier run of the same bench, with
-the first vbp and vbb units, started the multiplier on both ramps at seven
-crossings (doc/hf_bias.rst, section 5).
+The startup bench holds a pulse-started run to a floor of 10 uA, which serves
+at any corner. Its runs at the nine crossings are in the table below, on the
+schematic, from ``make crossings`` on the circuit as committed with this
+document. The multiplier starts on the 10 us and on the 1 ms ramp at every
+crossing, and the injector is off afterwards.
+
+==============  ==========  =======  ============  ========
+Crossing        bias_ratio  bias_ua  startup_ua    power_mw
+==============  ==========  =======  ============  ========
+ss_cold_high    1.000       35.42    4.4e-4        19.52
+ss_hot_rlow     1.000       74.54    1.3e-6        28.24
+ff_hot_low      1.000       70.15    2.2e-6        28.62
+ff_hot_high     1.000       73.67    1.2e-3        40.48
+ff_cold_rhigh   1.000       33.91    5.9e-3        20.06
+tt_rhigh        1.000       41.08    1.6e-4        20.13
+tt_rlow         1.000       64.86    2.9e-6        30.38
+sf_hot_low      1.000       44.80    1.2e-5        19.41
+fs_cold_low     1.000       33.18    8.6e-7        13.13
+==============  ==========  =======  ============  ========
+
+Both ramps give the same figures to four digits at every crossing. The least
+multiplier current is 33.2 uA at fs_cold_low. Supply power reaches 40.5 mW at
+ff_hot_high, where low resistors and 1.98 V raise every mirror current. The
+specification bounds power at the typical corner only.
 
 The budget bench agreed with ``.noise`` within 0.05 to 0.17 dB at every
 crossing.

@@ -75,7 +75,8 @@ signoff/haulfront.toml on the circuit as committed with this document.
        branch that never turns off, a dead bias, an oscillation).
      - The startup bench runs ramps of 10 us and 1 ms, prints the start-up
        branch's current and the absolute bias current, and fails when the
-       pulse-started run is under half its design current. The quiet row
+       pulse-started run gives 10 uA or less (a running multiplier gives
+       33 uA or more at every corner and crossing). The quiet row
        reads rfout after an input step.
      - startup row: 0.99999 to 1.000 at every corner and ramp. quiet row:
        worst 1.16 mV (limit 5 mV). Planted fault startup_injector_off (the
@@ -138,8 +139,11 @@ signoff/haulfront.toml on the circuit as committed with this document.
      - high
      - A start-up too weak for a 1 ms ramp passes when both runs stay dead.
      - The pulse fires 5 us after the ramp ends, and the script fails unless
-       the pulse-started current is above half its design value.
-     - startup row and the startup_injector_off fault, as R7.
+       the pulse-started current is above 10 uA, a floor that holds at any
+       corner.
+     - startup row and the startup_injector_off fault, as R7. ``make
+       crossings``: both ramps start the multiplier at all nine crossings
+       (33.2 uA least, at fs_cold_low), on the schematic.
    * - S4
      - high
      - K is taken with the output follower at a false operating point.

@@ -113,9 +113,10 @@ startup_ua  injector current of the ramp run after start-up
 power_mw    vdd times the mean supply current of the ramp run, whole amplifier
 =========== ========================================================================
 
-The script fails unless ref_bias_ua is above half of the design value of its
-corner (50.2, 46.5, 33.4 and 51.9 uA at tt, ss_hot, ss_cold and ff_cold), so a
-bias dead in both runs cannot read a ratio near 1. A start-up injector that
+The script fails unless ref_bias_ua is above 10 uA. A multiplier that did not
+start leaks nanoamperes, while a running one gives 33 uA or more at every
+sign-off corner and at each of the nine crossings (doc/crossings.rst), so a
+bias dead in both runs cannot read a ratio near 1 at any corner. A start-up injector that
 never turns off still reads a ratio of 1, and is seen in startup_ua instead.
 
 The results below were taken on the schematic of the whole amplifier with
