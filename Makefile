@@ -4,15 +4,39 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup signoff test tcltest pending crossings clean
+.PHONY: all setup layout signoff test tcltest pending crossings stress clean
 
 all: setup signoff
 
 setup:
 	scripts/setup.sh
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS  := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+# Magic keeps running after an error in a script, so the GDS is removed first
+# and its absence, or an error line in the log, fails the rule.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || true
+	@if [ ! -s $@ ] || grep -q '^layout error' build/layout/$*.log; then \
+	    grep -i 'error' build/layout/$*.log >&2; \
+	    echo "layout: $* failed, see build/layout/$*.log" >&2; exit 1; \
+	fi
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
 # every configuration, whole
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -28,6 +52,10 @@ test: tcltest pending signoff
 # outside CI, results in build/crossings.txt
 crossings: setup
 	scripts/crossings.sh
+
+# outside CI, operating point with the drawn diffusion lengths
+stress: setup layout
+	tclsh scripts/stress.tcl | tee build/stress.txt
 
 clean:
 	rm -rf build
