@@ -36,6 +36,14 @@ set device_k    [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set frequency   0.9e9
 set source_ohm  50.0
 set load_ohm    1000.0
+set band_low    0.4e9
+set band_high   1.0e9
+set band_points 61
+
+# Gate poly sheet and poly contact resistance, from the kit's Magic
+# extraction rules, and one contact at each contacted finger end.
+set poly_ohm_square 48.2
+set contact_ohm     152.0
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -172,7 +180,8 @@ set classes {
 
 set devices {}
 foreach {class block pins} $classes {
-    if {[catch {hfmeas::netlist::devices $netlist $block $pins} names]} {
+    set schematic [file join [pwd] ip $block.spice]
+    if {[catch {hfmeas::netlist::checked $netlist $schematic $block $pins} names]} {
         Fail "$class: $names"
     }
     if {[llength $names] == 0} {
@@ -190,10 +199,16 @@ foreach {class block pins} $classes {
         if {[string index [dict get $element name] 0] eq "x"} {
             append path ".m$model"
         }
+        # Extraction writes the diffusions in either order, so each device
+        # is turned to put its class's drain net first.
+        set nets [dict get $element nets]
+        if {[lindex $nets 0] ne [dict get $pins d]} {
+            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        }
         set key "${class}_$index"
         dict set devices $key [dict create class $class block $block path $path \
             model $model params [dict get $element params] \
-            nodes [lmap net [dict get $element nets] {Node $block $net}]]
+            nodes [lmap net $nets {Node $block $net}]]
         incr index
     }
 }
@@ -221,6 +236,9 @@ foreach element [dict get [dict get $cells hf_match] elements] {
     set path "xdut.[dict get [dict get $cells hf_match] instance].[dict get $element name]"
     if {[string match r* [dict get $element name]]} {
         lappend feedback [list "@r.$path\[resistance\]"]
+    } elseif {[regexp {res_high_po_[0-9]p[0-9]+$} $model]} {
+        # the kit's fixed-width cells wrap the resistor once more
+        lappend feedback [list "@r.$path.x0.rhead\[resistance\]" "@r.$path.x0.rbody\[resistance\]"]
     } elseif {[string match *res_high_po* $model]} {
         lappend feedback [list "@r.$path.rhead\[resistance\]" "@r.$path.rbody\[resistance\]"]
     } elseif {[string match *res* $model]} {
@@ -268,6 +286,29 @@ proc Plot {file} {
     global folder
     if {[catch {hfmeas::raw::plot [hfmeas::raw::read [file join $folder $file]] *} plot]} {
         Fail $plot
+    }
+    return $plot
+}
+
+# ngspice drops a control line of some 16,000 characters without a word, so
+# long lists of vectors are written 100 to a raw file.
+proc Writes {stem names} {
+    set lines {}
+    set index 0
+    for {set first 0} {$first < [llength $names]} {incr first 100} {
+        lappend lines "write ${stem}_$index.raw [join [lrange $names $first [expr {$first + 99}]]]"
+        incr index
+    }
+    return $lines
+}
+
+proc Merged {stem names} {
+    set plot [Plot ${stem}_0.raw]
+    set count [expr {([llength $names] + 99) / 100}]
+    for {set index 1} {$index < $count} {incr index} {
+        set part [Plot ${stem}_$index.raw]
+        dict set plot data  [dict merge [dict get $plot data] [dict get $part data]]
+        dict set plot names [concat [dict get $plot names] [dict get $part names]]
     }
     return $plot
 }
@@ -336,7 +377,8 @@ foreach part $feedback {
     lappend saved rf_$index
     incr index
 }
-lappend control "write op.raw [join $saved]"
+lappend control {*}[Writes op $saved]
+set op_names $saved
 
 # signal at 900 MHz
 lappend control \
@@ -355,6 +397,9 @@ set lines [dict create \
     g4    "v([lindex $m4_nodes 1],[Node hf_outbuf z])" \
     g5    [Voltage [lindex $m5_nodes 1]]]
 lappend control \
+    "noise v(rfout) Vs lin $band_points $band_low $band_high 1" \
+    "setplot noise1" \
+    "write band.raw all" \
     "noise v(rfout) Vs lin 1 $frequency $frequency 1" \
     "write noise.raw inoise_spectrum onoise_spectrum"
 dict for {line output} $lines {
@@ -366,7 +411,7 @@ lappend control ".endc" ".end"
 
 Run amplifier "[Bench {haulfront noise budget, amplifier}][join $control \n]\n"
 
-set op [Plot op.raw]
+set op [Merged op $op_names]
 
 # sums and terminal voltages
 
@@ -429,7 +474,7 @@ dict for {signature group} $groups {
     dict set groups $signature index $index
     incr index
 }
-lappend control "write gamma_op.raw [join $saved]"
+lappend control {*}[Writes gamma_op $saved]
 dict for {signature group} $groups {
     set index [dict get $group index]
     lappend control \
@@ -441,7 +486,7 @@ Run gamma [join [concat {{haulfront noise budget, one device at a time}} \
     [list ".include $header"] {""} $circuit {""} $control] \n]\n
 
 # gamma per group
-set gamma_op [Plot gamma_op.raw]
+set gamma_op [Merged gamma_op $saved]
 dict for {signature group} $groups {
     set index   [dict get $group index]
     set density [Value [Plot gamma_$index.raw] onoise_spectrum]
@@ -571,6 +616,107 @@ if {[catch {hfmeas::nf_db [Value [Plot noise.raw] inoise_spectrum] $source_ohm} 
 }
 
 # ------------------------------------------------------------------------------
+# Gate resistance
+# ------------------------------------------------------------------------------
+
+# Capacitance-only extraction leaves the gate poly out, so each wide device's
+# gate resistance is taken from the finger width, finger count and contacted
+# ends that its layout script prints, and its noise is added to .noise here.
+# A voltage 4kT Rg at the gate gives gm Rg / gamma times the channel noise that
+# the device already puts at the output.
+set gate_names {
+    m1    {hf_match  xm1}
+    mp    {hf_match  xmp}
+    m2    {hf_cancel xm2}
+    m3    {hf_cancel xm3}
+    bleed {hf_cancel xmb}
+    m4    {hf_outbuf xm4}
+    m5    {hf_outbuf xm5}
+}
+
+proc Drawn {block} {
+    set path [file join [pwd] build layout $block.log]
+    if {![file isfile $path]} {
+        Fail "no layout log $path, so the gate resistance of $block is unknown (run make layout)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set drawn [dict create]
+    foreach line [split $text \n] {
+        if {![string match "gate *" $line]} {
+            continue
+        }
+        if {![regexp {^gate (\S+) fingers (\d+) width_um (\S+) length_um (\S+) ends ([12])$} \
+                [string trim $line] -> name fingers width length ends]
+                || ![string is double -strict $width] || ![string is double -strict $length]} {
+            Fail "$path: unreadable line '$line'"
+        }
+        dict set drawn [string tolower $name] [list $fingers $width $length $ends]
+    }
+    return $drawn
+}
+
+proc GateOhm {fingers width length ends} {
+    global poly_ohm_square contact_ohm
+    set squares [expr {$width / $length}]
+    if {$ends == 2} {
+        set finger [expr {$poly_ohm_square * $squares / 12.0 + $contact_ohm / 2.0}]
+    } else {
+        set finger [expr {$poly_ohm_square * $squares / 3.0 + $contact_ohm}]
+    }
+    return [expr {$finger / $fingers}]
+}
+
+set gate_ohm [dict create]
+dict for {class place} $gate_names {
+    lassign $place block name
+    set drawn [Drawn $block]
+    if {![dict exists $drawn $name]} {
+        Fail "the layout log of $block prints no gate line for $name"
+    }
+    lassign [dict get $drawn $name] fingers width length ends
+    set total 0.0
+    foreach key [Members $class] {
+        set params [dict get [dict get $devices $key] params]
+        if {![regexp -nocase {(?:^|\s)w=(\S+)} $params -> w]
+                || [catch {hfmeas::netlist::Microns $w $key} w]} {
+            Fail "$class: no width in '$params'"
+        }
+        set count 1.0
+        regexp -nocase {(?:^|\s)m=(\S+)} $params -> count
+        set total [expr {$total + $count * $w}]
+    }
+    if {abs($fingers * $width - $total) > 0.01 * $total} {
+        Fail "$name in the layout log has $fingers fingers of $width um, against $total um in the netlist"
+    }
+    dict set gate_ohm $class [GateOhm $fingers $width $length $ends]
+}
+
+# output noise of each class over the band
+set band [Plot band.raw]
+set inputs  [hfmeas::raw::vector $band inoise_spectrum]
+set outputs [hfmeas::raw::vector $band onoise_spectrum]
+set added [lrepeat [llength $inputs] 0.0]
+dict for {class ohm} $gate_ohm {
+    set weight [expr {[Sum $class gm] * $ohm / [Gamma $class]}]
+    foreach key [Members $class] {
+        set vector [string tolower "onoise.m.[dict get [dict get $devices $key] path]"]
+        if {[catch {hfmeas::raw::vector $band $vector} spectrum]} {
+            Fail $spectrum
+        }
+        set added [lmap sum $added density $spectrum {expr {$sum + $weight * $density ** 2}}]
+    }
+}
+set nf_band {}
+set nf_gate {}
+foreach input $inputs output $outputs extra $added {
+    set gain2 [expr {($output / $input) ** 2}]
+    lappend nf_band [hfmeas::nf_db $input $source_ohm]
+    lappend nf_gate [hfmeas::nf_db [expr {sqrt($input ** 2 + $extra / $gain2)}] $source_ohm]
+}
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -612,6 +758,13 @@ foreach key [Members m2] {
     lappend margins [expr {[Terminal $key d] - [Terminal $key s] - [Value $op ${key}_vdsat]}]
 }
 lappend figures m2_margin_v [lindex [hfmeas::worst min $margins] 0]
+
+lappend figures \
+    nf_band_max_db [lindex [hfmeas::worst max $nf_band] 0] \
+    nf_gate_max_db [lindex [hfmeas::worst max $nf_gate] 0]
+dict for {class ohm} $gate_ohm {
+    lappend figures rg_${class}_ohm $ohm
+}
 
 foreach {name value} $figures {
     if {![hfmeas::is_finite $value]} {

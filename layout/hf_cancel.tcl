@@ -534,6 +534,22 @@ proc draw_block {} {
     puts "centroid M2 [centroid $m2_centres]"
     puts "centroid M3 [centroid $m3_centres]"
 
+    # Diffusion lengths as drawn. The generator ends a strip 0.77 um beyond
+    # the centres of its outer gates. M2's strips carry 39 fingers with the
+    # dummies at positions 1 and 39.
+    set edge2 [expr {(0.77 - 0.18) / 2.0}]
+    for {set n 1} {$n <= 74} {incr n} {
+        set k [expr {$n <= 37 ? $n + 1 : $n - 36}]
+        puts [format "diffusion XM2_%d sa %.3f sb %.3f sd 0" $n \
+            [expr {$edge2 + ($k - 1) * $pitch2}] [expr {$edge2 + (39 - $k) * $pitch2}]]
+    }
+    set edge3 [expr {(0.77 - 0.15) / 2.0}]
+    for {set k 1} {$k <= 7} {incr k} {
+        puts [format "diffusion XM3_%d sa %.3f sb %.3f sd 0" $k \
+            [expr {$edge3 + ($k - 1) * $pitch3}] [expr {$edge3 + (7 - $k) * $pitch3}]]
+    }
+    puts "diffusion XMb sa 0.29 sb 0.29 sd 0.29"
+
     select top cell
     lassign [box values] x1 y1 x2 y2
     set width  [expr {($x2 - $x1) / 200.0}]

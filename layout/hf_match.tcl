@@ -156,18 +156,34 @@ proc draw_block {} {
     set bottom    [expr {$m1_cy - 3.0}]
 
     # At l 0.18 the generator contacts the fingers at alternate ends (even
-    # fingers at the top, odd at the bottom). A poly bar across each end joins
-    # every active finger to its neighbours' contacts, so each gate is fed from
-    # both ends. The bars stop 0.225 um short of the dummies.
+    # fingers at the top, odd at the bottom). A poly bar across each end, with
+    # a contact on every open finger end, gives each gate its own contact at
+    # both ends, as M2's straps do. The bars stop 0.225 um short of the dummies.
     rect poly [expr {[lindex $finger 2] - 0.165}] [expr {$top + 0.11}] \
         [expr {[lindex $finger 23] + 0.09}] [expr {$top + 0.44}]
     rect poly [expr {[lindex $finger 2] - 0.09}] [expr {$bottom - 0.44}] \
         [expr {[lindex $finger 23] + 0.165}] [expr {$bottom - 0.11}]
+    rect li [expr {[lindex $finger 2] - 0.165}] [expr {$top + 0.19}] \
+        [expr {[lindex $finger 23] + 0.115}] [expr {$top + 0.36}]
+    rect li [expr {[lindex $finger 2] - 0.115}] [expr {$bottom - 0.36}] \
+        [expr {[lindex $finger 23] + 0.165}] [expr {$bottom - 0.19}]
+    for {set i 3} {$i <= 23} {incr i 2} {
+        set x [lindex $finger $i]
+        if {$i == 23} {set x [expr {$x - 0.05}]}
+        rect pc    [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
+        rect viali [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
+    }
+    for {set i 2} {$i <= 22} {incr i 2} {
+        set x [lindex $finger $i]
+        if {$i == 2} {set x [expr {$x + 0.05}]}
+        rect pc    [expr {$x - 0.085}] [expr {$bottom - 0.36}] [expr {$x + 0.085}] [expr {$bottom - 0.19}]
+        rect viali [expr {$x - 0.085}] [expr {$bottom - 0.36}] [expr {$x + 0.085}] [expr {$bottom - 0.19}]
+    }
 
     # gate bars on metal1 and metal2
     rect metal1 [expr {[lindex $finger 2] - 0.2}] [expr {$top + 0.16}] \
-        [expr {[lindex $finger 22] + 0.2}] [expr {$top + 0.42}]
-    rect metal1 [expr {[lindex $finger 3] - 0.2}] [expr {$bottom - 0.42}] \
+        [expr {[lindex $finger 23] + 0.095}] [expr {$top + 0.42}]
+    rect metal1 [expr {[lindex $finger 2] - 0.095}] [expr {$bottom - 0.42}] \
         [expr {[lindex $finger 23] + 0.2}] [expr {$bottom - 0.16}]
     for {set i 2} {$i <= 22} {incr i 2} {
         set x [lindex $finger $i]
@@ -336,6 +352,12 @@ proc draw_block {} {
     puts "gate XM1 fingers 22 width_um 6 length_um 0.18 ends 2"
     puts "gate XMp fingers 48 width_um 5 length_um 0.5 ends 2"
     puts "pitch XM1 $pitch_m1"
+
+    # Diffusion lengths as drawn. The generator ends a strip 0.295 um beyond
+    # its outer gate edges, and M1's dummies add one pitch on each side.
+    puts [format "diffusion XM1 sa %.3f sb %.3f sd %.3f" [expr {0.295 + $pitch_m1}] \
+        [expr {0.295 + $pitch_m1}] [expr {$pitch_m1 - 0.18}]]
+    puts "diffusion XMp sa 0.29 sb 0.29 sd 0.29"
 
     select top cell
     lassign [box values] x0 y0 x1 y1
