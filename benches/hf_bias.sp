@@ -1,0 +1,52 @@
+hf_bias start-up injector release on a supply ramp
+* ------------------------------------------------------------------------------
+* hf_bias.sp   Start-up injector current after a supply ramp
+* ------------------------------------------------------------------------------
+
+.include ip/hf_bias.spice
+
+.param ramp_us = 10
+
+vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+xdut    vbp vbb vb4 vbn vdd 0 hf_bias
+
+* ------------------------------------------------------------------------------
+* Reference loads, as the blocks filter them
+* ------------------------------------------------------------------------------
+
+* vbp into Mp's gate filter in hf_match
+xrgp    vbp gp 0        sky130_fd_pr__res_high_po w=0.69 l=40
+xcgp    gp vdd          sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vbb into the bleed's gate filter in hf_cancel
+xrgb    vbb gb 0        sky130_fd_pr__res_high_po w=0.69 l=40
+xcgb    gb vdd          sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vb4 into M4's bias return and coupling capacitor, z taken as ground
+xrb4    vb4 g4 0        sky130_fd_pr__res_high_po w=0.69 l=40
+xcc4    0 g4            sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vbn into M5's gate filter
+xrg5    vbn g5 0        sky130_fd_pr__res_high_po w=0.69 l=40
+xcg5    g5 0            sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ------------------------------------------------------------------------------
+* Copy of Rs
+* ------------------------------------------------------------------------------
+
+* The post script reads Rs, and Rb of the same size, from this copy at the
+* corner's process and temperature. Its size must follow XRS and XRB.
+xcopy   copy 0 0        sky130_fd_pr__res_high_po w=1.41 l=6.545
+icopy   0 copy 50u
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set filetype = ascii
+save v(vdd) v(copy) v(xdut.tail) v(xdut.kick) v(xdut.ngate) v(xdut.sense)
+tran 20n 50u 0 50n
+write hf_bias_ramp.raw
+.endc
+.end

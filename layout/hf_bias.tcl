@@ -1,0 +1,536 @@
+# ------------------------------------------------------------------------------
+# hf_bias.tcl   Layout of the bias generator and references
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+# Coordinates are in um and go to Magic's internal grid of 5 nm.
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+}
+
+# One generator cell, moved so that its bounding box is centred on x y. The
+# kit's MOS and resistor generators draw about the cell origin, so the origin
+# lands on x y.
+proc place {name generator x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    if {[instance list celldef $name] eq ""} {
+        error "generator $generator drew no cell $name"
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $x] - ($x2 - $x1) / 2}] [expr {[grid $y] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Device geometry
+# ------------------------------------------------------------------------------
+
+# Generator offsets, in um: gate head centre beyond the diffusion edge, and the
+# guard ring contact centre beyond the diffusion edge and the outer column.
+set head_offset  {n 0.275 p 0.32}
+set guard_offset {n 0.785 p 0.83}
+set guard_side   0.57
+set well_margin  0.35
+
+# A MOS device as a dictionary. Poly contacts stay at both finger ends
+# (min_allc 0), which the generator would otherwise alternate below l = 0.26 um.
+proc mos {name type x y w l fingers {rows 1} {min_effl 0.185}} {
+    global head_offset
+    set generator [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
+    place $name $generator $x $y w $w l $l nf $fingers m $rows guard 1 \
+        min_allc 0 min_effl $min_effl
+    set head  [dict get $head_offset $type]
+    set pitch [expr {max($l, $min_effl) + 0.29}]
+    if {$fingers == 1} {
+        set pitch [expr {$l + 0.29}]
+    }
+    # rows sit a head contact and a poly space apart
+    set row_pitch [expr {$w + 2.0 * $head + 0.33 + 0.21}]
+    return [dict create name $name type $type x $x y $y w $w l $l fingers $fingers \
+        rows $rows pitch $pitch head $head row_pitch $row_pitch]
+}
+
+proc column {dev k} {
+    dict with dev {}
+    return [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+}
+
+proc finger {dev j} {
+    dict with dev {}
+    return [expr {$x + ($j + 0.5 - $fingers / 2.0) * $pitch}]
+}
+
+proc row_y {dev r} {
+    dict with dev {}
+    return [expr {$y + ($r - ($rows - 1) / 2.0) * $row_pitch}]
+}
+
+# Half-sizes of the generated cells, used only to line up the rows.
+proc mos_size {type w l fingers {rows 1} {min_effl 0.185}} {
+    global head_offset guard_offset guard_side well_margin
+    set head  [dict get $head_offset $type]
+    set pitch [expr {$fingers == 1 ? $l + 0.29 : max($l, $min_effl) + 0.29}]
+    set row_pitch [expr {$w + 2.0 * $head + 0.54}]
+    return [list [expr {$fingers / 2.0 * $pitch + $guard_side + $well_margin}] \
+        [expr {($rows - 1) / 2.0 * $row_pitch + $w / 2.0 + [dict get $guard_offset $type] + $well_margin}]]
+}
+
+proc res_size {l} {
+    return [list 1.535 [expr {$l / 2.0 + 2.6475 + 0.35}]]
+}
+
+# ------------------------------------------------------------------------------
+# Routing channel
+# ------------------------------------------------------------------------------
+
+# Every net runs as a metal 4 bus through the channel between the two rows.
+# Devices reach it by metal 3 stubs, top-row stubs from above and bottom-row
+# stubs from below, so a stub crosses other buses and other nets' metal 2
+# without a contact.
+set stubs {}
+
+proc bus_y {net} {
+    global buses channel_y
+    set index [lsearch -exact $buses $net]
+    if {$index < 0} {
+        error "no bus for net $net"
+    }
+    return [expr {$channel_y + $index * 1.0}]
+}
+
+# Via 2 over every band (y1 y2 on metal 2) of the net, metal 3 to the bus.
+proc stub {net x bands side} {
+    global stubs
+    set bus [bus_y $net]
+    set lows  [lmap {y1 y2} $bands {set y1}]
+    set highs [lmap {y1 y2} $bands {set y2}]
+    if {$side eq "top"} {
+        set y1 [expr {$bus - 0.25}]
+        set y2 [tcl::mathfunc::max {*}$highs]
+    } else {
+        set y1 [tcl::mathfunc::min {*}$lows]
+        set y2 [expr {$bus + 0.25}]
+    }
+    rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    foreach {b1 b2} $bands {
+        if {$b2 - $b1 < 0.38} {
+            error "band $b1 .. $b2 of $net is too narrow for via 2"
+        }
+        rect via2 [expr {$x - 0.14}] [expr {$b1 + 0.05}] [expr {$x + 0.14}] [expr {$b2 - 0.05}]
+    }
+    rect via3 [expr {$x - 0.16}] [expr {$bus - 0.16}] [expr {$x + 0.16}] [expr {$bus + 0.16}]
+    lappend stubs [list $net $x $y1 $y2]
+}
+
+# Stubs of different nets must keep 0.3 um of metal 3 between them.
+proc check_stubs {} {
+    global stubs
+    set count [llength $stubs]
+    set clashes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $stubs $i] net_a xa a1 a2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $stubs $j] net_b xb b1 b2
+            if {$net_a ne $net_b && abs($xa - $xb) < 0.8 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
+                lappend clashes [format "%s at %.2f and %s at %.2f" $net_a $xa $net_b $xb]
+            }
+        }
+    }
+    if {[llength $clashes] > 0} {
+        error "stubs collide: [join $clashes {, }]"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# MOS wiring
+# ------------------------------------------------------------------------------
+
+# Options:
+#   -a {net columns}   strap over the upper half of each row
+#   -b {net columns}   strap over the lower half of each row
+#   -gate {net fingers}
+#   -ring {columns}    outer columns tied to the guard ring (body at source)
+#   -dummy {{finger column} ...}  dummy gates tied to an outer column
+#   -stubs {net offset ...}
+proc wire {dev side args} {
+    set options [dict merge {-a {} -b {} -gate {} -ring {} -dummy {} -stubs {}} $args]
+    dict with dev {}
+    set bands [dict create]
+    set xs [lmap {net offset} [dict get $options -stubs] {expr {$x + $offset}}]
+    set stub_lo [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set stub_hi [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    set inner [expr {$w >= 2 ? $w / 2.0 - 0.1 : $w / 2.0}]
+    set ring_y [expr {$w / 2.0 + ($type eq "n" ? 0.785 : 0.83)}]
+    set half_bar [expr {max(0.185, ($l - 0.04) / 2.0)}]
+
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [row_y $dev $r]
+
+        # source and drain straps
+        foreach key {-a -b} sign {1 -1} {
+            set spec [dict get $options $key]
+            if {$spec eq ""} {
+                continue
+            }
+            lassign $spec net columns
+            set y1 [expr {$yr + $sign * 0.07}]
+            set y2 [expr {$yr + $sign * $inner}]
+            set b1 [expr {min($y1, $y2)}]
+            set b2 [expr {max($y1, $y2)}]
+            set cx [lmap k $columns {column $dev $k}]
+            foreach cxk $cx {
+                rect metal1 [expr {$cxk - 0.13}] [expr {$b1 + 0.025}] [expr {$cxk + 0.13}] [expr {$b2 - 0.025}]
+                rect via1   [expr {$cxk - 0.13}] [expr {$b1 + 0.085}] [expr {$cxk + 0.13}] [expr {$b2 - 0.085}]
+            }
+            rect metal2 [expr {min([tcl::mathfunc::min {*}$cx] - 0.2, $stub_lo)}] $b1 \
+                [expr {max([tcl::mathfunc::max {*}$cx] + 0.2, $stub_hi)}] $b2
+            dict lappend bands $net $b1 $b2
+        }
+
+        # gate bars at both finger ends
+        set gate [dict get $options -gate]
+        if {$gate ne ""} {
+            lassign $gate net fingers_on
+            set gate_xs [lmap {n offset} [dict get $options -stubs] {
+                if {$n ne $net} continue
+                expr {$x + $offset}
+            }]
+            set left  [expr {[finger $dev [lindex $fingers_on 0]] - $half_bar}]
+            set right [expr {[finger $dev [lindex $fingers_on end]] + $half_bar}]
+            foreach end {1 -1} {
+                # between two rows one bar covers both heads
+                if {$end == -1 && $r > 0} {
+                    continue
+                }
+                set y1 [expr {$yr + $end * ($w / 2.0 + $head - 0.115)}]
+                set y2 [expr {$yr + $end * ($w / 2.0 + $head + 0.375)}]
+                if {$end == 1 && $r < $rows - 1} {
+                    set y2 [expr {[row_y $dev [expr {$r + 1}]] - $w / 2.0 - $head + 0.115}]
+                }
+                set b1 [expr {min($y1, $y2)}]
+                set b2 [expr {max($y1, $y2)}]
+                set middle [expr {($b1 + $b2) / 2.0}]
+                rect metal1 $left $b1 $right $b2
+                rect via1 [expr {$left + 0.055}] [expr {$middle - 0.13}] [expr {$right - 0.055}] [expr {$middle + 0.13}]
+                set m_lo [expr {min($left, [tcl::mathfunc::min {*}$gate_xs] - 0.3)}]
+                set m_hi [expr {max($right, [tcl::mathfunc::max {*}$gate_xs] + 0.3)}]
+                rect metal2 $m_lo $b1 $m_hi $b2
+                dict lappend bands $net $b1 $b2
+            }
+        }
+
+        # outer columns to the guard ring
+        foreach k [dict get $options -ring] {
+            set cx [column $dev $k]
+            set gx [expr {$k == 0 ? $cx - 0.57 : $cx + 0.57}]
+            rect locali $cx [expr {$yr - 0.2}] $gx [expr {$yr + 0.2}]
+        }
+
+        # dummy gates to their outer column, at both ends
+        foreach pair [dict get $options -dummy] {
+            lassign $pair j k
+            set cx [column $dev $k]
+            set fx [finger $dev $j]
+            foreach end {1 -1} {
+                set y1 [expr {$yr + $end * ($w / 2.0 - 0.1)}]
+                set y2 [expr {$yr + $end * ($w / 2.0 + $head + 0.085)}]
+                rect locali [expr {min($cx - 0.085, $fx)}] $y1 [expr {max($cx + 0.085, $fx)}] $y2
+                set y1 [expr {$yr + $end * ($w / 2.0 + $head - 0.115)}]
+                set y2 [expr {$yr + $end * ($w / 2.0 + $head + 0.375)}]
+                rect metal1 [expr {$fx - 0.145}] $y1 [expr {$fx + 0.145}] $y2
+            }
+        }
+    }
+
+    foreach {net offset} [dict get $options -stubs] {
+        if {![dict exists $bands $net]} {
+            error "[dict get $dev name]: no band of net $net"
+        }
+        stub $net [expr {$x + $offset}] [dict get $bands $net] $side
+    }
+}
+
+# Resistor ends through a metal 2 jog to stubs beside the contact.
+proc resistor {name x y l side top_net top_offset bottom_net bottom_offset} {
+    place $name sky130_fd_pr__res_high_po_1p41 $x $y l $l
+    foreach sign {1 -1} net [list $top_net $bottom_net] offset [list $top_offset $bottom_offset] {
+        set yc [expr {$y + $sign * ($l / 2.0 + 1.0)}]
+        set sx [expr {$x + $offset}]
+        rect via1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] [expr {$yc + 0.3}]
+        rect metal2 [expr {min($x - 0.2, $sx - 0.3)}] [expr {$yc - 0.4}] [expr {max($x + 0.2, $sx + 0.3)}] [expr {$yc + 0.4}]
+        stub $net $sx [list [expr {$yc - 0.4}] [expr {$yc + 0.4}]] $side
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Deep n-well pocket
+# ------------------------------------------------------------------------------
+
+# dnwell over the box, n-well ring 0.4 um outside and 1.03 um inside its edge,
+# and an n-tap ring with local interconnect 0.3 um inside the edge.
+proc pocket {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    set out 0.4
+    set in  1.03
+    rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}]
+    rect nwell [expr {$x2 - $in}]  [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]
+    rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y1 + $in}]
+    rect nwell [expr {$x1 - $out}] [expr {$y2 - $in}]  [expr {$x2 + $out}] [expr {$y2 + $out}]
+    set a [expr {$x1 + 0.3}]
+    set b [expr {$y1 + 0.3}]
+    set c [expr {$x2 - 0.3}]
+    set d [expr {$y2 - 0.3}]
+    foreach {u1 v1 u2 v2} [list $a $b $a $d  $c $b $c $d  $a $b $c $b  $a $d $c $d] {
+        rect nsd [expr {$u1 - 0.185}] [expr {$v1 - 0.185}] [expr {$u2 + 0.185}] [expr {$v2 + 0.185}]
+        rect locali [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+    foreach {u1 v1 u2 v2} [list $a [expr {$b + 0.4}] $a [expr {$d - 0.4}] \
+                                $c [expr {$b + 0.4}] $c [expr {$d - 0.4}] \
+                                [expr {$a + 0.4}] $b [expr {$c - 0.4}] $b \
+                                [expr {$a + 0.4}] $d [expr {$c - 0.4}] $d] {
+        rect nsc [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+    return [list $a $b $c $d]
+}
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+proc report_gate {device dev} {
+    dict with dev {}
+    puts [format "gate %s fingers %d width_um %g length_um %g ends 2" $device [expr {$fingers * $rows}] $w $l]
+}
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+proc draw {} {
+    global buses channel_y
+
+    load hf_bias -force
+    units internal
+    snap internal
+
+    # channel, bottom to top
+    set buses {vss level vb4 vbn bleed vbb vbp sink tail kick ngate sense pgate vdd}
+    set bottom_edge 27.0
+    set channel_y   [expr {$bottom_edge + 1.5}]
+    set top_edge    [expr {$channel_y + [llength $buses] + 0.5}]
+    set gap 0.6
+
+    # --------------------------------------------------------------------------
+    # Top row: the pfets in one n-well, then the resistors and the sink diode
+    # --------------------------------------------------------------------------
+
+    set cursor 0.5
+    set pfets {}
+    foreach {name w l fingers} {xs3 1 1 1  xs1 2 1 1  xm3 5 1 8  xm4 5 1 8  xm13 5 1 4
+                                xm9 5.015 1 16  xm11 5.09 1 20  xm6 5 0.5 2  xm8 5 0.5 2} {
+        lassign [mos_size p $w $l $fingers] half_w half_h
+        set x [expr {$cursor + $half_w}]
+        set y [expr {$top_edge + $half_h}]
+        dict set pfets $name [mos $name p $x $y $w $l $fingers]
+        set cursor [expr {$x + $half_w}]
+    }
+    set well_top [expr {$top_edge + [lindex [mos_size p 5 1 1] 1] * 2.0}]
+    rect nwell 0.5 $top_edge $cursor $well_top
+
+    # start-up: injector gated by sense, and the 3 uA copy that lifts sense
+    wire [dict get $pfets xs3] top -a {kick {0}} -b {vdd {1}} -gate {sense {0}} \
+        -ring {1} -stubs {kick -1.0 sense 0 vdd 1.0}
+    wire [dict get $pfets xs1] top -a {sense {0}} -b {vdd {1}} -gate {pgate {0}} \
+        -ring {1} -stubs {sense -1.0 pgate 0 vdd 1.0}
+
+    # multiplier pfets and mirrors, sources on the even columns
+    wire [dict get $pfets xm3] top -a {vdd {0 2 4 6 8}} -b {pgate {1 3 5 7}} \
+        -gate {pgate {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs {pgate -2.0 vdd 2.0}
+    wire [dict get $pfets xm4] top -a {vdd {0 2 4 6 8}} -b {ngate {1 3 5 7}} \
+        -gate {pgate {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs {ngate -3.0 pgate 0 vdd 3.0}
+    wire [dict get $pfets xm13] top -a {vdd {0 2 4}} -b {sink {1 3}} \
+        -gate {pgate {0 1 2 3}} -ring {0 4} -stubs {sink -1.6 pgate 0 vdd 1.6}
+    wire [dict get $pfets xm9] top -a {vdd {0 2 4 6 8 10 12 14 16}} -b {vbn {1 3 5 7 9 11 13 15}} \
+        -gate {pgate {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} -ring {0 16} \
+        -stubs {vbn -4.0 pgate 0 vdd 4.0}
+    wire [dict get $pfets xm11] top -a {vdd {0 2 4 6 8 10 12 14 16 18 20}} \
+        -b {vb4 {1 3 5 7 9 11 13 15 17 19}} \
+        -gate {pgate {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}} -ring {0 20} \
+        -stubs {vb4 -4.0 pgate 0 vdd 4.0}
+
+    # vbp and vbb units; the vbb unit's body is the shared n-well
+    wire [dict get $pfets xm6] top -a {vdd {0 2}} -b {vbp {1}} -gate {vbp {0 1}} \
+        -ring {0 2} -stubs {vbp -0.8 vdd 0.8}
+    wire [dict get $pfets xm8] top -a {bleed {0 2}} -b {vbb {1}} -gate {vbb {0 1}} \
+        -stubs {vbb -0.8 bleed 0.8}
+
+    # resistors, 1.79 kohm Rb and Rs and 1 kohm Rd
+    set cursor [expr {$cursor + 2.0}]
+    foreach {name l top_net bottom_net} {xrd 3.05 vdd bleed  xrs 6.545 kick ngate  xrb 6.545 tail vss} {
+        lassign [res_size $l] half_w half_h
+        set x [expr {$cursor + $half_w}]
+        resistor $name $x [expr {$top_edge + $half_h}] $l top $top_net -0.8 $bottom_net 0.8
+        set cursor [expr {$x + $half_w + $gap}]
+    }
+
+    # sink diode, two rows of four fingers
+    lassign [mos_size n 5 4 4 2] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xm14 [mos xm14 n $x [expr {$top_edge + $half_h}] 5 4 4 2]
+    wire $xm14 top -a {vss {0 2 4}} -b {sink {1 3}} -gate {sink {0 1 2 3}} -ring {0 4} \
+        -stubs {sink -3.0 vss 3.0}
+    set top_right [expr {$x + $half_w}]
+
+    # --------------------------------------------------------------------------
+    # Bottom row: multiplier nfets, start-up diode, references, output sinks
+    # --------------------------------------------------------------------------
+
+    set cursor 0.5
+    lassign [mos_size n 5 1 2] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xm1 [mos xm1 n $x [expr {$bottom_edge - $half_h}] 5 1 2]
+    wire $xm1 bottom -a {vss {0 2}} -b {ngate {1}} -gate {ngate {0 1}} -ring {0 2} \
+        -stubs {ngate -0.8 vss 0.8}
+    set cursor [expr {$x + $half_w + $gap}]
+
+    lassign [mos_size n 5 1 8] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xm2 [mos xm2 n $x [expr {$bottom_edge - $half_h}] 5 1 8]
+    wire $xm2 bottom -a {tail {0 2 4 6 8}} -b {pgate {1 3 5 7}} \
+        -gate {ngate {0 1 2 3 4 5 6 7}} -stubs {pgate -3.0 ngate 0 tail 3.0}
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # start-up diode: drain to the top gate head on metal 1, source to vss
+    lassign [mos_size n 0.5 8 1] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set y [expr {$bottom_edge - $half_h}]
+    set xs2 [mos xs2 n $x $y 0.5 8 1]
+    set drain  [column $xs2 0]
+    set source [column $xs2 1]
+    rect metal1 [expr {$drain - 0.115}] [expr {$y + 0.19}] [expr {$x - 3.9}] [expr {$y + 0.9}]
+    rect metal1 [expr {$x - 3.98}] [expr {$y + 0.41}] [expr {$x + 3.98}] [expr {$y + 0.9}]
+    rect via1   [expr {$x - 3.0}] [expr {$y + 0.525}] [expr {$x - 1.0}] [expr {$y + 0.785}]
+    rect metal2 [expr {$x - 3.1}] [expr {$y + 0.41}] [expr {$x - 0.9}] [expr {$y + 0.9}]
+    stub sense [expr {$x - 2.5}] [list [expr {$y + 0.41}] [expr {$y + 0.9}]] bottom
+    rect locali $source [expr {$y - 0.2}] [expr {$source + 0.57}] [expr {$y + 0.2}]
+    rect metal1 [expr {$source - 0.13}] [expr {$y - 0.19}] [expr {$source + 0.13}] [expr {$y + 0.19}]
+    rect via1   [expr {$source - 0.13}] [expr {$y - 0.13}] [expr {$source + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x + 2.7}] [expr {$y - 0.2}] [expr {$source + 0.2}] [expr {$y + 0.2}]
+    stub vss [expr {$x + 3.2}] [list [expr {$y - 0.2}] [expr {$y + 0.2}]] bottom
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # vbn reference: one finger of M5 between dummies tied to drain and source
+    lassign [mos_size n 5 0.5 3] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 3]
+    wire $xm10 bottom -a {vbn {0 1}} -b {vss {2 3}} -gate {vbn {1}} -ring {3} \
+        -dummy {{0 0} {2 3}} -stubs {vbn -0.8 vss 0.8}
+    set cursor [expr {$x + $half_w + 1.0}]
+
+    # vb4 replica: one finger of M4 between dummies, in its own pocket
+    set x [expr {$cursor + 3.395}]
+    set y [expr {$bottom_edge - 5.3}]
+    set xm12 [mos xm12 n $x $y 5 0.15 3 1 0.25]
+    set ring [pocket [expr {$x - 2.995}] [expr {$y - 4.9}] [expr {$x + 2.995}] [expr {$y + 4.9}]]
+    wire $xm12 bottom -a {vb4 {0 1}} -b {level {2 3}} -gate {vb4 {1}} -ring {3} \
+        -dummy {{0 0} {2 3}} -stubs {vb4 -0.8 level 0.8}
+    set tap_x [expr {$x + 2.2}]
+    set tap_y [lindex $ring 3]
+    rect mcon   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.085}]
+    rect metal1 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
+    rect via1   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.13}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.13}]
+    rect metal2 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
+    stub vdd $tap_x [list [expr {$tap_y - 0.2}] [expr {$tap_y + 0.2}]] bottom
+    set cursor [expr {$x + 3.395 + 1.0}]
+
+    # level resistor, 3.2 kohm
+    lassign [res_size 12.69] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    resistor xr4 $x [expr {$bottom_edge - $half_h}] 12.69 bottom level -0.8 vss 0.8
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # vbp and vbb sinks, four rows of eight fingers each
+    foreach {name drain} {xm5 vbp xm7 vbb} {
+        lassign [mos_size n 5.1 4 8 4] half_w half_h
+        set x [expr {$cursor + $half_w}]
+        set dev [mos $name n $x [expr {$bottom_edge - $half_h}] 5.1 4 8 4]
+        dict set sinks $name $dev
+        wire $dev bottom -a {vss {0 2 4 6 8}} -b [list $drain {1 3 5 7}] \
+            -gate {sink {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs [list $drain -4.0 sink 0 vss 4.0]
+        set cursor [expr {$x + $half_w + $gap}]
+    }
+    set bottom_right $cursor
+
+    # --------------------------------------------------------------------------
+    # Buses and labels
+    # --------------------------------------------------------------------------
+
+    check_stubs
+    set right [expr {max($top_right, $bottom_right) + 0.5}]
+    foreach net $buses {
+        set yb [bus_y $net]
+        rect metal4 0 [expr {$yb - 0.25}] $right [expr {$yb + 0.25}]
+        if {$net in {vbp vbb vb4 vbn vdd vss}} {
+            pin $net metal4 [expr {$right - 1.0}] [expr {$yb - 0.25}] $right [expr {$yb + 0.25}]
+        } else {
+            pin $net metal4 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]
+        }
+    }
+
+    # --------------------------------------------------------------------------
+    # Reports and output
+    # --------------------------------------------------------------------------
+
+    foreach {name dev} [list XM2 $xm2 XM3 [dict get $pfets xm3] XM4 [dict get $pfets xm4] \
+                             XM13 [dict get $pfets xm13] XM9 [dict get $pfets xm9] \
+                             XM11 [dict get $pfets xm11] XM14 $xm14 \
+                             XM5 [dict get $sinks xm5] XM7 [dict get $sinks xm7]] {
+        report_gate $name $dev
+    }
+    puts [format "pitch XM12 %.3f" [dict get $xm12 pitch]]
+    puts [format "pitch XM10 %.3f" [dict get $xm10 pitch]]
+
+    # Diffusion lengths as drawn. The generator ends a strip 0.29 um beyond
+    # its outer gate edges, and a dummy on each side adds one pitch.
+    foreach name {XM1 XM2 XM3 XM4 XM13 XM14 XM5 XM6 XM7 XM8 XM9 XM11} {
+        puts "diffusion $name sa 0.29 sb 0.29 sd 0.29"
+    }
+    foreach name {XS1 XS2 XS3} {
+        puts "diffusion $name sa 0.29 sb 0.29 sd 0"
+    }
+    foreach {name device} [list XM12 $xm12 XM10 $xm10] {
+        set end [expr {0.29 + [dict get $device pitch]}]
+        puts [format "diffusion %s sa %.3f sb %.3f sd 0" $name $end $end]
+    }
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set width  [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    puts [format "size hf_bias width_um %.2f height_um %.2f area_um2 %.0f" $width $height [expr {$width * $height}]]
+    select clear
+
+    file mkdir build/gds
+    gds write build/gds/hf_bias.gds
+}
+
+if {[catch {draw} message]} {
+    puts "layout error: $message"
+}
+quit -noprompt

@@ -1,0 +1,332 @@
+# ------------------------------------------------------------------------------
+# hf_outbuf.tcl   Layout of the output follower and sink
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+# Coordinates are in um and go to Magic's internal grid of 5 nm.
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+}
+
+# One generator cell, moved so that its bounding box is centred on x y. The
+# kit's MOS, resistor and MIM generators draw about the cell origin, so the
+# origin lands on x y.
+proc place {name generator x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    if {[instance list celldef $name] eq ""} {
+        error "generator $generator drew no cell $name"
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $x] - ($x2 - $x1) / 2}] [expr {[grid $y] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Finger strips
+# ------------------------------------------------------------------------------
+
+# Every strip is one generator cell whose fingers share their diffusion. The
+# end fingers are dummies, so every active finger has a shared diffusion on
+# both sides, as the one-finger references in hf_bias do. The pitch is fixed
+# through min_effl and poly contacts are kept at both ends (min_allc 0), which
+# the generator would otherwise alternate below l = 0.26 um.
+set min_effl 0.25
+set rules    $sky130::ruleset
+
+proc pitch {l} {
+    global min_effl rules
+    set half [expr {max($l, $min_effl) / 2.0}]
+    return [expr {2.0 * ($half + [dict get $rules gate_to_diffcont])}]
+}
+
+proc strip {name x y w l fingers} {
+    global min_effl
+    place $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf [expr {$fingers + 2}] \
+        min_allc 0 min_effl $min_effl guard 1
+}
+
+# centre of diffusion column k (0 .. fingers + 2)
+proc column {x l fingers k} {
+    return [expr {$x + ($k - ($fingers + 2) / 2.0) * [pitch $l]}]
+}
+
+# centre of finger j (0 .. fingers + 1, the ends are dummies)
+proc finger {x l fingers j} {
+    return [expr {$x + ($j + 0.5 - ($fingers + 2) / 2.0) * [pitch $l]}]
+}
+
+# Gate bars on metal 1 and 2 over the poly heads of the active fingers, at both
+# finger ends, each drawn out to x_end on metal 2.
+proc gate_bars {x y w l fingers x_end} {
+    set left  [expr {[finger $x $l $fingers 1] - 0.145}]
+    set right [expr {[finger $x $l $fingers $fingers] + 0.145}]
+    set head  [expr {$w / 2.0 + 0.275}]
+    set bars {}
+    foreach side {1 -1} {
+        set inner [expr {$y + $side * ($head - 0.115)}]
+        set outer [expr {$y + $side * ($head + 0.375)}]
+        set y1 [expr {min($inner, $outer)}]
+        set y2 [expr {max($inner, $outer)}]
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect metal1 $left $y1 $right $y2
+        rect via1 [expr {$left + 0.1}] [expr {$middle - 0.13}] [expr {$right - 0.1}] [expr {$middle + 0.13}]
+        rect metal2 [expr {min($left, $x_end)}] $y1 [expr {max($right, $x_end)}] $y2
+        lappend bars $y1 $y2
+    }
+    return $bars
+}
+
+# Dummy gates and outer diffusions tied to the guard ring with local
+# interconnect, and the ring then holds them at the strip's source.
+proc dummies {x y w l fingers} {
+    set half [expr {$w / 2.0}]
+    set head [expr {$half + 0.275}]
+    set last [expr {$fingers + 2}]
+    foreach {k j side} [list 0 0 -1 $last [expr {$fingers + 1}] 1] {
+        set xc [column $x $l $fingers $k]
+        set xf [finger $x $l $fingers $j]
+        foreach end {1 -1} {
+            set y1 [expr {$y + $end * ($half - 0.1)}]
+            set y2 [expr {$y + $end * ($head + 0.085)}]
+            rect locali [expr {min($xc - 0.085, $xf)}] [expr {min($y1, $y2)}] \
+                [expr {max($xc + 0.085, $xf)}] [expr {max($y1, $y2)}]
+        }
+        foreach end {1 -1} {
+            set y1 [expr {$y + $end * ($head - 0.115)}]
+            set y2 [expr {$y + $end * ($head + 0.375)}]
+            rect metal1 [expr {$xf - 0.145}] [expr {min($y1, $y2)}] [expr {$xf + 0.145}] [expr {max($y1, $y2)}]
+        }
+        set ring [expr {$xc + $side * 0.57}]
+        rect locali [expr {min($xc, $ring)}] [expr {$y - 0.2}] [expr {max($xc, $ring)}] [expr {$y + 0.2}]
+    }
+}
+
+# Via 1 down to the columns in k_list, over y1 .. y2.
+proc column_vias {x l fingers k_list y1 y2} {
+    foreach k $k_list {
+        set xc [column $x $l $fingers $k]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y1 - 0.06}] [expr {$xc + 0.13}] [expr {$y2 + 0.06}]
+        rect via1   [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
+    }
+}
+
+proc range {first last {step 1}} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k $step} {
+        lappend values $k
+    }
+    return $values
+}
+
+# The diffusion line gives the lengths as drawn: the generator ends a strip
+# 0.29 um beyond its outer gate edges, and a dummy on each side adds a pitch.
+proc report_strip {name l fingers w} {
+    set pitch [pitch $l]
+    puts "gate $name fingers $fingers width_um $w length_um $l ends 2"
+    puts [format "pitch %s %.3f" $name $pitch]
+    puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $name [expr {0.29 + $pitch}] \
+        [expr {0.29 + $pitch}] [expr {$pitch - $l}]]
+}
+
+# ------------------------------------------------------------------------------
+# Deep n-well pocket
+# ------------------------------------------------------------------------------
+
+# dnwell over the box, n-well ring 0.4 um outside and 1.03 um inside its edge,
+# and an n-tap ring with local interconnect along the edge.
+proc pocket {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    set out 0.4
+    set in  1.03
+    rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}]
+    rect nwell [expr {$x2 - $in}]  [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]
+    rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y1 + $in}]
+    rect nwell [expr {$x1 - $out}] [expr {$y2 - $in}]  [expr {$x2 + $out}] [expr {$y2 + $out}]
+    set a [expr {$x1 + 0.3}]
+    set b [expr {$y1 + 0.3}]
+    set c [expr {$x2 - 0.3}]
+    set d [expr {$y2 - 0.3}]
+    foreach {u1 v1 u2 v2} [list $a $b $a $d  $c $b $c $d  $a $b $c $b  $a $d $c $d] {
+        rect nsd [expr {$u1 - 0.185}] [expr {$v1 - 0.185}] [expr {$u2 + 0.185}] [expr {$v2 + 0.185}]
+        rect locali [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+    foreach {u1 v1 u2 v2} [list $a [expr {$b + 0.4}] $a [expr {$d - 0.4}] \
+                                $c [expr {$b + 0.4}] $c [expr {$d - 0.4}] \
+                                [expr {$a + 0.4}] $b [expr {$c - 0.4}] $b \
+                                [expr {$a + 0.4}] $d [expr {$c - 0.4}] $d] {
+        rect nsc [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+    return [list $a $b $c $d]
+}
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+proc draw {} {
+    load hf_outbuf -force
+    units internal
+    snap internal
+
+    # floorplan, in um
+    set cc4_x 16.93;  set cc4_y 16.2
+    set m4_x  10.2;   set m4_y  38.7
+    set m5_x  12.0;   set m5_y  48.05
+    set rb4_x 35.6;   set rg5_x 38.25;  set r_y 23.0
+    set cg5_x 65.93;  set cg5_y 25.2
+    set right 91.86
+    set top   54.0
+
+    # capacitors, top plate first in the schematic
+    place xcc4 sky130_fd_pr__cap_mim_m3_1 $cc4_x $cc4_y w 32 l 32 wmax 50 lmax 50
+    place xcg5 sky130_fd_pr__cap_mim_m3_1 $cg5_x $cg5_y w 50 l 50 wmax 50 lmax 50
+
+    # bias resistors, 20 kohm each
+    place xrb4 sky130_fd_pr__res_high_po_0p69 $rb4_x $r_y l 40
+    place xrg5 sky130_fd_pr__res_high_po_0p69 $rg5_x $r_y l 40
+
+    # follower and sink
+    strip xm4 $m4_x $m4_y 5 0.15 24
+    strip xm5 $m5_x $m5_y 5 0.5  26
+    report_strip XM4 0.15 24 5
+    report_strip XM5 0.5  26 5
+
+    # --------------------------------------------------------------------------
+    # M4 in its pocket
+    # --------------------------------------------------------------------------
+
+    set ring [pocket [expr {$m4_x - 9.205}] [expr {$m4_y - 4.9}] [expr {$m4_x + 9.205}] [expr {$m4_y + 4.9}]]
+    dummies $m4_x $m4_y 5 0.15 24
+
+    # source columns (odd, and the dummy ends) to rfout, drains to vdd
+    set rfout4 [list [expr {$m4_y - 2.4}] [expr {$m4_y - 0.15}]]
+    set vdd4   [list [expr {$m4_y + 0.15}] [expr {$m4_y + 2.4}]]
+    column_vias $m4_x 0.15 24 [concat 0 [range 1 25 2] 26] \
+        [expr {[lindex $rfout4 0] + 0.15}] [expr {[lindex $rfout4 1] - 0.15}]
+    column_vias $m4_x 0.15 24 [range 2 24 2] \
+        [expr {[lindex $vdd4 0] + 0.15}] [expr {[lindex $vdd4 1] - 0.15}]
+    set k0 [column $m4_x 0.15 24 0]
+    set k26 [column $m4_x 0.15 24 26]
+    rect metal2 [expr {$k0 - 0.2}] [lindex $rfout4 0] 22.2 [lindex $rfout4 1]
+    rect metal2 0 [lindex $vdd4 0] [expr {[column $m4_x 0.15 24 24] + 0.2}] [lindex $vdd4 1]
+
+    # n-tap ring to vdd where the drain strap crosses it
+    set tap_x [lindex $ring 0]
+    rect mcon   [expr {$tap_x - 0.085}] [expr {$m4_y + 0.6}] [expr {$tap_x + 0.085}] [expr {$m4_y + 1.9}]
+    rect metal1 [expr {$tap_x - 0.165}] [expr {$m4_y + 0.45}] [expr {$tap_x + 0.165}] [expr {$m4_y + 2.05}]
+    rect via1   [expr {$tap_x - 0.13}]  [expr {$m4_y + 0.6}] [expr {$tap_x + 0.13}] [expr {$m4_y + 1.9}]
+
+    # g4: both gate bars to the bottom plate of Cc4 on metal 3
+    set bars [gate_bars $m4_x $m4_y 5 0.15 24 1.0]
+    rect metal3 1.0 [expr {$cc4_y + 16.1}] 2.0 [lindex $bars 1]
+    foreach {y1 y2} $bars {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect via2 1.36 [expr {$middle - 0.14}] 1.64 [expr {$middle + 0.14}]
+    }
+
+    # --------------------------------------------------------------------------
+    # M5
+    # --------------------------------------------------------------------------
+
+    dummies $m5_x $m5_y 5 0.5 26
+    set rfout5 [list [expr {$m5_y - 2.4}] [expr {$m5_y - 0.15}]]
+    set vss5   [list [expr {$m5_y + 0.15}] [expr {$m5_y + 2.4}]]
+    column_vias $m5_x 0.5 26 [range 2 26 2] \
+        [expr {[lindex $rfout5 0] + 0.15}] [expr {[lindex $rfout5 1] - 0.15}]
+    column_vias $m5_x 0.5 26 [concat 0 [range 1 27 2] 28] \
+        [expr {[lindex $vss5 0] + 0.15}] [expr {[lindex $vss5 1] - 0.15}]
+    rect metal2 [expr {[column $m5_x 0.5 26 2] - 0.2}] [lindex $rfout5 0] 22.2 [lindex $rfout5 1]
+    rect metal2 0 [lindex $vss5 0] 25.0 [lindex $vss5 1]
+
+    # g5: both gate bars joined on metal 3 at the left end
+    set bars [gate_bars $m5_x $m5_y 5 0.5 26 1.0]
+    rect metal3 1.0 43.6 2.0 [lindex $bars 1]
+    foreach {y1 y2} $bars {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect via2 1.36 [expr {$middle - 0.14}] 1.64 [expr {$middle + 0.14}]
+    }
+
+    # --------------------------------------------------------------------------
+    # Nets between the devices
+    # --------------------------------------------------------------------------
+
+    # rfout: M4 source and M5 drain on metal 3, out at the right edge
+    rect metal3 21.2 [lindex $rfout4 0] 22.2 $top
+    rect via2 21.56 [expr {[lindex $rfout4 0] + 0.3}] 21.84 [expr {[lindex $rfout4 1] - 0.3}]
+    rect via2 21.56 [expr {[lindex $rfout5 0] + 0.3}] 21.84 [expr {[lindex $rfout5 1] - 0.3}]
+    rect metal3 21.2 [expr {$top - 1.0}] $right $top
+
+    # g4: Rb4's lower end to the bottom plate of Cc4
+    set r_low  [expr {$r_y - 21.0}]
+    set r_high [expr {$r_y + 21.0}]
+    rect via1   [expr {$rb4_x - 0.13}] [expr {$r_low - 0.5}] [expr {$rb4_x + 0.13}] [expr {$r_low + 0.5}]
+    rect metal2 32.4 [expr {$r_low - 0.6}] [expr {$rb4_x + 0.3}] [expr {$r_low + 0.6}]
+    rect metal3 32.4 [expr {$r_low - 0.6}] 32.95 [expr {$r_low + 0.6}]
+    rect via2   32.55 [expr {$r_low - 0.4}] 32.83 [expr {$r_low + 0.4}]
+
+    # g5: Rg5's upper end to the gate bars and, on metal 4, to Cg5's top plate
+    set g5_y1 [expr {$r_high - 0.4}]
+    set g5_y2 [expr {$r_high + 0.4}]
+    rect metal2 1.0 $g5_y1 [expr {$rg5_x + 0.3}] $g5_y2
+    rect via2   1.36 [expr {$g5_y1 + 0.26}] 1.64 [expr {$g5_y2 - 0.26}]
+    rect via1   [expr {$rg5_x - 0.13}] $g5_y1 [expr {$rg5_x + 0.13}] $g5_y2
+    rect metal3 [expr {$rg5_x - 0.3}] $g5_y1 [expr {$rg5_x + 0.3}] $g5_y2
+    rect via2   [expr {$rg5_x - 0.14}] [expr {$g5_y1 + 0.1}] [expr {$rg5_x + 0.14}] [expr {$g5_y2 - 0.1}]
+    rect via3   [expr {$rg5_x - 0.16}] [expr {$g5_y1 + 0.1}] [expr {$rg5_x + 0.16}] [expr {$g5_y2 - 0.1}]
+    rect metal4 [expr {$rg5_x - 0.3}] $g5_y1 [expr {$cg5_x - 24.0}] $g5_y2
+
+    # vss: M5 source to the bottom plate of Cg5, through a metal 3 stub above
+    # the plate because via 2 may not sit under the MIM layer
+    rect metal2 24.0 [lindex $vss5 0] 25.0 51.8
+    rect metal2 24.0 50.9 47.0 51.8
+    rect metal3 44.8 [expr {$cg5_y + 25.1}] 46.7 51.8
+    rect via2   45.0 51.2 46.5 51.48
+
+    # --------------------------------------------------------------------------
+    # Labels
+    # --------------------------------------------------------------------------
+
+    rect metal4 0 15.5 0.6 16.9
+    pin z     metal4 0 15.5 0.6 16.9
+    pin rfout metal3 [expr {$right - 0.6}] [expr {$top - 1.0}] $right $top
+    pin vb4   metal1 [expr {$rb4_x - 0.2}] [expr {$r_high - 0.9}] [expr {$rb4_x + 0.2}] [expr {$r_high + 0.9}]
+    pin vbn   metal1 [expr {$rg5_x - 0.2}] [expr {$r_low - 0.9}] [expr {$rg5_x + 0.2}] [expr {$r_low + 0.9}]
+    pin vdd   metal2 0 [lindex $vdd4 0] 0.6 [lindex $vdd4 1]
+    pin vss   metal2 0 [lindex $vss5 0] 0.6 [lindex $vss5 1]
+    pin g4    metal3 1.0 34.0 2.0 35.0
+    pin g5    metal2 10.0 $g5_y1 11.0 $g5_y2
+
+    # --------------------------------------------------------------------------
+    # Output
+    # --------------------------------------------------------------------------
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set width  [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    puts [format "size hf_outbuf width_um %.2f height_um %.2f area_um2 %.0f" $width $height [expr {$width * $height}]]
+    select clear
+
+    file mkdir build/gds
+    gds write build/gds/hf_outbuf.gds
+}
+
+if {[catch {draw} message]} {
+    puts "layout error: $message"
+}
+quit -noprompt
