@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout signoff test tcltest pending crossings stress clean
+.PHONY: all setup layout signoff test tcltest pending crossings stress pictures clean
 
 all: setup signoff
 
@@ -56,6 +56,10 @@ crossings: setup
 # outside CI, operating point with the drawn diffusion lengths
 stress: setup layout
 	tclsh scripts/stress.tcl | tee build/stress.txt
+
+# layout pictures for the documents, committed with their generator
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:
 	rm -rf build

@@ -235,8 +235,11 @@ and 1 kohm load and the supply of the noise testbench. ngspice runs twice, one
 process at a time:
 
 1. The amplifier deck takes the operating point, an AC point at 900 MHz, the
-   ``.noise`` of rfout for the simulated NF, and the ``.noise`` of each bias
-   gate.
+   ``.noise`` of rfout over the band with every device's contribution
+   (section 7), the ``.noise`` of rfout at 900 MHz for the simulated NF, and
+   the ``.noise`` of each bias gate. ngspice drops a control line of about
+   16,000 characters without a message, so the operating-point vectors are
+   written 100 to a raw file.
 2. The one-device deck holds one copy of each distinct device, at the
    terminal voltages of the first, and takes its drain noise at 900 MHz.
 
@@ -260,8 +263,8 @@ value is read from the kit's head and body resistors at the operating point.
 A class of several devices sums their gm, gds and current, and each device
 keeps the gamma of its own parameters.
 
-The testbench prints the figures below as ``name = value`` lines. Only
-error_db and m2_margin_v are held to limits.
+The testbench prints the figures below as ``name = value`` lines. error_db,
+m2_margin_v and nf_gate_max_db are held to limits.
 
 ================  ===========================================================
 Figure            Meaning
@@ -278,10 +281,67 @@ gain_xy_ac        vy/vx from the AC run at 900 MHz
 gamma_m1 ...      gamma of each class, gm-weighted
 rf_ohm ...        Operating-point values of section 4 (``rf_ohm``, ``gm1_ms`` and so on)
 m2_margin_v       Least VDS - VDSsat over the M2 fingers, V (own row m2_headroom)
+nf_band_max_db    Worst NF from ``.noise`` over 0.4 to 1.0 GHz, dB
+nf_gate_max_db    The same with the drawn gate resistances added, dB (own row nf_gate)
+rg_m1_ohm ...     Gate resistance of each class as drawn, ohm (section 7)
 ================  ===========================================================
 
 The testbench exits non-zero with a message, and prints no figure, when a
-device class or Rf is not found by its nets, when ngspice exits non-zero or
+device class or Rf is not found by its nets, when the devices found do not add
+up to the schematic's width of their class within 1%, when a layout log or its
+gate line is missing, when ngspice exits non-zero or
 writes an error line, when a raw file is missing or garbled, or when any
 value is not a finite number or a gm, current or resistance is not positive.
 A run takes about 2 s at each corner.
+
+7 Gate resistance
+=================
+
+The extraction is capacitance only, and the kit's cards carry no gate
+resistance, so no simulation sees the gate poly. The budget testbench adds it
+as its own term and keeps it out of error_db. A voltage 4 k T Rg in series with
+a device's gate gives a drain noise current of gm^2 times that, which is
+gm Rg / gamma times the device's own channel noise. The testbench therefore
+scales each class's contribution to ``.noise`` at every frequency of the band
+by gm Rg / gamma, with gm and gamma of the class as in section 3, adds it to the
+output noise, and takes the worst NF over 0.4 to 1.0 GHz (nf_gate_max_db).
+
+Rg of a class comes from the finger count, finger width and length, and the
+number of contacted ends that its layout script prints (build/layout/BLOCK.log,
+lines ``gate NAME fingers N width_um W length_um L ends E``). One finger
+contacted at both ends gives Rsh W / (12 L) of distributed poly and half of one
+poly contact, and the fingers are in parallel::
+
+    Rg = (Rsh W / (12 L) + Rc / 2) / N        both ends
+    Rg = (Rsh W / (3 L) + Rc) / N             one end
+
+Rsh is 48.2 ohm per square and Rc 152 ohm a contact, the values of the kit's
+Magic extraction rules. The testbench checks N W against the width of the class
+in the netlist within 1%. Every wide device is contacted at both ends of every
+finger. Below a gate length of 0.26 um the kit's generator contacts each finger
+at one end only, so the scripts of hf_match and hf_cancel add a poly strap with
+its own contact on every open end, and the script of hf_outbuf sets the
+generator to contact both ends at a wider pitch. The classes read as in the
+table below.
+
+=======  =========  =======  =======  ===========
+Class    Fingers    W, um    L, um    Rg, ohm
+=======  =========  =======  =======  ===========
+M1       22         6        0.18     9.5
+Mp       48         5        0.5      2.4
+M2       74         6        0.18     2.8
+M3       7          5        0.15     30.0
+bleed    48         5        0.5      2.4
+M4       24         5        0.15     8.7
+M5       26         5        0.5      4.5
+=======  =========  =======  =======  ===========
+
+M2's gate resistance is not cancelled and costs about Rg2/Rs of noise factor
+at the input, so it is held near 3 ohm. With one contacted end a finger, as the
+generator alone draws these devices, M2 would read 9.3 ohm and NF at ss_hot
+4.70 dB on the schematic. On the extracted netlist at the nominal sample the
+gate resistances add 0.25 dB at tt (3.30 to 3.55 dB) and 0.23 dB at ss_hot
+(4.06 to 4.29 dB), from ``signoff sim signoff/haulfront.toml budget --corner
+CORNER``. Over 10 mismatch samples at ss_hot the worst nf_gate_max_db was
+4.39 dB.
+

@@ -10,17 +10,22 @@ xoutbuf z rfout vb4 vbn vdd vss     hf_outbuf
 xbias   vbp vbb vb4 vbn vdd vss     hf_bias
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Wires between the blocks
 * ------------------------------------------------------------------------------
 
-* x and y run from M1 to the M2 and M3 centroid, z to the follower
-Cwx     x vss       20f
-Cwy     y vss       20f
-Cwz     z vss       30f
-Cwout   rfout vss   30f
-Cwbp    vbp vss     10f
-Cwbb    vbb vss     10f
-Cwb4    vb4 vss     10f
-Cwbn    vbn vss     10f
+* Each block is extracted with its own wiring, so only the runs between
+* blocks are estimated here, from the floorplan: hf_match at (0, 0),
+* hf_cancel abutting its right edge 25.5 um lower so that x lines up,
+* hf_outbuf abutting hf_cancel with z lined up, and hf_bias mirrored above
+* hf_outbuf with its ports facing hf_cancel. Metal2 1 um wide over field
+* is taken at 0.093 fF/um (17.5 aF/um2 and 37.8 aF/um an edge).
+Cwx     x vss       1f      $ across the abutment
+Cwy     y vss       2f      $ 17 um jog on the shared edge
+Cwz     z vss       1f      $ across the abutment
+Cwout   rfout vss   10f     $ 100 um to the mixer switches
+Cwbp    vbp vss     22f     $ 230 um to the top edge of hf_match
+Cwbb    vbb vss     1f      $ 6 um to the top edge of hf_cancel
+Cwb4    vb4 vss     7f      $ 77 um into hf_outbuf
+Cwbn    vbn vss     11f     $ 122 um into hf_outbuf
 
 .ends hf_lna
