@@ -59,7 +59,7 @@ stress: setup layout
 
 # layout pictures for the documents, committed with their generator
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py
 
 clean:
 	rm -rf build

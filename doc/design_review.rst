@@ -5,11 +5,14 @@ haulfront design review
 ==========================
 
 The plan was reviewed twice before any circuit existed, by reading and by hand
-calculation. The table below keeps every finding that held for the plan, with
+calculation, and its layout and model part once more after the first circuit
+was built. The table below keeps every finding that held for the plan, with
 its severity, the fix or the reason for none, the test or run that covers it
-and what that run gave on the schematic. R1 to R12 are the first review, S1 to
-S5 the second. Runs named ``signoff run`` are the whole sign-off run of
-signoff/haulfront.toml on the circuit as committed with this document.
+and what that run gave. R1 to R12 are the first review, S1 to S5 the second
+and E1 to E5 the review of the layout and model plan. Runs named ``signoff
+run`` are the whole sign-off run of signoff/haulfront.toml on the circuit as
+committed with this document. R and S results come from the schematic, E
+results from the extracted layout unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +162,56 @@ signoff/haulfront.toml on the circuit as committed with this document.
        short 900 MHz transistor transients through 50 ohm and Cin at each
        corner.
      - Not built yet: listed in signoff/pending with the model.
+   * - E1
+     - high
+     - Extraction writes a MOSFET's diffusions in either order, so a lookup
+       by drain, gate, source and body finds about half of M1's fingers and
+       the M1 share reads half its value.
+     - The measurement package matches drain and source as an unordered pair,
+       and fails unless the devices found add up to the schematic's width of
+       their class within 1%. The budget testbench turns each device found so
+       that its class's drain net comes first.
+     - tcltest netlist-swapped, netlist-checked and netlist-checked-missing: a
+       netlist with two of four fingers written source first finds all four
+       and 24 um, and one with a finger lost fails. m1_noise_share on the
+       extracted netlist: 7.27% at tt and 12.3% at ss_hot, nominal
+       (``signoff sim ... noise``), against 6.2% and 11.5% on the schematic.
+   * - E2
+     - high
+     - Gate resistance is in no simulation. At one contacted end a finger M2
+       alone adds about 0.4 to F at ss_hot.
+     - Every finger of every wide device is contacted at both ends. The kit's
+       generator contacts only one end below 0.26 um, so M1, M2 and M3 carry
+       a poly strap with a contact on each open end, and M4 is generated at a
+       wider pitch with both ends. The budget testbench adds each class's
+       drawn gate resistance to ``.noise`` over the band (doc/noise_budget.rst,
+       section 7).
+     - Own row nf_gate, at most 4.5 dB at every corner and 10 samples: at
+       ss_hot 4.29 dB nominal and 4.39 dB on the worst sample, against 4.06 and
+       4.17 dB without the gates (``signoff sim ... budget --corner ss_hot
+       --samples 10``). M2 reads 2.8 ohm. The layout scripts print every wide
+       device's fingers and contacted ends.
+   * - E3
+     - high
+     - Diffusion-length stress is in no simulation. An isolated finger against
+       a shared one would move I2 by 40% and I3 by 60% in silicon.
+     - M1 and M2 are strips of the same 0.48 um pitch with the same end
+       dummies. Each reference in hf_bias sits in a strip of dummies at its
+       mirror's pitch.
+     - ``make stress``: see doc/layout.rst, section 5.
+   * - E4
+     - high
+     - A cubic fitted against the EMF and read as A^2/(2 x 50 ohm) reads
+       IIP3 6 dB high.
+     - One routine turns an EMF amplitude into available power (EMF^2 over
+       8 x 50 ohm), for the fit and every two-tone figure.
+     - Belongs to the model, which is not built yet: listed in
+       signoff/pending.
+   * - E5
+     - high
+     - rfout has 0.13 to 0.2 V of down-swing, so a cubic fitted over large
+       port amplitudes is set by clipping.
+     - The fit keeps to levels inside the output's swing and prints its
+       residual, and the input compression point is stated at every corner.
+     - Belongs to the model and the two-tone runs, which are not built yet:
+       listed in signoff/pending.

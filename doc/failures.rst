@@ -1,8 +1,9 @@
 haulfront design failures
 #########################
 
-Each failure below was met in a simulation of the schematic. It gives the case,
-its cause and the fix. Figures name the run that gave them.
+Each failure below gives the case, its cause and the fix. Sections 1 to 8 were
+met in simulations of the schematic, and the later ones in the layout and its
+extraction. Figures name the run that gave them.
 
 1 Noise figure of the first cut
 ===============================
@@ -95,3 +96,36 @@ crossing then read 4.08 dB, ss_hot 4.01 dB and ff at 1.62 V and 85 C 3.93 dB.
 The whole sign-off run gave 4.10 dB on the worst mismatch sample (ss_hot),
 S11 no worse than -11.5 dB, and M1's share of the output noise rose to 11.5%
 at ss_hot because gm2/gm3 now sits further below 1 + Rf/Rs.
+
+9 Gate contacts at one end of each finger
+=========================================
+
+The first layout scripts of hf_match and hf_cancel placed M1, M2 and M3 as
+multi-finger generator cells with topc and botc set, and printed two contacted
+ends a finger. Below a gate length of 0.26 um the kit's generator ignores
+those settings when nf is above 1 and contacts the fingers at alternate ends,
+because two contact heads do not fit at its 0.48 um pitch. With one contacted
+end a finger the drawn gate resistance of M2 is 9.3 ohm, and the NF with the
+gate resistances came to 4.70 dB at ss_hot on the schematic (budget testbench,
+nominal sample), over the 4.5 dB limit. M1, M2 and M3 now carry a poly strap
+along each end of the strip with a contact on every open finger end, and M4
+and XM12 are generated with the contact interleave turned off at a 0.54 um
+pitch. The same run then read 4.24 dB.
+
+10 Operating point lost in a long control line
+==============================================
+
+On the first extracted core the budget testbench stopped because op.raw was
+never written. The write line listed every operating-point vector of some 250
+extracted fingers, about 16,600 characters, and ngspice dropped the line
+without a message. The testbench now writes the vectors 100 to a raw file and
+merges them on reading.
+
+11 Feedback resistor not found after extraction
+===============================================
+
+Extraction writes res_high_po as the kit's fixed-width cell
+(sky130_fd_pr__res_high_po_5p73), which wraps the resistor in one more level,
+so the budget testbench's reading of @r.xdut.xmatch.X63.rhead failed. Such a
+cell is now read one level down.
+
