@@ -412,6 +412,233 @@ set op [Merged op $op_names]
 
 proc Sum {class quantity} {
     global op
+    set total 0.0
+    foreach key [Members $class] {
+        set total [expr {$total + abs([Value $op ${key}_$quantity])}]
+    }
+    return $total
+}
+
+proc Terminal {key pin} {
+    global op devices
+    set node [lindex [dict get [dict get $devices $key] nodes] [lsearch {d g s b} $pin]]
+    if {$node eq "0"} {
+        return 0.0
+    }
+    return [Value $op ${key}_v$pin]
+}
+
+# ------------------------------------------------------------------------------
+# Gamma of each device from a run of that device alone
+# ------------------------------------------------------------------------------
+
+# devices grouped by parameters
+set groups {}
+dict for {key device} $devices {
+    set class  [dict get $device class]
+    set signature "$class [dict get $device model] [dict get $device params]"
+    if {![dict exists $groups $signature]} {
+        dict set groups $signature [dict create class $class key $key members {}]
+    }
+    set members [dict get $groups $signature members]
+    lappend members $key
+    dict set groups $signature members $members
+}
+
+# Gate and drain sit on ideal sources and the drain current is read through a
+# unity transresistance, so gamma holds flicker and series-resistance noise too.
+set circuit {}
+set control {".control" "op"}
+set saved {}
+set index 0
+dict for {signature group} $groups {
+    set key   [dict get $group key]
+    set model [dict get [dict get $devices $key] model]
+    set vs    [Terminal $key s]
+    set vgs   [expr {[Terminal $key g] - $vs}]
+    set vds   [expr {[Terminal $key d] - $vs}]
+    set vbs   [expr {[Terminal $key b] - $vs}]
+    lappend circuit \
+        "Vg$index  g$index 0 dc $vgs ac 1" \
+        "Vd$index  d$index 0 dc $vds" \
+        "Vb$index  b$index 0 dc $vbs" \
+        "Xone$index d$index g$index 0 b$index $model [dict get [dict get $devices $key] params]" \
+        "Hsense$index sense$index 0 Vd$index 1"
+    lappend control "let one${index}_gm = @m.xone$index.m$model\[gm\]"
+    lappend saved one${index}_gm
+    dict set groups $signature index $index
+    incr index
+}
+lappend control {*}[Writes gamma_op $saved]
+dict for {signature group} $groups {
+    set index [dict get $group index]
+    lappend control \
+        "noise v(sense$index) Vg$index lin 1 $frequency $frequency 1" \
+        "write gamma_$index.raw onoise_spectrum"
+}
+lappend control ".endc" ".end"
+Run gamma [join [concat {{haulfront noise budget, one device at a time}} \
+    [list ".include $header"] {""} $circuit {""} $control] \n]\n
+
+# gamma per group
+set gamma_op [Merged gamma_op $saved]
+dict for {signature group} $groups {
+    set index   [dict get $group index]
+    set density [Value [Plot gamma_$index.raw] onoise_spectrum]
+    set gm      [Value $gamma_op one${index}_gm]
+    if {$gm <= 0.0} {
+        Fail "one-device run $index has gm $gm"
+    }
+    set gamma [expr {$density ** 2 / (4.0 * $boltzmann * $device_k * $gm)}]
+    foreach key [dict get $group members] {
+        dict set devices $key gamma $gamma
+    }
+}
+
+# gamma gm summed over a class
+proc Excess {class} {
+    global devices op
+    set total 0.0
+    foreach key [Members $class] {
+        set total [expr {$total + [dict get $devices $key gamma] * [Value $op ${key}_gm]}]
+    }
+    return $total
+}
+
+proc Gamma {class} {
+    return [expr {[Excess $class] / [Sum $class gm]}]
+}
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+set gm1  [Sum m1 gm]
+set gmp  [Sum mp gm]
+set gm2  [Sum m2 gm]
+set gm3  [Sum m3 gm]
+set gm4  [Sum m4 gm]
+set gm5  [Sum m5 gm]
+set gmb  [Sum bleed gm]
+set go   [expr {[Sum m1 gds] + [Sum mp gds]}]
+
+set conductance 0.0
+for {set index 0} {$index < [llength $feedback]} {incr index} {
+    set conductance [expr {$conductance + 1.0 / [Value $op rf_$index]}]
+}
+set rf [expr {1.0 / $conductance}]
+
+# The bleed's degeneration is read from the drop across it, since its
+# source node carries nothing else.
+set bleed_current [Sum bleed id]
+set bleed_drop [expr {abs([Terminal bleed_0 b] - [Terminal bleed_0 s])}]
+set rsb [expr {$bleed_drop / $bleed_current}]
+set bleed_g [expr {$gmb + [Sum bleed gmbs] + [Sum bleed gds]}]
+set bleed_loop [expr {1.0 + $bleed_g * $rsb}]
+
+# Followers whose body is not at their source add gmbs to their node.
+proc BodyLoad {class} {
+    global devices op
+    set total 0.0
+    foreach key [Members $class] {
+        lassign [dict get [dict get $devices $key] nodes] drain gate source body
+        if {$body ne $source} {
+            set total [expr {$total + [Value $op ${key}_gmbs]}]
+        }
+    }
+    return $total
+}
+set gz [expr {$gm3 + [BodyLoad m3] + [Sum m2 gds] + [Sum m3 gds] \
+    + [Sum bleed gds] / $bleed_loop}]
+
+# ------------------------------------------------------------------------------
+# Node equations at x and y
+# ------------------------------------------------------------------------------
+
+foreach {name value} [list gm1 $gm1 gmp $gmp gm2 $gm2 gm3 $gm3 gm4 $gm4 gm5 $gm5 \
+        "bleed gm" $gmb "bleed current" $bleed_current "feedback resistance" $rf] {
+    if {$value <= 0.0} {
+        Fail "$name is $value at the operating point"
+    }
+}
+
+set gs [expr {1.0 / $source_ohm}]
+set gf [expr {1.0 / $rf}]
+set det [expr {$gs * $gf + ($gs + $gf) * $go + $gf * $gm1}]
+
+set signal   [expr {$gs * ($gm3 * ($gm1 - $gf) + $gm2 * ($gf + $go)) / $det}]
+set residue  [expr {($gm3 * ($gs + $gf) - $gm2 * $gf) / $det}]
+set resistor [expr {($gm3 * ($gs + $gm1) + $gm2 * $go) / $det}]
+set gain_xy  [expr {(1.0 - $gm1 * $rf) / (1.0 + $go * $rf)}]
+
+# signal current into z at 900 MHz
+set ac [Plot ac.raw]
+set current [hfmeas::csub [hfmeas::cscale [Value $ac signal_g3] $gm3] \
+                          [hfmeas::cscale [Value $ac signal_x] $gm2]]
+set signal_ac [hfmeas::cabs $current]
+set loss [expr {($signal / $signal_ac) ** 2}]
+set gain_xy_ac [expr {-[hfmeas::cabs [hfmeas::cdiv [Value $ac signal_y] [Value $ac signal_x]]]}]
+
+# ------------------------------------------------------------------------------
+# Noise factor
+# ------------------------------------------------------------------------------
+
+set ratio [expr {$device_k / $reference_k}]
+set scale [expr {$ratio / ($source_ohm * $signal ** 2)}]
+set refer [expr {($gz / $gm4) ** 2}]
+
+proc Line {name} {
+    global boltzmann reference_k source_ohm signal
+    set density [Value [Plot line_$name.raw] onoise_spectrum]
+    return [expr {$density ** 2 / (4.0 * $boltzmann * $reference_k * $source_ohm * $signal ** 2)}]
+}
+
+# terms
+set f_rf    [expr {$scale * $gf * $resistor ** 2}]
+set f_m1    [expr {$scale * ([Excess m1] + [Excess mp]) * $residue ** 2}]
+set f_m2    [expr {$loss * $scale * [Excess m2]}]
+set f_m3    [expr {$loss * $scale * [Excess m3]}]
+set f_bleed [expr {$loss * $scale * ([Excess bleed] + $bleed_g ** 2 * $rsb) / $bleed_loop ** 2}]
+set f_out   [expr {$loss * $scale * ([Excess m4] + [Excess m5] + 1.0 / $load_ohm) * $refer}]
+set f_bias  [expr {[Line vbp] * ($gmp * $residue) ** 2 \
+    + $loss * ([Line gb] * ($gmb / $bleed_loop) ** 2 + [Line g3] * $gm3 ** 2 \
+               + [Line g4] * $gz ** 2 + [Line g5] * $gm5 ** 2 * $refer)}]
+
+set factor [expr {1.0 + $f_rf + $f_m1 + $f_m2 + $f_m3 + $f_bleed + $f_out + $f_bias}]
+set nf_budget [expr {10.0 * log10($factor)}]
+if {[catch {hfmeas::nf_db [Value [Plot noise.raw] inoise_spectrum] $source_ohm} nf_sim]} {
+    Fail $nf_sim
+}
+
+# ------------------------------------------------------------------------------
+# Gate resistance
+# ------------------------------------------------------------------------------
+
+# Capacitance-only extraction leaves the gate poly out, so each wide device's
+# gate resistance is taken from the finger width, finger count and contacted
+# ends that its layout script prints, and its noise is added to .noise here.
+# A voltage 4kT Rg at the gate gives gm Rg / gamma times the channel noise that
+# the device already puts at the output.
+set gate_names {
+    m1    {hf_match  xm1}
+    mp    {hf_match  xmp}
+    m2    {hf_cancel xm2}
+    m3    {hf_cancel xm3}
+    bleed {hf_cancel xmb}
+    m4    {hf_outbuf xm4}
+    m5    {hf_outbuf xm5}
+}
+
+set gate_ohm [dict create]
+dict for {class place} $gate_names {
+    lassign $place block name
+    if {[catch {hfmeas::layout::gates [file join [pwd] build layout $block.log]} drawn]} {
+        Fail "$drawn (run make layout)"
+    }
+    if {![dict exists $drawn $name]} {
+        Fail "the layout log of $block prints no gate line for $name"
+    }
+    lassign [dict get $drawn $name] fingers width length ends
     set pins [lindex $classes [expr {[lsearch -exact $classes $class] + 2}]]
     if {[catch {hfmeas::netlist::width $netlist $block $pins} total]} {
         Fail "$class: $total"
