@@ -76,6 +76,27 @@ proc finger {dev j} {
     return [expr {$x + ($j + 0.5 - $fingers / 2.0) * $pitch}]
 }
 
+proc range {first last} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+
+# Dummy pairs for -dummy, the same number either side of the active fingers.
+# Every dummy on a side ties to the outer column, so the ties on that side
+# merge into one strip of local interconnect across the dummy heads.
+proc dummies {dev active} {
+    dict with dev {}
+    set count [expr {($fingers - $active) / 2}]
+    set pairs {}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend pairs [list $j 0] [list [expr {$fingers - 1 - $j}] $fingers]
+    }
+    return $pairs
+}
+
 proc row_y {dev r} {
     dict with dev {}
     return [expr {$y + ($r - ($rows - 1) / 2.0) * $row_pitch}]
@@ -138,7 +159,8 @@ proc stub {net x bands side} {
     lappend stubs [list $net $x $y1 $y2]
 }
 
-# Stubs of different nets must keep 0.3 um of metal 3 between them.
+# Stubs must keep 0.3 um of metal 3 between them unless they are of one net
+# and overlap.
 proc check_stubs {} {
     global stubs
     set count [llength $stubs]
@@ -147,7 +169,11 @@ proc check_stubs {} {
         lassign [lindex $stubs $i] net_a xa a1 a2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $stubs $j] net_b xb b1 b2
-            if {$net_a ne $net_b && abs($xa - $xb) < 0.8 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
+            set apart [expr {abs($xa - $xb)}]
+            if {$net_a eq $net_b && $apart < 0.5} {
+                continue
+            }
+            if {$apart < 0.8 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
                 lappend clashes [format "%s at %.2f and %s at %.2f" $net_a $xa $net_b $xb]
             }
         }
@@ -343,7 +369,7 @@ proc draw {} {
     set cursor 0.5
     set pfets {}
     foreach {name w l fingers} {xs3 1 1 1  xs1 2 1 1  xm3 5 1 8  xm4 5 1 8  xm13 5 1 4
-                                xm9 5.015 1 16  xm11 5.09 1 20  xm6 5 0.5 2  xm8 5 0.5 2} {
+                                xm9 5.015 1 16  xm11 5.09 1 20  xm6 5 0.5 18  xm8 5 0.5 18} {
         lassign [mos_size p $w $l $fingers] half_w half_h
         set x [expr {$cursor + $half_w}]
         set y [expr {$top_edge + $half_h}]
@@ -374,11 +400,17 @@ proc draw {} {
         -gate {pgate {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}} -ring {0 20} \
         -stubs {vb4 -4.0 pgate 0 vdd 4.0}
 
-    # vbp and vbb units; the vbb unit's body is the shared n-well
-    wire [dict get $pfets xm6] top -a {vdd {0 2}} -b {vbp {1}} -gate {vbp {0 1}} \
-        -ring {0 2} -stubs {vbp -0.8 vdd 0.8}
-    wire [dict get $pfets xm8] top -a {bleed {0 2}} -b {vbb {1}} -gate {vbb {0 1}} \
-        -stubs {vbb -0.8 bleed 0.8}
+    # vbp and vbb units, two fingers amid eight dummies a side, so their mean
+    # stress matches the 48-finger strips of Mp and XMb. A dummy shares its
+    # diffusion with the unit's source, so the vbb dummies sit on bleed. The
+    # vbb unit's body is the shared n-well.
+    set xm6 [dict get $pfets xm6]
+    set xm8 [dict get $pfets xm8]
+    set source_columns [concat [range 0 8] [range 10 18]]
+    wire $xm6 top -a [list vdd $source_columns] -b {vbp {9}} -gate {vbp {8 9}} \
+        -ring {0 18} -dummy [dummies $xm6 2] -stubs {vbp -0.8 vdd 0.8}
+    wire $xm8 top -a [list bleed $source_columns] -b {vbb {9}} -gate {vbb {8 9}} \
+        -dummy [dummies $xm8 2] -stubs {vbb -0.8 bleed 0.8}
 
     # resistors, 1.79 kohm Rb and Rs and 1 kohm Rd
     set cursor [expr {$cursor + 2.0}]
@@ -435,29 +467,34 @@ proc draw {} {
     stub vss [expr {$x + 3.2}] [list [expr {$y - 0.2}] [expr {$y + 0.2}]] bottom
     set cursor [expr {$x + $half_w + $gap}]
 
-    # vbn reference: one finger of M5 between dummies tied to drain and source
-    lassign [mos_size n 5 0.5 3] half_w half_h
+    # vbn reference: one finger of M5 amid eight dummies a side, those on the
+    # drain side on vbn and those on the source side on vss
+    lassign [mos_size n 5 0.5 17] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 3]
-    wire $xm10 bottom -a {vbn {0 1}} -b {vss {2 3}} -gate {vbn {1}} -ring {3} \
-        -dummy {{0 0} {2 3}} -stubs {vbn -0.8 vss 0.8}
+    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 17]
+    wire $xm10 bottom -a [list vbn [range 0 8]] -b [list vss [range 9 17]] -gate {vbn {8}} \
+        -ring {17} -dummy [dummies $xm10 1] -stubs {vbn -0.8 vss 0.8}
     set cursor [expr {$x + $half_w + 1.0}]
 
-    # vb4 replica: one finger of M4 between dummies, in its own pocket
-    set x [expr {$cursor + 3.395}]
+    # vb4 replica: one finger of M4 amid seven dummies a side, on vb4 and
+    # level, in its own pocket. The pocket edge lies 2.185 um beyond the
+    # outer columns.
+    set fingers 15
+    set pocket_half [expr {$fingers * 0.54 / 2.0 + 2.185}]
+    set x [expr {$cursor + $pocket_half + 0.4}]
     set y [expr {$bottom_edge - 5.3}]
-    set xm12 [mos xm12 n $x $y 5 0.15 3 1 0.25]
-    set ring [pocket [expr {$x - 2.995}] [expr {$y - 4.9}] [expr {$x + 2.995}] [expr {$y + 4.9}]]
-    wire $xm12 bottom -a {vb4 {0 1}} -b {level {2 3}} -gate {vb4 {1}} -ring {3} \
-        -dummy {{0 0} {2 3}} -stubs {vb4 -0.8 level 0.8}
-    set tap_x [expr {$x + 2.2}]
+    set xm12 [mos xm12 n $x $y 5 0.15 $fingers 1 0.25]
+    set ring [pocket [expr {$x - $pocket_half}] [expr {$y - 4.9}] [expr {$x + $pocket_half}] [expr {$y + 4.9}]]
+    wire $xm12 bottom -a [list vb4 [range 0 7]] -b [list level [range 8 15]] -gate {vb4 {7}} \
+        -ring {15} -dummy [dummies $xm12 1] -stubs {vb4 -0.8 level 0.8}
+    set tap_x [expr {$x + 3.0}]
     set tap_y [lindex $ring 3]
     rect mcon   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.085}]
     rect metal1 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
     rect via1   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.13}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.13}]
     rect metal2 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
     stub vdd $tap_x [list [expr {$tap_y - 0.2}] [expr {$tap_y + 0.2}]] bottom
-    set cursor [expr {$x + 3.395 + 1.0}]
+    set cursor [expr {$x + $pocket_half + 0.4 + 1.0}]
 
     # level resistor, 3.2 kohm
     lassign [res_size 12.69] half_w half_h
@@ -507,16 +544,19 @@ proc draw {} {
     puts [format "pitch XM10 %.3f" [dict get $xm10 pitch]]
 
     # Diffusion lengths as drawn. The generator ends a strip 0.29 um beyond
-    # its outer gate edges, and a dummy on each side adds one pitch.
-    foreach name {XM1 XM2 XM3 XM4 XM13 XM14 XM5 XM6 XM7 XM8 XM9 XM11} {
+    # its outer gate edges, and every dummy on a side adds one pitch.
+    foreach name {XM1 XM2 XM3 XM4 XM13 XM14 XM5 XM7 XM9 XM11} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0.29"
     }
     foreach name {XS1 XS2 XS3} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0"
     }
-    foreach {name device} [list XM12 $xm12 XM10 $xm10] {
-        set end [expr {0.29 + [dict get $device pitch]}]
-        puts [format "diffusion %s sa %.3f sb %.3f sd 0" $name $end $end]
+    foreach {name device active} [list XM12 $xm12 1 XM10 $xm10 1 XM6 $xm6 2 XM8 $xm8 2] {
+        set pitch [dict get $device pitch]
+        set count [expr {([dict get $device fingers] - $active) / 2}]
+        set end [expr {0.29 + $count * $pitch}]
+        set shared [expr {$active > 1 ? $pitch - [dict get $device l] : 0.0}]
+        puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $name $end $end $shared]
     }
 
     select top cell
