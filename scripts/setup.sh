@@ -20,7 +20,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools that come with the machine's EDA installation, not from a registry
-for tool in ngspice signoff tclsh; do
+for tool in ngspice signoff tclsh magic; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 echo 'package require tcltest 2' | tclsh >/dev/null || { echo "setup: tcltest is missing" >&2; exit 1; }
