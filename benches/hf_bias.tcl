@@ -21,32 +21,6 @@ proc fail {message} {
     exit 1
 }
 
-# Time-weighted mean over the last span seconds, for uneven steps.
-proc late_mean {times values span} {
-    set end   [lindex $times end]
-    set start [expr {$end - $span}]
-    if {$start < [lindex $times 0]} {
-        error "run of [expr {$end - [lindex $times 0]}] s is shorter than the $span s window"
-    }
-    set area 0.0
-    set last_time  [lindex $times 0]
-    set last_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$time > $start} {
-            set left       $last_time
-            set left_value $last_value
-            if {$left < $start} {
-                set left_value [expr {$last_value + ($value - $last_value) * ($start - $last_time) / ($time - $last_time)}]
-                set left       $start
-            }
-            set area [expr {$area + 0.5 * ($time - $left) * ($value + $left_value)}]
-        }
-        set last_time  $time
-        set last_value $value
-    }
-    return [expr {$area / $span}]
-}
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -62,22 +36,22 @@ try {
     set plot  [hfmeas::raw::plot [hfmeas::raw::read [file join $env(SIGNOFF_DIR) hf_bias_ramp.raw]] "Transient*"]
     set times [hfmeas::raw::vector $plot time]
 
-    set supply [late_mean $times [hfmeas::raw::vector $plot v(vdd)] $window]
+    set supply [hfmeas::late_mean $times [hfmeas::raw::vector $plot v(vdd)] $window]
     if {abs($supply - $vdd) > $vdd_tolerance * $vdd} {
         error "supply at the end is $supply V, not the corner's $vdd V"
     }
 
-    set resistance [expr {[late_mean $times [hfmeas::raw::vector $plot v(copy)] $window] / $copy_current}]
+    set resistance [expr {[hfmeas::late_mean $times [hfmeas::raw::vector $plot v(copy)] $window] / $copy_current}]
     if {$resistance <= 0.0} {
         error "the copy of Rs reads $resistance ohm"
     }
 
-    set tail   [late_mean $times [hfmeas::raw::vector $plot v(xdut.tail)] $window]
+    set tail   [hfmeas::late_mean $times [hfmeas::raw::vector $plot v(xdut.tail)] $window]
     set across [lmap high [hfmeas::raw::vector $plot v(xdut.kick)] low [hfmeas::raw::vector $plot v(xdut.ngate)] {
         expr {$high - $low}
     }]
     set core_ua    [expr {1e6 * $tail / $resistance}]
-    set startup_ua [expr {1e6 * [late_mean $times $across $window] / $resistance}]
+    set startup_ua [expr {1e6 * [hfmeas::late_mean $times $across $window] / $resistance}]
 } on error message {
     fail $message
 }

@@ -27,33 +27,6 @@ proc fail {message} {
     exit 1
 }
 
-# Time-weighted mean over the last span seconds of a run. The steps are
-# uneven, so samples are not simply averaged.
-proc late_mean {times values span} {
-    set end   [lindex $times end]
-    set start [expr {$end - $span}]
-    if {$start < [lindex $times 0]} {
-        error "run of [expr {$end - [lindex $times 0]}] s is shorter than the $span s window"
-    }
-    set area 0.0
-    set previousTime  [lindex $times 0]
-    set previousValue [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$time > $start} {
-            set left      $previousTime
-            set leftValue $previousValue
-            if {$left < $start} {
-                set leftValue [expr {$previousValue + ($value - $previousValue) * ($start - $previousTime) / ($time - $previousTime)}]
-                set left      $start
-            }
-            set area [expr {$area + 0.5 * ($time - $left) * ($value + $leftValue)}]
-        }
-        set previousTime  $time
-        set previousValue $value
-    }
-    return [expr {$area / $span}]
-}
-
 # An extracted bias cell may name its inner nets xbias_NET.
 proc bias_net {plot name} {
     foreach vector [list "v(xdut.xbias.$name)" "v(xdut.xbias_$name)"] {
@@ -72,24 +45,24 @@ proc late_figures {path vdd} {
     set times [hfmeas::raw::vector $plot time]
 
     set supply  [hfmeas::raw::vector $plot v(vdd)]
-    set settled [late_mean $times $supply $window]
+    set settled [hfmeas::late_mean $times $supply $window]
     if {abs($settled - $vdd) > $vdd_tolerance * $vdd} {
         error "[file tail $path]: supply at the end is $settled V, not the corner's $vdd V"
     }
 
-    set resistance [expr {[late_mean $times [hfmeas::raw::vector $plot v(copy)] $window] / $copy_current}]
+    set resistance [expr {[hfmeas::late_mean $times [hfmeas::raw::vector $plot v(copy)] $window] / $copy_current}]
     if {$resistance <= 0.0} {
         error "[file tail $path]: the copy of Rb reads $resistance ohm"
     }
 
-    set tail   [late_mean $times [bias_net $plot tail] $window]
+    set tail   [hfmeas::late_mean $times [bias_net $plot tail] $window]
     set across [lmap high [bias_net $plot kick] low [bias_net $plot ngate] {expr {$high - $low}}]
     set power  [lmap volts $supply amperes [hfmeas::raw::vector $plot i(vsupply)] {expr {-$volts * $amperes}}]
 
     return [dict create \
         bias_ua    [expr {1e6 * $tail / $resistance}] \
-        startup_ua [expr {1e6 * [late_mean $times $across $window] / $resistance}] \
-        power_mw   [expr {1e3 * [late_mean $times $power $window]}]]
+        startup_ua [expr {1e6 * [hfmeas::late_mean $times $across $window] / $resistance}] \
+        power_mw   [expr {1e3 * [hfmeas::late_mean $times $power $window]}]]
 }
 
 # ------------------------------------------------------------------------------

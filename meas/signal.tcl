@@ -105,3 +105,24 @@ proc hfmeas::peak_to_peak {times values t0 t1} {
     lassign [Window $times $values $t0 $t1 peak_to_peak] windowTimes windowValues
     return [expr {[tcl::mathfunc::max {*}$windowValues] - [tcl::mathfunc::min {*}$windowValues]}]
 }
+
+# ------------------------------------------------------------------------------
+# Settled mean
+# ------------------------------------------------------------------------------
+
+# Time-weighted mean over the last span seconds of a run. Steps are uneven,
+# so the samples are integrated by trapezoids, not simply averaged.
+proc hfmeas::late_mean {times values span} {
+    set span [Number $span "late_mean span"]
+    if {$span <= 0.0} {
+        error "late_mean: span $span is not positive"
+    }
+    set end [lindex $times end]
+    lassign [Window $times $values [expr {$end - $span}] $end "late_mean"] window_times window_values
+    set area 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            v0 [lrange $window_values 0 end-1] v1 [lrange $window_values 1 end] {
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+    }
+    return [expr {$area / $span}]
+}

@@ -200,5 +200,33 @@ test signal-emit-name {a name with a space fails} -body {
     hfmeas::emit {gain db} 1.0
 } -returnCodes error -match glob -result {*not a figure name*}
 
+# ------------------------------------------------------------------------------
+# Settled mean
+# ------------------------------------------------------------------------------
+
+test signal-late-mean-ramp {the last 2 s of v = t over 10 s average to 9} -body {
+    hfmeas::late_mean {0 4 10} {0 4 10} 2
+} -match near -result {9.0 1e-12}
+
+test signal-late-mean-uneven {uneven steps are weighted by time, not by count} -body {
+    hfmeas::late_mean {0 1 1.1 1.2 1.3 2} {1 1 3 3 3 3} 2
+} -match near -result {1.95 1e-12}
+
+test signal-late-mean-order {a step late in the window counts less than one early} -body {
+    list [hfmeas::late_mean {0 8 8 10} {0 0 1 1} 4] [hfmeas::late_mean {0 6.5 6.5 10} {0 0 1 1} 4]
+} -match near -result {0.5 1e-12 0.875 1e-12}
+
+test signal-late-mean-short {a run shorter than the window fails} -body {
+    hfmeas::late_mean {0 1 2} {1 1 1} 3
+} -returnCodes error -match glob -result {*outside the run*}
+
+test signal-late-mean-span {a zero span fails} -body {
+    hfmeas::late_mean {0 1 2} {1 1 1} 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test signal-late-mean-garbled {a value that is no number fails} -body {
+    hfmeas::late_mean {0 1 2} {1 x 1} 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
 hftest::cleanup
 cleanupTests
