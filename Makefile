@@ -55,7 +55,7 @@ crossings: setup
 
 # outside CI, operating point with the drawn diffusion lengths
 stress: setup layout
-	tclsh scripts/stress.tcl | tee build/stress.txt
+	tclsh scripts/stress.tcl > build/stress.txt && cat build/stress.txt
 
 # layout pictures for the documents, committed with their generator
 pictures: layout

@@ -345,3 +345,27 @@ gate resistances add 0.25 dB at tt (3.30 to 3.55 dB) and 0.23 dB at ss_hot
 CORNER``. Over 10 mismatch samples at ss_hot the worst nf_gate_max_db was
 4.39 dB.
 
+
+8 Mismatch at slow and hot
+==========================
+
+The nf row takes 10 mismatch samples a corner. The noise testbench was run
+once more at ss_hot with 30 samples, outside CI, on the extracted netlists of
+all four blocks, with ``signoff sim signoff/haulfront.toml noise --corner
+ss_hot --samples 30``. The worst NF over 0.4 to 1.0 GHz of the 30 samples is
+summarised in the table below. The gate resistances of section 7 are not in
+these figures.
+
+==========================  ==========
+Statistic                   NF, dB
+==========================  ==========
+Nominal sample              4.057
+Mean of 30 samples          4.054
+Standard deviation          0.057
+Worst sample                4.148
+Best sample                 3.944
+==========================  ==========
+
+The worst sample lies 1.6 standard deviations above the mean and 0.35 dB
+inside the limit. With the 0.23 dB that the gate resistances add at ss_hot, the
+same worst sample would read about 4.38 dB.

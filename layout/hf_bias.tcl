@@ -63,7 +63,7 @@ proc mos {name type x y w l fingers {rows 1} {min_effl 0.185}} {
     # rows sit a head contact and a poly space apart
     set row_pitch [expr {$w + 2.0 * $head + 0.33 + 0.21}]
     return [dict create name $name type $type x $x y $y w $w l $l fingers $fingers \
-        rows $rows pitch $pitch head $head row_pitch $row_pitch]
+        active $fingers rows $rows pitch $pitch head $head row_pitch $row_pitch]
 }
 
 proc column {dev k} {
@@ -88,13 +88,30 @@ proc range {first last} {
 # Every dummy on a side ties to the outer column, so the ties on that side
 # merge into one strip of local interconnect across the dummy heads.
 proc dummies {dev active} {
-    dict with dev {}
+    set fingers [dict get $dev fingers]
     set count [expr {($fingers - $active) / 2}]
     set pairs {}
     for {set j 0} {$j < $count} {incr j} {
         lappend pairs [list $j 0] [list [expr {$fingers - 1 - $j}] $fingers]
     }
     return $pairs
+}
+
+# Columns of a strip whose active fingers sit amid equal dummy groups: the
+# source columns with every dummy column, the drain columns, and the active
+# fingers. The strip starts and ends on a source column.
+proc columns {dev} {
+    dict with dev {}
+    set side [expr {($fingers - $active) / 2}]
+    set sources [concat [range 0 [expr {$side - 1}]] [range [expr {$side + $active + 1}] $fingers]]
+    set drains {}
+    for {set k $side} {$k <= $side + $active} {incr k 2} {
+        lappend sources $k
+        if {$k < $side + $active} {
+            lappend drains [expr {$k + 1}]
+        }
+    }
+    return [list [lsort -integer $sources] $drains [range $side [expr {$side + $active - 1}]]]
 }
 
 proc row_y {dev r} {
@@ -341,7 +358,16 @@ proc pocket {x1 y1 x2 y2} {
 
 proc report_gate {device dev} {
     dict with dev {}
-    puts [format "gate %s fingers %d width_um %g length_um %g ends 2" $device [expr {$fingers * $rows}] $w $l]
+    puts [format "gate %s fingers %d width_um %g length_um %g ends 2" $device [expr {$active * $rows}] $w $l]
+}
+
+# The generator ends a strip 0.29 um beyond its outer gate edges, and every
+# dummy on a side adds one pitch.
+proc report_diffusion {device dev} {
+    dict with dev {}
+    set end [expr {0.29 + ($fingers - $active) / 2 * $pitch}]
+    set shared [expr {$active > 1 ? $pitch - $l : 0.0}]
+    puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $device $end $end $shared]
 }
 
 # ------------------------------------------------------------------------------
@@ -363,17 +389,23 @@ proc draw {} {
     set gap 0.6
 
     # --------------------------------------------------------------------------
-    # Top row: the pfets in one n-well, then the resistors and the sink diode
+    # Top row: the pfets in one n-well, then the resistors
     # --------------------------------------------------------------------------
 
+    # The pgate mirrors and their start-up copy take dummies a side so that
+    # each one's mean stress term, 1/(sa + l/2) + 1/(sb + l/2) over its active
+    # fingers, lies within 0.02 /um of 0.25 /um (XS1 weighted for its
+    # narrower finger). XM3 and XM4 are drawn alike.
     set cursor 0.5
     set pfets {}
-    foreach {name w l fingers} {xs3 1 1 1  xs1 2 1 1  xm3 5 1 8  xm4 5 1 8  xm13 5 1 4
-                                xm9 5.015 1 16  xm11 5.09 1 20  xm6 5 0.5 18  xm8 5 0.5 18} {
+    foreach {name w l active side} {xs3 1 1 1 0  xs1 2 1 1 5  xm3 5 1 8 3  xm4 5 1 8 3
+                                    xm13 5 1 4 4  xm9 5.015 1 16 1  xm11 5.09 1 20 1
+                                    xm6 5 0.5 2 8  xm8 5 0.5 2 8} {
+        set fingers [expr {$active + 2 * $side}]
         lassign [mos_size p $w $l $fingers] half_w half_h
         set x [expr {$cursor + $half_w}]
         set y [expr {$top_edge + $half_h}]
-        dict set pfets $name [mos $name p $x $y $w $l $fingers]
+        dict set pfets $name [dict replace [mos $name p $x $y $w $l $fingers] active $active]
         set cursor [expr {$x + $half_w}]
     }
     set well_top [expr {$top_edge + [lindex [mos_size p 5 1 1] 1] * 2.0}]
@@ -382,23 +414,23 @@ proc draw {} {
     # start-up: injector gated by sense, and the 3 uA copy that lifts sense
     wire [dict get $pfets xs3] top -a {kick {0}} -b {vdd {1}} -gate {sense {0}} \
         -ring {1} -stubs {kick -1.0 sense 0 vdd 1.0}
-    wire [dict get $pfets xs1] top -a {sense {0}} -b {vdd {1}} -gate {pgate {0}} \
-        -ring {1} -stubs {sense -1.0 pgate 0 vdd 1.0}
+    # The copy's dummies on the drain side sit on sense.
+    set xs1 [dict get $pfets xs1]
+    wire $xs1 top -a [list sense [range 0 5]] -b [list vdd [range 6 11]] -gate {pgate {5}} \
+        -ring {11} -dummy [dummies $xs1 1] -stubs {sense -1.0 pgate 0 vdd 1.0}
 
-    # multiplier pfets and mirrors, sources on the even columns
-    wire [dict get $pfets xm3] top -a {vdd {0 2 4 6 8}} -b {pgate {1 3 5 7}} \
-        -gate {pgate {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs {pgate -2.0 vdd 2.0}
-    wire [dict get $pfets xm4] top -a {vdd {0 2 4 6 8}} -b {ngate {1 3 5 7}} \
-        -gate {pgate {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs {ngate -3.0 pgate 0 vdd 3.0}
-    wire [dict get $pfets xm13] top -a {vdd {0 2 4}} -b {sink {1 3}} \
-        -gate {pgate {0 1 2 3}} -ring {0 4} -stubs {sink -1.6 pgate 0 vdd 1.6}
-    wire [dict get $pfets xm9] top -a {vdd {0 2 4 6 8 10 12 14 16}} -b {vbn {1 3 5 7 9 11 13 15}} \
-        -gate {pgate {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} -ring {0 16} \
-        -stubs {vbn -4.0 pgate 0 vdd 4.0}
-    wire [dict get $pfets xm11] top -a {vdd {0 2 4 6 8 10 12 14 16 18 20}} \
-        -b {vb4 {1 3 5 7 9 11 13 15 17 19}} \
-        -gate {pgate {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}} -ring {0 20} \
-        -stubs {vb4 -4.0 pgate 0 vdd 4.0}
+    # multiplier pfets and mirrors, dummies on vdd
+    foreach {name drain stubs} {xm3  pgate {pgate -2.0 vdd 2.0}
+                                xm4  ngate {ngate -3.0 pgate 0 vdd 3.0}
+                                xm13 sink  {sink -2.4 pgate 0 vdd 2.4}
+                                xm9  vbn   {vbn -4.0 pgate 0 vdd 4.0}
+                                xm11 vb4   {vb4 -4.0 pgate 0 vdd 4.0}} {
+        set dev [dict get $pfets $name]
+        lassign [columns $dev] sources drains gates
+        wire $dev top -a [list vdd $sources] -b [list $drain $drains] -gate [list pgate $gates] \
+            -ring [list 0 [dict get $dev fingers]] -dummy [dummies $dev [dict get $dev active]] \
+            -stubs $stubs
+    }
 
     # vbp and vbb units, two fingers amid eight dummies a side, so their mean
     # stress matches the 48-finger strips of Mp and XMb. A dummy shares its
@@ -420,32 +452,30 @@ proc draw {} {
         resistor $name $x [expr {$top_edge + $half_h}] $l top $top_net -0.8 $bottom_net 0.8
         set cursor [expr {$x + $half_w + $gap}]
     }
-
-    # sink diode, two rows of four fingers
-    lassign [mos_size n 5 4 4 2] half_w half_h
-    set x [expr {$cursor + $half_w}]
-    set xm14 [mos xm14 n $x [expr {$top_edge + $half_h}] 5 4 4 2]
-    wire $xm14 top -a {vss {0 2 4}} -b {sink {1 3}} -gate {sink {0 1 2 3}} -ring {0 4} \
-        -stubs {sink -3.0 vss 3.0}
-    set top_right [expr {$x + $half_w}]
+    set top_right [expr {$cursor - $gap}]
 
     # --------------------------------------------------------------------------
     # Bottom row: multiplier nfets, start-up diode, references, output sinks
     # --------------------------------------------------------------------------
 
+    # Four dummies a side on XM1 and two on XM2 bring both to a mean stress
+    # term of 0.30 /um, so no threshold difference appears across Rb. The XM2
+    # dummies sit on tail.
     set cursor 0.5
-    lassign [mos_size n 5 1 2] half_w half_h
+    lassign [mos_size n 5 1 10] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm1 [mos xm1 n $x [expr {$bottom_edge - $half_h}] 5 1 2]
-    wire $xm1 bottom -a {vss {0 2}} -b {ngate {1}} -gate {ngate {0 1}} -ring {0 2} \
-        -stubs {ngate -0.8 vss 0.8}
+    set xm1 [dict replace [mos xm1 n $x [expr {$bottom_edge - $half_h}] 5 1 10] active 2]
+    lassign [columns $xm1] sources drains gates
+    wire $xm1 bottom -a [list vss $sources] -b [list ngate $drains] -gate [list ngate $gates] \
+        -ring {0 10} -dummy [dummies $xm1 2] -stubs {ngate -0.8 vss 0.8}
     set cursor [expr {$x + $half_w + $gap}]
 
-    lassign [mos_size n 5 1 8] half_w half_h
+    lassign [mos_size n 5 1 12] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm2 [mos xm2 n $x [expr {$bottom_edge - $half_h}] 5 1 8]
-    wire $xm2 bottom -a {tail {0 2 4 6 8}} -b {pgate {1 3 5 7}} \
-        -gate {ngate {0 1 2 3 4 5 6 7}} -stubs {pgate -3.0 ngate 0 tail 3.0}
+    set xm2 [dict replace [mos xm2 n $x [expr {$bottom_edge - $half_h}] 5 1 12] active 8]
+    lassign [columns $xm2] sources drains gates
+    wire $xm2 bottom -a [list tail $sources] -b [list pgate $drains] -gate [list ngate $gates] \
+        -dummy [dummies $xm2 8] -stubs {pgate -3.0 ngate 0 tail 3.0}
     set cursor [expr {$x + $half_w + $gap}]
 
     # start-up diode: drain to the top gate head on metal 1, source to vss
@@ -502,6 +532,14 @@ proc draw {} {
     resistor xr4 $x [expr {$bottom_edge - $half_h}] 12.69 bottom level -0.8 vss 0.8
     set cursor [expr {$x + $half_w + $gap}]
 
+    # sink diode, one row of eight fingers as every row of XM5 and XM7
+    lassign [mos_size n 5 4 8] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xm14 [mos xm14 n $x [expr {$bottom_edge - $half_h}] 5 4 8]
+    wire $xm14 bottom -a {vss {0 2 4 6 8}} -b {sink {1 3 5 7}} -gate {sink {0 1 2 3 4 5 6 7}} \
+        -ring {0 8} -stubs {sink -3.0 vss 3.0}
+    set cursor [expr {$x + $half_w + $gap}]
+
     # vbp and vbb sinks, four rows of eight fingers each
     foreach {name drain} {xm5 vbp xm7 vbb} {
         lassign [mos_size n 5.1 4 8 4] half_w half_h
@@ -543,20 +581,22 @@ proc draw {} {
     puts [format "pitch XM12 %.3f" [dict get $xm12 pitch]]
     puts [format "pitch XM10 %.3f" [dict get $xm10 pitch]]
 
-    # Diffusion lengths as drawn. The generator ends a strip 0.29 um beyond
-    # its outer gate edges, and every dummy on a side adds one pitch.
-    foreach name {XM1 XM2 XM3 XM4 XM13 XM14 XM5 XM7 XM9 XM11} {
+    # Diffusion lengths as drawn. BSIM4 takes every device as one strip of nf
+    # fingers, which the four-row sinks are not, so they print the ends of one
+    # row. That row is drawn exactly as XM14.
+    foreach {name dev} [list XM1 $xm1 XM2 $xm2 XM3 [dict get $pfets xm3] XM4 [dict get $pfets xm4] \
+                             XM13 [dict get $pfets xm13] XM14 $xm14 XM9 [dict get $pfets xm9] \
+                             XM11 [dict get $pfets xm11] XS1 $xs1] {
+        report_diffusion $name $dev
+    }
+    foreach name {XM5 XM7} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0.29"
     }
-    foreach name {XS1 XS2 XS3} {
+    foreach name {XS2 XS3} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0"
     }
     foreach {name device active} [list XM12 $xm12 1 XM10 $xm10 1 XM6 $xm6 2 XM8 $xm8 2] {
-        set pitch [dict get $device pitch]
-        set count [expr {([dict get $device fingers] - $active) / 2}]
-        set end [expr {0.29 + $count * $pitch}]
-        set shared [expr {$active > 1 ? $pitch - [dict get $device l] : 0.0}]
-        puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $name $end $end $shared]
+        report_diffusion $name [dict replace $device active $active]
     }
 
     select top cell

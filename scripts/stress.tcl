@@ -90,13 +90,19 @@ if {[llength $missing] > 0} {
 
 # currents read, by block and instance stem
 set probes {
-    i1  hf_match  xm1
-    ip  hf_match  xmp
-    i2  hf_cancel xm2
-    i3  hf_cancel xm3
-    ib  hf_cancel xmb
-    i4  hf_outbuf xm4
-    i5  hf_outbuf xm5
+    i1     hf_match  xm1
+    ip     hf_match  xmp
+    i2     hf_cancel xm2
+    i3     hf_cancel xm3
+    ib     hf_cancel xmb
+    i4     hf_outbuf xm4
+    i5     hf_outbuf xm5
+    icore  hf_bias   xm2
+    isink  hf_bias   xm13
+    ivbp   hf_bias   xm5
+    ivbn   hf_bias   xm9
+    ivb4   hf_bias   xm11
+    isense hf_bias   xs1
 }
 set instances {hf_match xmatch hf_cancel xcancel hf_outbuf xoutbuf hf_bias xbias}
 
@@ -168,7 +174,11 @@ foreach run {plain stressed} {
     dict set $run r21 [expr {[dict get [set $run] i2] / [dict get [set $run] i1]}]
 }
 puts [format "%-6s %12s %12s %8s" figure plain stressed change]
-foreach figure {i1 ip i2 i3 ib i4 i5 r21} {
+set figures {}
+foreach {figure block stem} $probes {
+    lappend figures $figure
+}
+foreach figure [linsert $figures end r21] {
     set before [dict get $plain $figure]
     set after  [dict get $stressed $figure]
     puts [format "%-6s %12.5g %12.5g %+7.1f%%" $figure $before $after [expr {100.0 * ($after / $before - 1.0)}]]
