@@ -360,12 +360,12 @@ these figures.
 Statistic                   NF, dB
 ==========================  ==========
 Nominal sample              4.057
-Mean of 30 samples          4.054
-Standard deviation          0.057
-Worst sample                4.148
-Best sample                 3.944
+Mean of 30 samples          4.057
+Standard deviation          0.042
+Worst sample                4.127
+Best sample                 3.969
 ==========================  ==========
 
-The worst sample lies 1.6 standard deviations above the mean and 0.35 dB
+The worst sample lies 1.7 standard deviations above the mean and 0.37 dB
 inside the limit. With the 0.23 dB that the gate resistances add at ss_hot, the
-same worst sample would read about 4.38 dB.
+same worst sample would read about 4.36 dB.
