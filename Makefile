@@ -22,7 +22,7 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 
 # Magic keeps running after an error in a script, so the GDS is removed first
 # and its absence, or an error line in the log, fails the rule.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/include/*.tcl)
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || true
