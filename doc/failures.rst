@@ -129,3 +129,22 @@ Extraction writes res_high_po as the kit's fixed-width cell
 so the budget testbench's reading of @r.xdut.xmatch.X63.rhead failed. Such a
 cell is now read one level down.
 
+
+12 Slow start-up after extraction
+=================================
+
+The first whole sign-off run on the four extracted blocks failed the function
+row at ss_cold, with a tone gain of -34.9 dB, because the bias had not started
+when the tone arrived 2.66 us into the run. A longer transient of the same
+testbench showed the multiplier starting 3.4 us after the 1 us supply ramp,
+against 1.65 us on the schematic. In both the injector XS3 delivered under
+1 uA (1 to 2 mV across XRS). As vdd ramps, XS3's gate capacitance lifts sense
+to about 0.6 V, where XS2 begins to conduct, which leaves XS3 about 1.0 V of
+source-gate voltage, below its threshold at ss and -40 C. The core then starts
+on leakage, more slowly with the capacitance of the drawn wiring. The startup
+row did not show this, because it reads the bias 40 us after the ramp.
+
+A 0.8 pF MIM capacitor (XCs) from sense to vss now holds sense low through the
+ramp, so XS3 injects several microamperes until the core runs. With the
+capacitor added by hand to the extracted netlist the same transient started
+the core 0.96 us after the start of the ramp at ss_cold.

@@ -27,6 +27,11 @@ XS2  sense sense vss  vss sky130_fd_pr__nfet_01v8 w=0.5   l=8    nf=1  ad=0.145 
 XS3  kick  sense vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ up to a few uA while sense is low
 XRS  kick  ngate vss      sky130_fd_pr__res_high_po w=1.41 l=6.545                                          $ same as Rb, so one testbench copy reads both
 
+* sense is held low through the supply ramp, because XS3's gate capacitance
+* would otherwise lift it with vdd to near XS2's threshold, where XS3 injects
+* almost nothing at ss and -40 C. A running core charges it in 0.3 us.
+XCs  sense vss            sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                              $ 0.8 pF
+
 * ------------------------------------------------------------------------------
 * Low-density sink mirror
 * ------------------------------------------------------------------------------

@@ -123,28 +123,37 @@ proc bus_y {net} {
     return [expr {$channel_y + $index * 1.0}]
 }
 
-# Via 2 over every band (y1 y2 on metal 2) of the net, metal 3 to the bus.
-proc stub {net x bands side} {
+# Metal 3 from the far end to the bus, via 3 at the bus.
+proc riser {net x end side} {
     global stubs
     set bus [bus_y $net]
-    set lows  [lmap {y1 y2} $bands {set y1}]
-    set highs [lmap {y1 y2} $bands {set y2}]
     if {$side eq "top"} {
         set y1 [expr {$bus - 0.25}]
-        set y2 [tcl::mathfunc::max {*}$highs]
+        set y2 $end
     } else {
-        set y1 [tcl::mathfunc::min {*}$lows]
+        set y1 $end
         set y2 [expr {$bus + 0.25}]
     }
     rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect via3 [expr {$x - 0.16}] [expr {$bus - 0.16}] [expr {$x + 0.16}] [expr {$bus + 0.16}]
+    lappend stubs [list $net $x $y1 $y2]
+}
+
+# Via 2 over every band (y1 y2 on metal 2) of the net, metal 3 to the bus.
+proc stub {net x bands side} {
+    set lows  [lmap {y1 y2} $bands {set y1}]
+    set highs [lmap {y1 y2} $bands {set y2}]
+    if {$side eq "top"} {
+        riser $net $x [tcl::mathfunc::max {*}$highs] $side
+    } else {
+        riser $net $x [tcl::mathfunc::min {*}$lows] $side
+    }
     foreach {b1 b2} $bands {
         if {$b2 - $b1 < 0.38} {
             error "band $b1 .. $b2 of $net is too narrow for via 2"
         }
         rect via2 [expr {$x - 0.14}] [expr {$b1 + 0.05}] [expr {$x + 0.14}] [expr {$b2 - 0.05}]
     }
-    rect via3 [expr {$x - 0.16}] [expr {$bus - 0.16}] [expr {$x + 0.16}] [expr {$bus + 0.16}]
-    lappend stubs [list $net $x $y1 $y2]
 }
 
 # Stubs must keep 0.3 um of metal 3 between them unless they are of one net
@@ -290,6 +299,34 @@ proc resistor {name x y l side top_net top_offset bottom_net bottom_offset} {
         rect metal2 [expr {min($x - 0.2, $sx - 0.3)}] [expr {$yc - 0.4}] [expr {max($x + 0.2, $sx + 0.3)}] [expr {$yc + 0.4}]
         stub $net $sx [list [expr {$yc - 0.4}] [expr {$yc + 0.4}]] $side
     }
+}
+
+# MIM capacitor below the channel. The generator centres the dielectric
+# (capm) 0.73 um left of the cell centre, with the top plate on metal 4 over
+# it and a metal 4 strip on the bottom plate along its right edge.
+#
+# The bottom plate strip runs up in metal 4 straight into the lowest bus. The
+# top plate leaves by a metal 4 tab that drops to a metal 3 stub just below
+# the channel, far from the dielectric, because capm.11 keeps unrelated metal 3
+# 1.34 um away from it.
+proc capacitor {name x y w l top_net top_offset bottom_net} {
+    global buses
+    if {$bottom_net ne [lindex $buses 0]} {
+        error "$name: bottom plate net $bottom_net is not on the lowest bus"
+    }
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+    set lowest [bus_y $bottom_net]
+
+    # top plate tab and its via to the stub
+    set tx [expr {$x + $top_offset}]
+    set drop [expr {$lowest - 0.25 - 0.3 - 0.25}]
+    rect metal4 [expr {$tx - 0.25}] [expr {$y + $l / 2.0 - 0.5}] [expr {$tx + 0.25}] [expr {$drop + 0.25}]
+    rect via3   [expr {$tx - 0.16}] [expr {$drop - 0.16}] [expr {$tx + 0.16}] [expr {$drop + 0.16}]
+    riser $top_net $tx [expr {$drop - 0.16}] bottom
+
+    # bottom plate strip to the lowest bus
+    rect metal4 [expr {$x + $w / 2.0 + 0.43}] [expr {$y + $l / 2.0}] \
+        [expr {$x + $w / 2.0 + 0.91}] $lowest
 }
 
 # ------------------------------------------------------------------------------
@@ -479,6 +516,15 @@ proc draw {} {
     wire $xm14 bottom -a {vss {0 2 4 6 8}} -b {sink {1 3 5 7}} -gate {sink {0 1 2 3 4 5 6 7}} \
         -ring {0 8} -stubs {sink -3.0 vss 3.0}
     set cursor [expr {$x + $half_w + $gap}]
+
+    # Sense capacitor, 0.8 pF, under the sink diode. Its dielectric must not
+    # straddle a device (capm.10), so its top edge lies on the row's lower
+    # edge. It ends on the left edge of XM5, so that it clears the sink stub of
+    # XM14 by the 1.34 um of capm.11.
+    set size 20
+    set x [expr {$cursor - $size / 2.0 + 0.73}]
+    set y [expr {$bottom_edge - 2.0 * $half_h - $size / 2.0}]
+    capacitor xcs $x $y $size $size sense -0.8 vss
 
     # vbp and vbb sinks, four rows of eight fingers each
     foreach {name drain} {xm5 vbp xm7 vbb} {
