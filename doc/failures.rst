@@ -146,5 +146,6 @@ row did not show this, because it reads the bias 40 us after the ramp.
 
 A 0.8 pF MIM capacitor (XCs) from sense to vss now holds sense low through the
 ramp, so XS3 injects several microamperes until the core runs. With the
-capacitor added by hand to the extracted netlist the same transient started
-the core 0.96 us after the start of the ramp at ss_cold.
+capacitor drawn, the same transient on the extracted netlists starts the core
+0.96 us after the start of the ramp at ss_cold, with 13 mV across XRS, and the
+tone testbench reads 16.43 dB there against 16.47 dB from the ac testbench.

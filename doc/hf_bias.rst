@@ -49,12 +49,17 @@ core near 1 nA 30 us after a 10 us ramp. The start-up therefore senses the core
 instead. XS1 copies 3 uA of the core current into the
 long diode XS2. While the core is off, sense sits near ground and the injector
 XS3 drives current through XRS into ngate. Once the core runs, sense rises to
-1.15 to 1.34 V and XS3 is below its threshold.
+1.15 to 1.34 V and XS3 is below its threshold. A 0.8 pF MIM capacitor (XCs)
+holds sense at ground while vdd ramps, because XS3's gate capacitance would
+otherwise lift sense to XS2's threshold, where XS3 injects almost nothing at
+ss and -40 C (doc/failures.rst, section 12).
 
 The injector carries at most 0.7 nA after start-up at the four corners (6 nA at
 ff, -40 C, 1.98 V with high resistors). On a 1 ms ramp the core reaches half its
-current at a supply of 1.14 to 1.29 V. After a 1 us ramp it is up within 1.6 us
-at ss_cold.
+current at a supply of 1.14 to 1.29 V. After a 1 us ramp the drawn block, extracted,
+starts 0.96 us after the ramp begins at ss_cold, with up to 13 mV (7 uA) across
+XRS, and rfout settles by 2 us. That run is the tone testbench at ss_cold,
+lengthened to 8 us with the tone off, on the extracted netlists.
 
 3 Operating points
 ------------------
