@@ -83,8 +83,12 @@ results from the extracted layout unless a row says otherwise.
        reads rfout after an input step.
      - startup row: 0.99999 to 1.000 at every corner and ramp. quiet row:
        worst 1.16 mV (limit 5 mV). Planted fault startup_injector_off (the
-       injector's gate tied to vdd) fails the startup row. The hf_bias
-       layout row on the start-up current: not drawn yet.
+       injector's gate tied to vdd, in the schematic and the drawing alike)
+       fails the startup row. hf_bias's own row startup_release (injector
+       current after a 10 us ramp, at most 1 uA): worst 7.0e-4 uA at
+       ff_cold, extracted. A start-up that relied on leakage at ss_cold was
+       found by the function row after extraction and mended
+       (doc/failures.rst, section 12).
    * - R8
      - medium
      - A resistor's temp= in ngspice 45 is offset by tnom, so a source at
@@ -105,8 +109,9 @@ results from the extracted layout unless a row says otherwise.
    * - R10
      - medium
      - I3 = I2 - Ib magnifies a mirror error of M1 to M2 by I2/I3.
-     - M1 and M2 share length and current density, and M1 will be placed
-       beside M2. The bleed is above 30% of I2 (R1).
+     - M1 and M2 share length and current density, and M1 is placed at the
+       edge of hf_match that abuts M2 (doc/layout.rst). The bleed is above 30%
+       of I2 (R1).
      - Two-tone at ss_cold with five seeds: not run yet (needs the model and
        the two-tone bench).
    * - R11
