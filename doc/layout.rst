@@ -38,7 +38,7 @@ Block       Width x height Area         Deep n-well pocket
 hf_match    190.0 x 130.2  24,738       none
 hf_cancel   96.0 x 72.6    6,970        M3, p-well tapped to z
 hf_outbuf   91.9 x 54.0    4,960        M4, p-well tapped to rfout
-hf_bias     189.5 x 54.3   10,270       XM12, p-well tapped to level
+hf_bias     189.5 x 55.9   10,586       XM12, p-well tapped to level
 ==========  =============  ===========  ===============================
 
 Every pocket is a dnwell region with an n-well ring on its edge, tied to vdd.
@@ -160,19 +160,24 @@ runs DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen,
 capacitance extraction, and one row on the block alone at the four corners.
 signoff/haulfront.toml simulates every bench on the four extracted netlists,
 with the estimated wires of ip/hf_lna.spice between them. The rows of the block
-configurations are given in the table below, with the results of the run
-named in the README.
+configurations are given in the table below, with the worst figure of the
+whole CI run named in the README.
 
-==========  ================  ===============================================
-Block       Row               Limit and reason
-==========  ================  ===============================================
-hf_match    s11_alone         at most -10 dB, worst S11 of the stage alone
-                              with an M2 stand-in, 1 dB inside the amplifier's
-hf_cancel   follower_share    I3/I2 from 0.55 to 0.80
-hf_outbuf   follower_gain     at least -1.5 dB from z to rfout at 900 MHz
-hf_bias     startup_release   at most 1 uA through the start-up injector
-                              after a 10 us ramp
-==========  ================  ===============================================
+==========  ================  ====================================  ===================
+Block       Row               Limit                                 Worst, extracted
+==========  ================  ====================================  ===================
+hf_match    s11_alone         worst S11 of the stage alone with an  -11.20 dB, ff_cold
+                              M2 stand-in, at most -10 dB
+hf_cancel   follower_share    I3/I2 from 0.55 to 0.80               0.651 to 0.728
+hf_outbuf   follower_gain     gain from z to rfout at 900 MHz, at   -1.12 dB, tt
+                              least -1.5 dB
+hf_bias     startup_release   injector current after a 10 us        7.0e-4 uA, ff_cold
+                              ramp, at most 1 uA
+==========  ================  ====================================  ===================
+
+Every block passes DRC in both decks and LVS in that run. The extracted wiring
+capacitance is 1990 fF in hf_match, 741 fF in hf_cancel, 482 fF in hf_outbuf
+and 1040 fF in hf_bias.
 
 7 Pictures
 ==========

@@ -25,8 +25,10 @@ biases every stage through its own filtered line.
                  +---------- x ----------+                         0.5 pF || 1 kohm
 ```
 
-Each block is one hand-written SPICE subcircuit in ip/, and ip/hf_lna.spice
-joins them with estimated wire loads. The top level has the ports below.
+Each block is one hand-written SPICE subcircuit in ip/, and is drawn by one
+Magic Tcl script in layout/ from the kit's device generators. ip/hf_lna.spice
+joins the blocks with estimated loads for the wires between them, taken from
+the floorplan in doc/layout.rst. The top level has the ports below.
 
 | Port  | Direction | Description                                      |
 |-------|-----------|--------------------------------------------------|
@@ -37,56 +39,85 @@ joins them with estimated wire loads. The top level has the ports below.
 
 ## 2 Results
 
-The table below is spec/table.md of `signoff run signoff/haulfront.toml`
-on this revision. Every figure comes from the schematic, with junction areas
-and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
-85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). No block is drawn
-yet, so no figure comes from an extracted layout, and the model rows are not
-measured because the Verilog-A model does not exist yet.
+The table below is spec/table.md of `signoff run signoff/haulfront.toml`,
+from the run of `.ci/run` in a fresh clone of this revision. Every transistor
+figure comes from the extracted layout of all four blocks (capacitance only),
+with the estimated wires between the blocks, at the corners tt (1.8 V, 27 C),
+ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C),
+and NF with 10 mismatch samples a corner. The model rows are not measured,
+because the Verilog-A model does not exist yet.
 
 | Row                                               | Limit            | Worst     | Where            | Status             |
 |---------------------------------------------------|------------------|-----------|------------------|--------------------|
-| Tone gain after start-up, typical (function_tt)   | at least 11 dB   | 17.92 dB  | tt               | met                |
-| Tone gain after start-up (function)               | at least 11 dB   | 16.97 dB  | ss_cold          | met                |
-| Voltage gain at 900 MHz (gain)                    | at least 11 dB   | 17.07 dB  | ss_cold          | met                |
-| Gain at 900 MHz, typical target (gain_target)     | at least 13 dB   | 17.94 dB  | tt               | met, stretch       |
-| Worst S11, 0.4 to 1.0 GHz (s11)                   | at most -9 dB    | -11.52 dB | ff_cold          | met                |
-| Least Rollett K, 10 MHz to 10 GHz (stability)     | at least 1       | 16.9      | ff_cold          | met                |
-| Output peak-to-peak with no input (quiet)         | at most 5 mV     | 1.16 mV   | ss_cold          | met                |
-| Worst NF, 0.4 to 1.0 GHz, 10 seeds a corner (nf)  | at most 4.5 dB   | 4.10 dB   | ss_hot, sample 1 | met                |
-| M1 share of output noise at 900 MHz               | at most 25 %     | 11.5 %    | ss_hot           | met                |
-| NF at 900 MHz, typical (nf_stretch)               | at most 3 dB     | 2.99997 dB | tt              | met, stretch       |
-| Noise budget against .noise (noise_budget)        | at most 0.5 dB   | 0.10 dB   | tt               | met                |
-| Bias start-up ratio, 10 us and 1 ms ramps         | 0.95 to 1.05     | 0.99999   | ff_cold, 1 ms    | met                |
-| Supply power, typical (power)                     | at most 25 mW    | 24.1 mW   | tt               | met                |
-| M2 headroom, own row (m2_headroom)                | at least 0.2 V   | 0.36 V    | ss_hot           | met                |
+| Tone gain after start-up, typical (function_tt)   | at least 11 dB   | 17.42 dB  | tt               | met                |
+| Tone gain after start-up (function)               | at least 11 dB   | 16.43 dB  | ss_cold          | met                |
+| Voltage gain at 900 MHz (gain)                    | at least 11 dB   | 16.47 dB  | ss_cold          | met                |
+| Gain at 900 MHz, typical target (gain_target)     | at least 13 dB   | 17.44 dB  | tt               | met, stretch       |
+| Worst S11, 0.4 to 1.0 GHz (s11)                   | at most -9 dB    | -11.26 dB | ff_cold          | met                |
+| Least Rollett K, 10 MHz to 10 GHz (stability)     | at least 1       | 20.95     | ff_cold          | met                |
+| Output peak-to-peak with no input (quiet)         | at most 5 mV     | 0.29 mV   | ss_hot           | met                |
+| Worst NF, 0.4 to 1.0 GHz, 10 seeds a corner (nf)  | at most 4.5 dB   | 4.11 dB   | ss_hot, sample 6 | met                |
+| M1 share of output noise at 900 MHz               | at most 25 %     | 12.3 %    | ss_hot           | met                |
+| NF at 900 MHz, typical (nf_stretch)               | at most 3 dB     | 3.11 dB   | tt               | missed, stretch    |
+| Noise budget against .noise (noise_budget)        | at most 0.5 dB   | 0.12 dB   | tt               | met                |
+| Bias start-up ratio, 10 us and 1 ms ramps         | 0.95 to 1.05     | 0.999999  | ff_cold, 1 ms    | met                |
+| Supply power, typical (power)                     | at most 25 mW    | 24.09 mW  | tt               | met                |
+| M2 headroom, own row (m2_headroom)                | at least 0.2 V   | 0.35 V    | ss_hot           | met                |
+| NF with drawn gate resistance, own row (nf_gate)  | at most 4.5 dB   | 4.34 dB   | ss_hot, sample 6 | met                |
 | Model gain against transistors (model_gain)       | at most 1 dB     |           |                  | not measured       |
 | Two-tone IIP3, model (iip3)                       | at least -10 dBm |           |                  | not measured       |
 
-Supply power reaches 29.3 mW at ff_cold (1.98 V), from the startup bench of
-the same run. The specification bounds power at the typical corner only.
+The stretch NF at 900 MHz reads 3.11 dB on the extracted blocks against
+3.00 dB on the schematic. Stretch rows gate nothing, and this one is listed in
+signoff/pending. Supply power reaches 29.2 mW at ff_cold (1.98 V), from the
+startup testbench of the same run. The specification bounds power at the
+typical corner only.
+
+Each drawn block has its own configuration, which runs DRC in the kit's KLayout
+deck and in Magic's rules, LVS in netgen, extraction and one row on the block
+alone. All four ended in SIGNOFF PASS in the same run, as given below.
+
+| Block     | Size, um      | Row                                               | Worst              |
+|-----------|---------------|---------------------------------------------------|--------------------|
+| hf_match  | 190.0 x 130.2 | S11 of the stage alone, at most -10 dB            | -11.20 dB, ff_cold |
+| hf_cancel | 96.0 x 72.6   | I3/I2 from 0.55 to 0.80                           | 0.651 to 0.728     |
+| hf_outbuf | 91.9 x 54.0   | gain from z to rfout at 900 MHz, at least -1.5 dB | -1.12 dB, tt       |
+| hf_bias   | 189.5 x 55.9  | start-up injector current, at most 1 uA           | 7.0e-4 uA, ff_cold |
+
+Three planted faults were caught in that run. Two are circuit slips made in
+the schematic and the drawing alike (Cc3 on x, which fails the gain row, and
+the start-up injector's gate on vdd, which fails the startup row), and one is
+a layout slip (M3's deep n-well pocket left out, which fails LVS of hf_cancel).
+The whole of `.ci/run` took 4 min 26 s on 8 cores.
 
 Everything that is not met or not built yet is listed in signoff/pending,
-which the test command prints. The noise budget is written in
-doc/noise_budget.rst, the bias generator in doc/hf_bias.rst, the review of the
-plan in doc/design_review.rst, each design failure in doc/failures.rst and the
-runs at the crossings of the ranges in doc/crossings.rst.
+which the test command prints. The noise budget and the gate resistance are
+written in doc/noise_budget.rst, the layout in doc/layout.rst, the bias
+generator in doc/hf_bias.rst, the review of the plan in doc/design_review.rst,
+each design failure in doc/failures.rst and the runs at the crossings of the
+ranges in doc/crossings.rst.
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine, from the project's root:
+Two commands do all the set-up on a fresh machine, from the project's root.
+The others are run outside CI and record their results.
 
-| Command     | What it does                                                                 |
-|-------------|------------------------------------------------------------------------------|
-| `make`      | installs the packages, then runs `signoff run` on every configuration in signoff/ |
-| `make test` | installs the packages, runs the tcltest suite, prints signoff/pending, then runs `signoff run` on every configuration |
-| `make crossings` | outside CI: runs the benches once at nine crossings of the ranges, results in build/crossings.txt |
+| Command          | What it does                                                                 |
+|------------------|------------------------------------------------------------------------------|
+| `make`           | installs the packages, draws the four blocks, then runs `signoff run` on every configuration in signoff/ |
+| `make test`      | installs the packages, runs the tcltest suite, prints signoff/pending, then draws the blocks and runs `signoff run` on every configuration |
+| `make layout`    | runs the Magic scripts of layout/ into build/gds/, with their logs in build/layout/ |
+| `make crossings` | runs the benches once at nine crossings of the ranges, results in build/crossings.txt |
+| `make stress`    | runs the operating point with the drawn diffusion lengths, results in build/stress.txt |
+| `make pictures`  | draws doc/figures/BLOCK_layout.png from each GDS                              |
 
-The project needs the machine's `signoff` command, ngspice 45, tclsh 8.6 with
-tcllib, and the sky130A PDK under $PDK_ROOT. `signoff` is the project's
-sign-off. The last line of its run gives the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. While designing, one bench runs at one corner with
+The project needs the machine's `signoff` command, ngspice 45, Magic, netgen
+and KLayout (which `signoff` runs for DRC, LVS and extraction), tclsh 8.6 with
+tcllib, and the sky130A PDK under $PDK_ROOT. `make pictures` needs KLayout's
+Python module ($PYTHON_EXE). `signoff` is the project's sign-off. The last
+line of its run gives the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+While designing, one bench runs at one corner with
 `signoff sim signoff/haulfront.toml BENCH --corner tt`.
 
 ## 4 Files
@@ -96,9 +127,10 @@ The folders are laid out as below.
 | Folder   | Contents                                                     |
 |----------|--------------------------------------------------------------|
 | ip/      | hf_lna.spice and one file a block                            |
-| benches/ | ngspice decks with their Tcl post scripts, and the budget command bench |
+| layout/  | one Magic Tcl script a block, and shared drawing helpers in include/ |
+| benches/ | ngspice decks with their Tcl post scripts, the budget command bench, and one bench a block |
 | meas/    | the Tcl measurement package hfmeas                           |
-| signoff/ | haulfront.toml, the copied limits and the pending list       |
+| signoff/ | haulfront.toml, the copied limits, one configuration a drawn block, the block corners in include/, and the pending list |
 | tests/   | tcltest files, cases/ and faults/                            |
-| doc/     | design documents                                             |
-| scripts/ | setup.sh, which installs the packages, and crossings.sh      |
+| doc/     | design documents, and the layout pictures in figures/        |
+| scripts/ | setup.sh, which installs the packages, crossings.sh, stress.tcl and layout_png.py |
