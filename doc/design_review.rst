@@ -64,8 +64,9 @@ results from the extracted layout unless a row says otherwise.
        misses -9 dB.
      - gm1 set for Rin near 50 ohm with ro1 and rop, Cin 29 pF, unit fingers
        of 5 um for M2.
-     - s11 row: worst -11.52 dB at ff_cold. On the extracted core: not drawn
-       yet.
+     - s11 row: worst -11.52 dB at ff_cold on the schematic, -11.26 dB on
+       the four extracted blocks (CI run named in the README). hf_match's own
+       row s11_alone: -11.20 dB at ff_cold, extracted.
    * - R6
      - medium
      - gds2, ro1 with rop and gmb3 cost 2 to 4 dB of gain.

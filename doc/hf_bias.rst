@@ -103,8 +103,8 @@ Currents are taken from node voltages, because extraction renames devices. The
 multiplier current is the voltage across Rb (tail) and the start-up current is
 the voltage across XRS (kick to ngate). Both are divided by a testbench copy of
 Rb that carries 50 uA at the same corner, so XRS and the copy must keep the
-size of XRB. The nets tail, kick and ngate must be labelled when hf_bias is
-drawn.
+size of XRB. The drawn block labels tail, kick, ngate and sense on metal, so
+the testbench reaches them in the extracted netlist.
 
 The post script prints the figures below.
 
