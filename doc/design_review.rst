@@ -202,9 +202,12 @@ results from the extracted layout unless a row says otherwise.
      - Diffusion-length stress is in no simulation. An isolated finger against
        a shared one would move I2 by 40% and I3 by 60% in silicon.
      - M1 and M2 are strips of the same 0.48 um pitch with the same end
-       dummies. Each reference in hf_bias sits in a strip of dummies at its
-       mirror's pitch.
-     - ``make stress``: see doc/layout.rst, section 5.
+       dummies. Each reference in hf_bias, and each mirror inside it, sits in
+       a strip of dummies that matches its partner's mean stress.
+     - ``make stress`` (operating point at tt with the drawn sa, sb and sd):
+       I2/I1 +1.7%, I3 +4.6%, the bleed +2.0%, M4 +0.2% and M5 +0.3% against
+       the schematic, on the third drawing. The first two drawings missed
+       by up to 13% and 31% (doc/layout.rst, section 5).
    * - E4
      - high
      - A cubic fitted against the EMF and read as A^2/(2 x 50 ohm) reads
