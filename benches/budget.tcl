@@ -470,6 +470,7 @@ dict for {signature group} $groups {
     incr index
 }
 lappend control {*}[Writes gamma_op $saved]
+set gamma_names $saved
 dict for {signature group} $groups {
     set index [dict get $group index]
     lappend control \
@@ -481,7 +482,7 @@ Run gamma [join [concat {{haulfront noise budget, one device at a time}} \
     [list ".include $header"] {""} $circuit {""} $control] \n]\n
 
 # gamma per group
-set gamma_op [Merged gamma_op $saved]
+set gamma_op [Merged gamma_op $gamma_names]
 dict for {signature group} $groups {
     set index   [dict get $group index]
     set density [Value [Plot gamma_$index.raw] onoise_spectrum]
