@@ -88,7 +88,7 @@ Three planted faults were caught in that run. Two are circuit slips made in
 the schematic and the drawing alike (Cc3 on x, which fails the gain row, and
 the start-up injector's gate on vdd, which fails the startup row), and one is
 a layout slip (M3's deep n-well pocket left out, which fails LVS of hf_cancel).
-The whole of `.ci/run` took 3 min 44 s on 8 cores.
+The whole of `.ci/run` took 3 min 53 s on 8 cores.
 
 Everything that is not met or not built yet is listed in signoff/pending,
 which the test command prints. The noise budget and the gate resistance are
