@@ -41,207 +41,29 @@ set band_high   1.0e9
 set band_points 61
 
 # ------------------------------------------------------------------------------
-# Netlist reading
+# Amplifier devices
 # ------------------------------------------------------------------------------
 
-# ports and elements of one subcircuit
-proc Subcircuit {path subckt} {
-    if {[catch {hfmeas::netlist::lines $path} entries]} {
-        Fail $entries
-    }
-    set lines [lmap entry $entries {lindex $entry 1}]
-
-    set inside 0
-    set ports  {}
-    set elements {}
-    foreach line $lines {
-        set tokens [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set first  [string tolower [lindex $tokens 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $tokens 1] $subckt]} {
-            set inside 1
-            set ports [lmap net [lrange $tokens 2 end] {
-                if {[string match *=* $net]} break
-                string tolower $net
-            }]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$first eq ".ends"} {
-            return [dict create ports $ports elements $elements]
-        }
-        set kind [string index $first 0]
-        if {$kind in {x m}} {
-            set end [lsearch -glob $tokens *=*]
-            if {$end < 0} {
-                set end [llength $tokens]
-            }
-            set model  [lindex $tokens [expr {$end - 1}]]
-            set nets   [lrange $tokens 1 [expr {$end - 2}]]
-            set params [lrange $tokens $end end]
-        } elseif {$kind in {r c}} {
-            set model  ""
-            set nets   [lrange $tokens 1 2]
-            set params [lrange $tokens 3 end]
-        } else {
-            continue
-        }
-        lappend elements [dict create name $first model [string tolower $model] \
-            nets [lmap net $nets {string tolower $net}] params [join $params " "]]
-    }
-    Fail "$path: no subcircuit '$subckt' with its .ends"
+if {[catch {hfmeas::amplifier::read $netlist $top [file join [pwd] ip]} amplifier]} {
+    Fail $amplifier
 }
+set devices [dict get $amplifier devices]
 
-proc Element {cell name} {
-    foreach element [dict get $cell elements] {
-        if {[dict get $element name] eq [string tolower $name]} {
-            return $element
-        }
-    }
-    Fail "no element '$name'"
-}
-
-# ------------------------------------------------------------------------------
-# Hierarchy
-# ------------------------------------------------------------------------------
-
-# hf_lna as placed in the testbench
-set lna [Subcircuit $top hf_lna]
-if {[llength [dict get $lna ports]] != 4} {
-    Fail "hf_lna has ports [dict get $lna ports], expected rfin rfout vdd vss"
-}
-set top_nets [dict create]
-foreach port [dict get $lna ports] net {rfin rfout vdd 0} {
-    dict set top_nets $port $net
-}
-
-set cells [dict create]
-foreach block {hf_match hf_cancel hf_outbuf hf_bias} {
-    set found {}
-    foreach element [dict get $lna elements] {
-        if {[dict get $element model] eq $block} {
-            lappend found $element
-        }
-    }
-    if {[llength $found] != 1} {
-        Fail "hf_lna holds [llength $found] instances of $block, expected one"
-    }
-    set cell [Subcircuit $netlist $block]
-    dict set cell instance [dict get [lindex $found 0] name]
-    dict set cell parent_nets [dict get [lindex $found 0] nets]
-    if {[llength [dict get $cell parent_nets]] != [llength [dict get $cell ports]]} {
-        Fail "instance of $block does not match its port list"
-    }
-    dict set cells $block $cell
-}
-
-# ngspice node of a net seen inside a block
 proc Node {block net} {
-    global cells top_nets
-    set cell [dict get $cells $block]
-    set index [lsearch -exact [dict get $cell ports] $net]
-    if {$index < 0} {
-        return "xdut.[dict get $cell instance].$net"
-    }
-    set parent [lindex [dict get $cell parent_nets] $index]
-    if {[dict exists $top_nets $parent]} {
-        return [dict get $top_nets $parent]
-    }
-    return "xdut.$parent"
+    global amplifier
+    return [hfmeas::amplifier::node $amplifier $block $net]
 }
 
 proc Voltage {node} {
-    if {$node eq "0"} {
-        return 0
-    }
-    return "v($node)"
-}
-
-# ------------------------------------------------------------------------------
-# Devices by their nets
-# ------------------------------------------------------------------------------
-
-# Extraction renames devices, so every device is found by the nets of its pins.
-set classes {
-    m1     hf_match   {d y g x s vss}
-    mp     hf_match   {d y s vdd}
-    m2     hf_cancel  {d z g x s vss}
-    m3     hf_cancel  {d vdd s z}
-    bleed  hf_cancel  {d z b vdd}
-    m4     hf_outbuf  {d vdd s rfout}
-    m5     hf_outbuf  {d rfout s vss}
-}
-
-set devices {}
-foreach {class block pins} $classes {
-    set schematic [file join [pwd] ip $block.spice]
-    if {[catch {hfmeas::netlist::checked $netlist $schematic $block $pins} names]} {
-        Fail "$class: $names"
-    }
-    if {[llength $names] == 0} {
-        Fail "$class: no device of $block has the nets $pins"
-    }
-    set cell [dict get $cells $block]
-    set index 0
-    foreach name $names {
-        set element [Element $cell $name]
-        if {[llength [dict get $element nets]] != 4} {
-            Fail "$class: $name has [llength [dict get $element nets]] nets"
-        }
-        set model [dict get $element model]
-        set path "xdut.[dict get $cell instance].[dict get $element name]"
-        if {[string index [dict get $element name] 0] eq "x"} {
-            append path ".m$model"
-        }
-        # Extraction writes the diffusions in either order, so each device
-        # is turned to put its class's drain net first.
-        set nets [dict get $element nets]
-        if {[lindex $nets 0] ne [dict get $pins d]} {
-            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
-        }
-        set key "${class}_$index"
-        dict set devices $key [dict create class $class block $block path $path \
-            model $model params [dict get $element params] \
-            nodes [lmap net $nets {Node $block $net}]]
-        incr index
-    }
+    return [hfmeas::amplifier::voltage $node]
 }
 
 proc Members {class} {
-    global devices
-    return [dict keys [dict filter $devices script {key value} {
-        expr {[dict get $value class] eq $class}
-    }]]
-}
-
-# ------------------------------------------------------------------------------
-# Feedback resistor
-# ------------------------------------------------------------------------------
-
-# The kit's res_high_po is a head and a body resistor in series, so both are
-# read. Every resistor between x and y is taken in parallel.
-set feedback {}
-foreach element [dict get [dict get $cells hf_match] elements] {
-    set nets [lrange [dict get $element nets] 0 1]
-    if {[lsort $nets] ne {x y}} {
-        continue
+    global amplifier
+    if {[catch {hfmeas::amplifier::members $amplifier $class} keys]} {
+        Fail $keys
     }
-    set model [dict get $element model]
-    set path "xdut.[dict get [dict get $cells hf_match] instance].[dict get $element name]"
-    if {[string match r* [dict get $element name]]} {
-        lappend feedback [list "@r.$path\[resistance\]"]
-    } elseif {[regexp {res_high_po_[0-9]p[0-9]+$} $model]} {
-        # the kit's fixed-width cells wrap the resistor once more
-        lappend feedback [list "@r.$path.x0.rhead\[resistance\]" "@r.$path.x0.rbody\[resistance\]"]
-    } elseif {[string match *res_high_po* $model]} {
-        lappend feedback [list "@r.$path.rhead\[resistance\]" "@r.$path.rbody\[resistance\]"]
-    } elseif {[string match *res* $model]} {
-        Fail "feedback resistor [dict get $element name]: no rule to read the resistance of $model"
-    }
-}
-if {[llength $feedback] == 0} {
-    Fail "no resistor between x and y in hf_match"
+    return $keys
 }
 
 # ------------------------------------------------------------------------------
@@ -254,26 +76,8 @@ close $spiceinit
 
 proc Run {name text} {
     global folder
-    set deck [file join $folder $name.sp]
-    set log  [file join $folder $name.log]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    if {$status} {
-        Fail "ngspice on $name.sp failed ($message), see $log"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
-        if {[regexp -nocase {error|aborted|singular|too small|not available|no such} $line]} {
-            Fail "ngspice on $name.sp: [string trim $line] (see $log)"
-        }
+    if {[catch {hfmeas::amplifier::simulate $folder $name $text} message]} {
+        Fail $message
     }
 }
 
@@ -281,29 +85,6 @@ proc Plot {file} {
     global folder
     if {[catch {hfmeas::raw::plot [hfmeas::raw::read [file join $folder $file]] *} plot]} {
         Fail $plot
-    }
-    return $plot
-}
-
-# ngspice drops a control line of some 16,000 characters without a word, so
-# long lists of vectors are written 100 to a raw file.
-proc Writes {stem names} {
-    set lines {}
-    set index 0
-    for {set first 0} {$first < [llength $names]} {incr first 100} {
-        lappend lines "write ${stem}_$index.raw [join [lrange $names $first [expr {$first + 99}]]]"
-        incr index
-    }
-    return $lines
-}
-
-proc Merged {stem names} {
-    set plot [Plot ${stem}_0.raw]
-    set count [expr {([llength $names] + 99) / 100}]
-    for {set index 1} {$index < $count} {incr index} {
-        set part [Plot ${stem}_$index.raw]
-        dict set plot data  [dict merge [dict get $plot data] [dict get $part data]]
-        dict set plot names [concat [dict get $plot names] [dict get $part names]]
     }
     return $plot
 }
@@ -352,28 +133,11 @@ set m5_nodes    [dict get [dict get $devices m5_0] nodes]
 set mp_nodes    [dict get [dict get $devices mp_0] nodes]
 
 # operating point
-set saved {}
-set control {".control" "op"}
-dict for {key device} $devices {
-    foreach quantity {gm gds gmbs id vdsat} {
-        lappend control "let ${key}_$quantity = @m.[dict get $device path]\[$quantity\]"
-        lappend saved ${key}_$quantity
-    }
-    foreach pin {d g s b} node [dict get $device nodes] {
-        if {$node ne "0"} {
-            lappend control "let ${key}_v$pin = [Voltage $node]"
-            lappend saved ${key}_v$pin
-        }
-    }
+if {[catch {hfmeas::amplifier::op_control $amplifier op {gm gds gmbs id vdsat}} op_control]} {
+    Fail $op_control
 }
-set index 0
-foreach part $feedback {
-    lappend control "let rf_$index = [join $part { + }]"
-    lappend saved rf_$index
-    incr index
-}
-lappend control {*}[Writes op $saved]
-set op_names $saved
+lassign $op_control op_lines op_names
+set control [concat {.control op} $op_lines]
 
 # signal at 900 MHz
 lappend control \
@@ -406,102 +170,58 @@ lappend control ".endc" ".end"
 
 Run amplifier "[Bench {haulfront noise budget, amplifier}][join $control \n]\n"
 
-set op [Merged op $op_names]
+if {[catch {hfmeas::amplifier::op_read $folder op $op_names} op]} {
+    Fail $op
+}
 
 # sums and terminal voltages
 
 proc Sum {class quantity} {
-    global op
-    set total 0.0
-    foreach key [Members $class] {
-        set total [expr {$total + abs([Value $op ${key}_$quantity])}]
+    global amplifier op
+    if {[catch {hfmeas::amplifier::sum $amplifier $op $class $quantity} total]} {
+        Fail $total
     }
     return $total
 }
 
 proc Terminal {key pin} {
-    global op devices
-    set node [lindex [dict get [dict get $devices $key] nodes] [lsearch {d g s b} $pin]]
-    if {$node eq "0"} {
-        return 0.0
+    global amplifier op
+    if {[catch {hfmeas::amplifier::terminal $amplifier $op $key $pin} voltage]} {
+        Fail $voltage
     }
-    return [Value $op ${key}_v$pin]
+    return $voltage
+}
+
+proc Op {name} {
+    global op
+    if {[catch {hfmeas::amplifier::value $op $name} value]} {
+        Fail $value
+    }
+    return $value
 }
 
 # ------------------------------------------------------------------------------
 # Gamma of each device from a run of that device alone
 # ------------------------------------------------------------------------------
 
-# devices grouped by parameters
-set groups {}
-dict for {key device} $devices {
-    set class  [dict get $device class]
-    set signature "$class [dict get $device model] [dict get $device params]"
-    if {![dict exists $groups $signature]} {
-        dict set groups $signature [dict create class $class key $key members {}]
-    }
-    set members [dict get $groups $signature members]
-    lappend members $key
-    dict set groups $signature members $members
+if {[catch {hfmeas::amplifier::gamma_deck $amplifier $op $header $frequency} setup]} {
+    Fail $setup
 }
-
-# Gate and drain sit on ideal sources and the drain current is read through a
-# unity transresistance, so gamma holds flicker and series-resistance noise too.
-set circuit {}
-set control {".control" "op"}
-set saved {}
-set index 0
-dict for {signature group} $groups {
-    set key   [dict get $group key]
-    set model [dict get [dict get $devices $key] model]
-    set vs    [Terminal $key s]
-    set vgs   [expr {[Terminal $key g] - $vs}]
-    set vds   [expr {[Terminal $key d] - $vs}]
-    set vbs   [expr {[Terminal $key b] - $vs}]
-    lappend circuit \
-        "Vg$index  g$index 0 dc $vgs ac 1" \
-        "Vd$index  d$index 0 dc $vds" \
-        "Vb$index  b$index 0 dc $vbs" \
-        "Xone$index d$index g$index 0 b$index $model [dict get [dict get $devices $key] params]" \
-        "Hsense$index sense$index 0 Vd$index 1"
-    lappend control "let one${index}_gm = @m.xone$index.m$model\[gm\]"
-    lappend saved one${index}_gm
-    dict set groups $signature index $index
-    incr index
+lassign $setup deck groups gamma_names
+Run gamma $deck
+if {[catch {hfmeas::amplifier::gamma_read $folder $groups $gamma_names $device_k} gammas]} {
+    Fail $gammas
 }
-lappend control {*}[Writes gamma_op $saved]
-set gamma_names $saved
-dict for {signature group} $groups {
-    set index [dict get $group index]
-    lappend control \
-        "noise v(sense$index) Vg$index lin 1 $frequency $frequency 1" \
-        "write gamma_$index.raw onoise_spectrum"
-}
-lappend control ".endc" ".end"
-Run gamma [join [concat {{haulfront noise budget, one device at a time}} \
-    [list ".include $header"] {""} $circuit {""} $control] \n]\n
-
-# gamma per group
-set gamma_op [Merged gamma_op $gamma_names]
-dict for {signature group} $groups {
-    set index   [dict get $group index]
-    set density [Value [Plot gamma_$index.raw] onoise_spectrum]
-    set gm      [Value $gamma_op one${index}_gm]
-    if {$gm <= 0.0} {
-        Fail "one-device run $index has gm $gm"
-    }
-    set gamma [expr {$density ** 2 / (4.0 * $boltzmann * $device_k * $gm)}]
-    foreach key [dict get $group members] {
-        dict set devices $key gamma $gamma
-    }
+dict for {key gamma} $gammas {
+    dict set devices $key gamma $gamma
 }
 
 # gamma gm summed over a class
 proc Excess {class} {
-    global devices op
+    global devices
     set total 0.0
     foreach key [Members $class] {
-        set total [expr {$total + [dict get $devices $key gamma] * [Value $op ${key}_gm]}]
+        set total [expr {$total + [dict get $devices $key gamma] * [Op ${key}_gm]}]
     }
     return $total
 }
@@ -524,8 +244,8 @@ set gmb  [Sum bleed gm]
 set go   [expr {[Sum m1 gds] + [Sum mp gds]}]
 
 set conductance 0.0
-for {set index 0} {$index < [llength $feedback]} {incr index} {
-    set conductance [expr {$conductance + 1.0 / [Value $op rf_$index]}]
+for {set index 0} {$index < [llength [dict get $amplifier feedback]]} {incr index} {
+    set conductance [expr {$conductance + 1.0 / [Op rf_$index]}]
 }
 set rf [expr {1.0 / $conductance}]
 
@@ -539,12 +259,12 @@ set bleed_loop [expr {1.0 + $bleed_g * $rsb}]
 
 # Followers whose body is not at their source add gmbs to their node.
 proc BodyLoad {class} {
-    global devices op
+    global devices
     set total 0.0
     foreach key [Members $class] {
         lassign [dict get [dict get $devices $key] nodes] drain gate source body
         if {$body ne $source} {
-            set total [expr {$total + [Value $op ${key}_gmbs]}]
+            set total [expr {$total + [Op ${key}_gmbs]}]
         }
     }
     return $total
@@ -640,7 +360,7 @@ dict for {class place} $gate_names {
         Fail "the layout log of $block prints no gate line for $name"
     }
     lassign [dict get $drawn $name] fingers width length ends
-    set pins [lindex $classes [expr {[lsearch -exact $classes $class] + 2}]]
+    set pins [dict get $amplifier classes $class pins]
     if {[catch {hfmeas::netlist::width $netlist $block $pins} total]} {
         Fail "$class: $total"
     }
@@ -712,9 +432,16 @@ set figures [list \
 # M2 headroom, the least drain-source voltage above saturation over its fingers
 set margins {}
 foreach key [Members m2] {
-    lappend margins [expr {[Terminal $key d] - [Terminal $key s] - [Value $op ${key}_vdsat]}]
+    lappend margins [expr {[Terminal $key d] - [Terminal $key s] - [Op ${key}_vdsat]}]
 }
 lappend figures m2_margin_v [lindex [hfmeas::worst min $margins] 0]
+
+# output down-swing, the least of M5's drain-source voltages above saturation
+set swings {}
+foreach key [Members m5] {
+    lappend swings [expr {[Terminal $key d] - [Terminal $key s] - [Op ${key}_vdsat]}]
+}
+lappend figures downswing_v [lindex [hfmeas::worst min $swings] 0]
 
 lappend figures \
     nf_band_max_db [lindex [hfmeas::worst max $nf_band] 0] \

@@ -226,7 +226,7 @@ proc hfmeas::interp {xs ys x} {
 # ------------------------------------------------------------------------------
 
 set hfmeas::directory [file dirname [file normalize [info script]]]
-foreach hfmeas::part {raw.tcl rf.tcl signal.tcl netlist.tcl layout.tcl} {
+foreach hfmeas::part {raw.tcl rf.tcl signal.tcl netlist.tcl layout.tcl amplifier.tcl} {
     source [file join $hfmeas::directory $hfmeas::part]
 }
 unset hfmeas::part
