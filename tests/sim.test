@@ -95,6 +95,73 @@ test sim-cubic-coupling {IIP3 moves by the coupling divider} -body {
 } -match near -result {0.0 0.05}
 
 # ------------------------------------------------------------------------------
+# Cubic IIP3 against the source EMF
+# ------------------------------------------------------------------------------
+
+# Source EMFs from the deck and output fundamentals over ten whole periods
+# after twenty periods of settling
+proc cubic_emf_points {} {
+    set folder [hftest::ngspice cubic_emf.sp]
+    set plot   [hfmeas::raw::plot [hfmeas::raw::read [file join $folder cubic_emf.raw]] "Transient*"]
+    set times  [hfmeas::raw::scale $plot]
+    set frequency 900e6
+    set t0 [expr {20.0 / $frequency}]
+    set t1 [expr {30.0 / $frequency}]
+    set emfs {}
+    set outputs {}
+    foreach copy {1 2 3 4 5} {
+        lappend emfs    [deck_param cubic_emf.sp emf$copy]
+        lappend outputs [hfmeas::fourier $times [hfmeas::raw::vector $plot v(y$copy)] $frequency $t0 $t1]
+    }
+    return [list $emfs $outputs]
+}
+
+test sim-cubic-emf-iip3 {a fit against the source EMF gives the port closed form within 0.05 dB} -body {
+    set closed [hfmeas::iip3_cubic_dbm [deck_param cubic_emf.sp a1] [deck_param cubic_emf.sp a3]]
+    set fitted [hfmeas::iip3_emf_dbm {*}[hfmeas::compression_fit {*}[cubic_emf_points]]]
+    list $closed [expr {$fitted - $closed}]
+} -match near -result {1.2494 0.0005 0.0 0.05}
+
+test sim-cubic-emf-slip {the same fit in the port formula reads 6.02 dB high} -body {
+    set closed [hfmeas::iip3_cubic_dbm [deck_param cubic_emf.sp a1] [deck_param cubic_emf.sp a3]]
+    expr {[hfmeas::iip3_cubic_dbm {*}[hfmeas::compression_fit {*}[cubic_emf_points]]] - $closed}
+} -match near -result {6.0206 0.05}
+
+test sim-cubic-emf-residual {the fitted cubic follows every point within 0.001 dB} -body {
+    lassign [cubic_emf_points] emfs outputs
+    hfmeas::compression_residual_db $emfs $outputs {*}[hfmeas::compression_fit $emfs $outputs]
+} -match near -result {0.0 0.001}
+
+# ------------------------------------------------------------------------------
+# Two-tone IIP3 in transient
+# ------------------------------------------------------------------------------
+
+# Whole periods of 10 MHz after 10 ns
+proc two_tone_run {} {
+    set folder [hftest::ngspice two_tone.sp]
+    set plot   [hfmeas::raw::plot [hfmeas::raw::read [file join $folder two_tone.raw]] "Transient*"]
+    return [list [hfmeas::raw::scale $plot] [hfmeas::raw::vector $plot v(port)] [hfmeas::raw::vector $plot v(y)]]
+}
+
+# The 40 mV tone compresses the 20 mV one, so the upper side is the worse and
+# reads 1.2200 dBm, 0.03 dB under the closed form. The lower reads 1.2298 dBm.
+test sim-two-tone {900 and 910 MHz through the cubic give the closed form within 0.1 dB} -body {
+    lassign [two_tone_run] times ports outputs
+    set emf1   [deck_param two_tone.sp emf1]
+    set emf2   [deck_param two_tone.sp emf2]
+    set closed [hfmeas::iip3_cubic_dbm [deck_param two_tone.sp a1] [deck_param two_tone.sp a3]]
+    set result [hfmeas::two_tone $times $outputs 900e6 910e6 10e-9 110e-9 $emf1 $emf2]
+    list [expr {[dict get $result iip3_dbm] - $closed}] \
+         [dict get $result lower_dbm] [dict get $result upper_dbm] [dict get $result pin1_dbm]
+} -match near -result {0.0 0.1 1.2298 0.005 1.2200 0.005 -23.9794 0.0005}
+
+test sim-two-tone-port {the matched port carries half of each EMF} -body {
+    lassign [two_tone_run] times ports outputs
+    list [hfmeas::cabs [hfmeas::fourier $times $ports 900e6 10e-9 110e-9]] \
+         [hfmeas::cabs [hfmeas::fourier $times $ports 910e6 10e-9 110e-9]]
+} -match near -result {0.02 1e-6 0.01 1e-6}
+
+# ------------------------------------------------------------------------------
 # Poly resistor noise
 # ------------------------------------------------------------------------------
 
