@@ -153,6 +153,18 @@ proc hfmeas::available_dbm {emf {r0 50.0}} {
     return [expr {10.0 * log10($emf * $emf / (8.0 * $r0 * $milliwatt))}]
 }
 
+# EMF amplitude of a source whose available power is DBM, the inverse of
+# available_dbm, for setting tone levels
+proc hfmeas::emf_of_dbm {dbm {r0 50.0}} {
+    variable milliwatt
+    set dbm [Number $dbm "emf_of_dbm power"]
+    set r0  [Number $r0 "emf_of_dbm source resistance"]
+    if {$r0 <= 0.0} {
+        error "emf_of_dbm: source resistance $r0 is not positive"
+    }
+    return [expr {sqrt(8.0 * $r0 * $milliwatt * 10.0 ** ($dbm / 10.0))}]
+}
+
 # ------------------------------------------------------------------------------
 # Compression against the source EMF
 # ------------------------------------------------------------------------------

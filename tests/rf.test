@@ -396,6 +396,14 @@ test rf-two-tone-garbled {a garbled sample fails} -body {
     hfmeas::two_tone $times [lreplace $values 10 10 nan] 900e6 910e6 0 100e-9 0.04 0.02
 } -returnCodes error -match glob -result {*item 10 'nan' is not a finite number}
 
+test rf-emf-of-dbm {-10 dBm on 50 ohm is 0.2 V of EMF, and the two routines invert each other} -body {
+    list [hfmeas::emf_of_dbm -10] [hfmeas::available_dbm [hfmeas::emf_of_dbm -37.3 75] 75]
+} -match near -result {0.2 1e-12 -37.3 1e-9}
+
+test rf-emf-of-dbm-bad {a non-number fails} -body {
+    hfmeas::emf_of_dbm low
+} -returnCodes error -match glob -result {emf_of_dbm power*}
+
 # ------------------------------------------------------------------------------
 # Phasor compression fit
 # ------------------------------------------------------------------------------
