@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout signoff test tcltest pending crossings stress pictures clean
+.PHONY: all setup layout model signoff test tcltest pending crossings twotone stress pictures datasheet clean
 
 all: setup signoff
 
@@ -32,11 +32,21 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/include/*.tcl)
 	fi
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+model: build/hf_lna.osdi
+
+build/hf_lna.osdi: model/hf_lna.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
 # every configuration, whole
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -53,6 +63,10 @@ test: tcltest pending signoff
 crossings: setup
 	scripts/crossings.sh
 
+# outside CI, linearity at every corner, results in build/twotone.txt
+twotone: setup layout
+	scripts/twotone.sh
+
 # outside CI, operating point with the drawn diffusion lengths
 stress: setup layout
 	tclsh scripts/stress.tcl > build/stress.txt && cat build/stress.txt
@@ -60,6 +74,10 @@ stress: setup layout
 # layout pictures for the documents, committed with their generator
 pictures: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py
+
+# datasheet plots from the last sign-off run, committed with their generator
+datasheet: setup
+	tclsh scripts/datasheet.tcl $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

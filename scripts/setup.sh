@@ -5,7 +5,7 @@
 set -euo pipefail
 
 # Debian packages
-packages=(make tcl tcllib)
+packages=(make tcl tcllib gnuplot-nox fonts-dejavu-core)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
@@ -20,9 +20,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools that come with the machine's EDA installation, not from a registry
-for tool in ngspice signoff tclsh magic; do
+for tool in ngspice signoff tclsh magic openvaf; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+command -v gnuplot >/dev/null || { echo "setup: gnuplot is not on PATH" >&2; exit 1; }
 echo 'package require tcltest 2' | tclsh >/dev/null || { echo "setup: tcltest is missing" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] || {
     echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
