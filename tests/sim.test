@@ -127,6 +127,12 @@ test sim-cubic-emf-slip {the same fit in the port formula reads 6.02 dB high} -b
     expr {[hfmeas::iip3_cubic_dbm {*}[hfmeas::compression_fit {*}[cubic_emf_points]]] - $closed}
 } -match near -result {6.0206 0.05}
 
+test sim-cubic-emf-phasor {the phasor fit against the source EMF, as the model bench takes it, gives the port closed form} -body {
+    set closed [hfmeas::iip3_cubic_dbm [deck_param cubic_emf.sp a1] [deck_param cubic_emf.sp a3]]
+    lassign [hfmeas::phasor_compression_fit {*}[cubic_emf_points]] a1 a3
+    expr {[hfmeas::iip3_emf_dbm [hfmeas::cabs $a1] [hfmeas::cabs $a3]] - $closed}
+} -match near -result {0.0 0.05}
+
 test sim-cubic-emf-residual {the fitted cubic follows every point within 0.001 dB} -body {
     lassign [cubic_emf_points] emfs outputs
     hfmeas::compression_residual_db $emfs $outputs {*}[hfmeas::compression_fit $emfs $outputs]
