@@ -41,7 +41,7 @@ results from the extracted layout unless a row says otherwise.
        900 MHz compression runs through 50 ohm and Cin.
      - tcltest: a known cubic behind 20 pF, fitted from 900 MHz compression,
        gives IIP3 0.14 dB above the closed form (0.13 dB of it is the 20 pF
-       divider). The model itself is not built yet.
+       divider). The model bench fits at 900 MHz at every corner (S5).
    * - R3
      - high
      - One bias line fed both Mp, where its noise cancels, and the bleed, where
@@ -167,7 +167,11 @@ results from the extracted layout unless a row says otherwise.
      - The cubic is fitted against the source EMF, from gain compression in
        short 900 MHz transistor transients through 50 ohm and Cin at each
        corner.
-     - Not built yet: listed in signoff/pending with the model.
+     - Model bench at every corner: the phasor fit against the EMF follows
+       the transistors within 0.002 dB over 3 to 5 levels, and the model's
+       two-tone IIP3 lands within 0.25 dB of the fitted closed form
+       (``signoff sim ... model``, each corner). The two-tone against the
+       transistors is in doc/linearity.rst.
    * - E1
      - high
      - Extraction writes a MOSFET's diffusions in either order, so a lookup
@@ -214,8 +218,12 @@ results from the extracted layout unless a row says otherwise.
        IIP3 6 dB high.
      - One routine turns an EMF amplitude into available power (EMF^2 over
        8 x 50 ohm), for the fit and every two-tone figure.
-     - Belongs to the model, which is not built yet: listed in
-       signoff/pending.
+     - tcltest rf-available-slip, rf-iip3-emf-slip and sim-cubic-emf-slip
+       hold the 6.02 dB apart, and sim-cubic-emf-iip3 and
+       sim-cubic-emf-phasor give a known cubic behind 1 nF, fitted against the
+       EMF in ngspice, within 0.001 dB of the closed form. sim-two-tone gives
+       a two-tone through 50 ohm 0.03 dB under it. The model bench sets every
+       tone and reads every intercept through available_dbm and its inverse.
    * - E5
      - high
      - rfout has 0.13 to 0.2 V of down-swing, so a cubic fitted over large

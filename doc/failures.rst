@@ -149,3 +149,42 @@ ramp, so XS3 injects several microamperes until the core runs. With the
 capacitor drawn, the same transient on the extracted netlists starts the core
 0.96 us after the start of the ramp at ss_cold, with 13 mV across XRS, and the
 tone testbench reads 16.43 dB there against 16.47 dB from the ac testbench.
+
+
+13 Model operating point on a false root
+========================================
+
+The first model put its cubic on the whole gate-source voltage of M4. The
+cubic, fitted with a negative coefficient, gives the DC equation at rfout two
+more roots about 0.2 V either side of the operating point, and the transient's
+initial solution settled on one of them (rfout at 0.614 V against 0.427 V),
+after which the time step collapsed. Leaving the cubic out of the operating
+point with analysis("static") held for ``op`` but not for the initial solution
+of ``tran``. The cubic now acts on M4's signal alone, taken through a 16 MHz
+high pass at an inner node, so it is zero at DC in every analysis.
+
+14 Model intercept 5 dB under its fit
+=====================================
+
+The first complete model bench at tt fitted the transistors' compression by
+magnitude and read the fitted intercept as -2.19 dBm, while the model's own
+two-tone gave -7.42 dBm. Two faults added up. The two-tone ran 25 dB below
+the fitted intercept, where the model's higher-order terms took 3.6 dB off the
+result, since its own sweep gave -3.8 dBm at 40 to 50 dB below. The remaining
+1.6 dB came from phase. The model's cubic at M4 sits about 35 degrees out of
+phase with the output, so the magnitude of its fundamental moved less than its
+third-order products did, and the trial cubic was scaled up to make the
+magnitudes agree. The fit
+is now a phasor fit of the complex fundamental (meas/rf.tcl), which keeps the
+magnitude of a3/a1 whatever its phase, and the two-tone runs 35 dB below the
+fitted intercept. The model then reads -2.43 dBm against -2.31 dBm fitted
+(``signoff sim signoff/haulfront.toml model --corner tt``).
+
+15 Trial cubic running the model away
+=====================================
+
+The cubic of the model is set by scaling a trial cubic, and a fixed trial of
+-1 A/V^3 ran the model away when the output sink was starved (gm4 fell from
+32 to 9 mS), because the trial's slope outgrew gm4 within the fitted levels.
+The trial is now a tenth of gm4 at 0.1 V, and the datasheet sweep keeps 20 dB
+below the fitted intercept, because near 15 dB the fitted cubic outgrows gm4.

@@ -110,10 +110,14 @@ The others are run outside CI and record their results.
 | `make crossings` | runs the benches once at nine crossings of the ranges, results in build/crossings.txt |
 | `make stress`    | runs the operating point with the drawn diffusion lengths, results in build/stress.txt |
 | `make pictures`  | draws doc/figures/BLOCK_layout.png from each GDS                              |
+| `make model`     | compiles model/hf_lna.va with OpenVAF into build/hf_lna.osdi                  |
+| `make twotone`   | runs the transistors' two-tone and compression at every corner, results in build/twotone.txt |
+| `make datasheet` | draws the datasheet's curves into doc/figures/ from the last sign-off run     |
 
 The project needs the machine's `signoff` command, ngspice 45, Magic, netgen
-and KLayout (which `signoff` runs for DRC, LVS and extraction), tclsh 8.6 with
-tcllib, and the sky130A PDK under $PDK_ROOT. `make pictures` needs KLayout's
+and KLayout (which `signoff` runs for DRC, LVS and extraction), OpenVAF, tclsh
+8.6 with tcllib, gnuplot (installed from Debian by scripts/setup.sh), and the
+sky130A PDK under $PDK_ROOT. `make pictures` needs KLayout's
 Python module ($PYTHON_EXE). `signoff` is the project's sign-off. The last
 line of its run gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
@@ -127,10 +131,11 @@ The folders are laid out as below.
 | Folder   | Contents                                                     |
 |----------|--------------------------------------------------------------|
 | ip/      | hf_lna.spice and one file a block                            |
+| model/   | hf_lna.va, the Verilog-A model                               |
 | layout/  | one Magic Tcl script a block, and shared drawing helpers in include/ |
 | benches/ | ngspice decks with their Tcl post scripts, the budget command bench, and one bench a block |
 | meas/    | the Tcl measurement package hfmeas                           |
 | signoff/ | haulfront.toml, the copied limits, one configuration a drawn block, the block corners in include/, and the pending list |
 | tests/   | tcltest files, cases/ and faults/                            |
-| doc/     | design documents, and the layout pictures in figures/        |
-| scripts/ | setup.sh, which installs the packages, crossings.sh, stress.tcl and layout_png.py |
+| doc/     | the datasheet, design documents, and the curves and layout pictures in figures/ |
+| scripts/ | setup.sh, which installs the packages, crossings.sh, twotone.sh, stress.tcl, layout_png.py and datasheet.tcl |
