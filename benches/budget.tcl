@@ -4,6 +4,7 @@
 
 lappend auto_path [file join [pwd] meas]
 package require hfmeas
+source [file join [pwd] benches include amplifier.tcl]
 
 proc Fail {message} {
     puts stderr "budget: $message"
@@ -58,36 +59,11 @@ proc Voltage {node} {
     return [hfmeas::amplifier::voltage $node]
 }
 
-proc Members {class} {
-    global amplifier
-    if {[catch {hfmeas::amplifier::members $amplifier $class} keys]} {
-        Fail $keys
-    }
-    return $keys
-}
-
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
-set spiceinit [open [file join $folder .spiceinit] w]
-puts $spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue"
-close $spiceinit
-
-proc Run {name text} {
-    global folder
-    if {[catch {hfmeas::amplifier::simulate $folder $name $text} message]} {
-        Fail $message
-    }
-}
-
-proc Plot {file} {
-    global folder
-    if {[catch {hfmeas::raw::plot [hfmeas::raw::read [file join $folder $file]] *} plot]} {
-        Fail $plot
-    }
-    return $plot
-}
+Spiceinit
 
 # A saved node voltage keeps its type, and ngspice names it v(NAME) on write.
 proc Value {plot name} {
@@ -174,32 +150,6 @@ if {[catch {hfmeas::amplifier::op_read $folder op $op_names} op]} {
     Fail $op
 }
 
-# sums and terminal voltages
-
-proc Sum {class quantity} {
-    global amplifier op
-    if {[catch {hfmeas::amplifier::sum $amplifier $op $class $quantity} total]} {
-        Fail $total
-    }
-    return $total
-}
-
-proc Terminal {key pin} {
-    global amplifier op
-    if {[catch {hfmeas::amplifier::terminal $amplifier $op $key $pin} voltage]} {
-        Fail $voltage
-    }
-    return $voltage
-}
-
-proc Op {name} {
-    global op
-    if {[catch {hfmeas::amplifier::value $op $name} value]} {
-        Fail $value
-    }
-    return $value
-}
-
 # ------------------------------------------------------------------------------
 # Gamma of each device from a run of that device alone
 # ------------------------------------------------------------------------------
@@ -257,18 +207,6 @@ set rsb [expr {$bleed_drop / $bleed_current}]
 set bleed_g [expr {$gmb + [Sum bleed gmbs] + [Sum bleed gds]}]
 set bleed_loop [expr {1.0 + $bleed_g * $rsb}]
 
-# Followers whose body is not at their source add gmbs to their node.
-proc BodyLoad {class} {
-    global devices
-    set total 0.0
-    foreach key [Members $class] {
-        lassign [dict get [dict get $devices $key] nodes] drain gate source body
-        if {$body ne $source} {
-            set total [expr {$total + [Op ${key}_gmbs]}]
-        }
-    }
-    return $total
-}
 set gz [expr {$gm3 + [BodyLoad m3] + [Sum m2 gds] + [Sum m3 gds] \
     + [Sum bleed gds] / $bleed_loop}]
 
