@@ -31,8 +31,9 @@ results from the extracted layout unless a row says otherwise.
        5.2 mA at tt (4.2 mA at ss_hot) with an overdrive near 0.5 V. The bleed
        is 31 to 35% of I2, above the plan's 30%, because a smaller bleed
        raises VGS3 and takes headroom from M2 (S2).
-     - iip3 row on the model: not built yet. Transistor compression and
-       two-tone runs at tt and ss_cold: not run yet.
+     - iip3 row on the model: worst -5.16 dBm at ss_cold (limit -10 dBm).
+       ``make twotone`` on the extracted transistors: worst -4.74 dBm at
+       ss_cold and -5.11 dBm over five seeds there (doc/linearity.rst).
    * - R2
      - high
      - A cubic fitted at 20 MHz, below Cin's corner, against the port voltage
@@ -113,8 +114,9 @@ results from the extracted layout unless a row says otherwise.
      - M1 and M2 share length and current density, and M1 is placed at the
        edge of hf_match that abuts M2 (doc/layout.rst). The bleed is above 30%
        of I2 (R1).
-     - Two-tone at ss_cold with five seeds: not run yet (needs the model and
-       the two-tone bench).
+     - ``make twotone`` at ss_cold with five seeds, -36 dBm a tone: IIP3
+       -4.19 to -5.11 dBm on the extracted transistors, 0.32 dB standard
+       deviation (doc/linearity.rst).
    * - R11
      - low
      - A res_high_po might be silent in .noise.
@@ -168,9 +170,9 @@ results from the extracted layout unless a row says otherwise.
        short 900 MHz transistor transients through 50 ohm and Cin at each
        corner.
      - Model bench at every corner: the phasor fit against the EMF follows
-       the transistors within 0.002 dB over 3 to 5 levels, and the model's
+       the transistors within 0.0021 dB over 3 to 5 levels, and the model's
        two-tone IIP3 lands within 0.25 dB of the fitted closed form
-       (``signoff sim ... model``, each corner). The two-tone against the
+       (``signoff run``, each corner). The two-tone against the
        transistors is in doc/linearity.rst.
    * - E1
      - high
@@ -230,5 +232,10 @@ results from the extracted layout unless a row says otherwise.
        port amplitudes is set by clipping.
      - The fit keeps to levels inside the output's swing and prints its
        residual, and the input compression point is stated at every corner.
-     - Belongs to the model and the two-tone runs, which are not built yet:
-       listed in signoff/pending.
+     - Model testbench at every corner: 3 to 5 levels kept, top level
+       -24.9 dBm at ss_cold and -20.5 dBm at ff_cold, fit residual under
+       0.0021 dB. ``make twotone`` at -42 and -36 dBm a tone agrees within
+       0.12 dB at every corner, and gives P1dB from -12.3 dBm (ff_cold) to
+       -15.8 dBm (ss_cold), set by the output clipping (doc/linearity.rst).
+       The budget testbench prints downswing_v, 0.206 V at tt and 0.159 V at
+       ss_cold.

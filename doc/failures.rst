@@ -54,7 +54,7 @@ injector from it (doc/hf_bias.rst, section 2).
 =======================
 
 Mp's gate-drain capacitance let vbp follow y by about 2% at 900 MHz, which
-cut |vy/vx| from 4.61 at the operating point to 4.32 (budget bench, tt, first
+cut ``|vy/vx|`` from 4.61 at the operating point to 4.32 (budget bench, tt, first
 cut). Mp's gate now has its own 20 kohm and 5 pF filter to vdd, and the gain
 rose by 0.13 dB.
 
@@ -76,7 +76,7 @@ worst mismatch sample.
 The crossing runs (doc/crossings.rst) of the circuit of section 6 read NF
 4.96 dB and gain 11.54 dB at ff, 1.62 V, 85 C with low resistors, and NF
 4.59 dB at 1.98 V. There M1 runs 3.2 mA, and at 0.15 um its gds doubled to
-2.8 mS, which held |vy/vx| to 3.4, while gds2 reached 9.8 mS against gm3 of
+2.8 mS, which held ``|vy/vx|`` to 3.4, while gds2 reached 9.8 mS against gm3 of
 15.4 mS at z. M1 and M2 were lengthened to 0.18 um and widened by 20% (M1
 132 um, M2 74 fingers of 6 um) to keep gm1 and the current density. In
 ``signoff sim ... --samples 0`` this read 4.39 dB and 15.8 dB at that
@@ -91,7 +91,7 @@ tt rose to 24.1 mW.
 The crossing runs of the circuit of section 7 read NF 4.52 dB at ss, 1.62 V,
 85 C with low resistors, where Rf falls to 252 ohm. Rf was raised from 300 to
 360 ohm at tt (res_high_po l = 5.0 um), which lowers both Rs/Rf and the M2
-term through a larger |vy/vx|. In ``signoff sim ... --samples 0`` that
+term through a larger ``|vy/vx|``. In ``signoff sim ... --samples 0`` that
 crossing then read 4.08 dB, ss_hot 4.01 dB and ff at 1.62 V and 85 C 3.93 dB.
 The whole sign-off run gave 4.10 dB on the worst mismatch sample (ss_hot),
 S11 no worse than -11.5 dB, and M1's share of the output noise rose to 11.5%

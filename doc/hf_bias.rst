@@ -25,14 +25,14 @@ The references are listed below, with their voltages at tt, 1.8 V and 27 C.
 A consumer repeats the unit device, and for vbb divides the resistor by the
 same count.
 
-====== ================================================================== ======= =======
-Output Unit device (diode-connected in hf_bias)                           Current Voltage
-====== ================================================================== ======= =======
-vbp    pfet_01v8 w=10 l=0.5 nf=2, source at vdd                           100 uA  0.45 V
+====== =================================================================== ======= =======
+Output Unit device (diode-connected in hf_bias)                            Current Voltage
+====== =================================================================== ======= =======
+vbp    pfet_01v8 w=10 l=0.5 nf=2, source at vdd                            100 uA  0.45 V
 vbb    pfet_01v8 w=10 l=0.5 nf=2, source at vdd through 1 kohm res_high_po 100 uA  0.33 V
-vbn    nfet_01v8 w=5 l=0.5, source at vss                                 100 uA  0.90 V
-vb4    nfet_01v8 w=5 l=0.15, body at source, source on 3.2 kohm to vss    125 uA  1.23 V
-====== ================================================================== ======= =======
+vbn    nfet_01v8 w=5 l=0.5, source at vss                                  100 uA  0.90 V
+vb4    nfet_01v8 w=5 l=0.15, body at source, source on 3.2 kohm to vss     125 uA  1.23 V
+====== =================================================================== ======= =======
 
 The vb4 branch is a replica of one finger of the output follower M4, with its
 source node (level) at 0.40 V, so rfout sits at the same voltage. The bias

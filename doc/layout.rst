@@ -31,15 +31,15 @@ filtered capacitance.
 The size of each block is printed by its script, and the area is signoff's
 (``CELL.area_um2``). The table below gives both as drawn with this document.
 
-==========  =============  ===========  ===============================
-Block       Width x height Area         Deep n-well pocket
-            um             um2
-==========  =============  ===========  ===============================
-hf_match    190.0 x 130.2  24,738       none
-hf_cancel   96.0 x 72.6    6,970        M3, p-well tapped to z
-hf_outbuf   91.9 x 54.0    4,960        M4, p-well tapped to rfout
-hf_bias     189.5 x 55.9   10,586       XM12, p-well tapped to level
-==========  =============  ===========  ===============================
+==========  ==============  ===========  ===============================
+Block       Width x height  Area         Deep n-well pocket
+            um              um2
+==========  ==============  ===========  ===============================
+hf_match    190.0 x 130.2   24,738       none
+hf_cancel   96.0 x 72.6     6,970        M3, p-well tapped to z
+hf_outbuf   91.9 x 54.0     4,960        M4, p-well tapped to rfout
+hf_bias     189.5 x 55.9    10,586       XM12, p-well tapped to level
+==========  ==============  ===========  ===============================
 
 Every pocket is a dnwell region with an n-well ring on its edge, tied to vdd.
 The isolated p-well inside is tapped by the device's guard ring to the

@@ -40,12 +40,13 @@ the floorplan in doc/layout.rst. The top level has the ports below.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/haulfront.toml`,
-from the run of `.ci/run` in a fresh clone of this revision. Every transistor
-figure comes from the extracted layout of all four blocks (capacitance only),
-with the estimated wires between the blocks, at the corners tt (1.8 V, 27 C),
+from the run of `.ci/run` in a fresh clone of revision c354705, whose circuit,
+model and testbenches are those of this revision. Every transistor figure
+comes from the extracted layout of all four blocks (capacitance only), with
+the estimated wires between the blocks, at the corners tt (1.8 V, 27 C),
 ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C),
-and NF with 10 mismatch samples a corner. The model rows are not measured,
-because the Verilog-A model does not exist yet.
+and NF with 10 mismatch samples a corner. The model rows run the Verilog-A
+model, fitted at the same corner on the same netlists.
 
 | Row                                               | Limit            | Worst     | Where            | Status             |
 |---------------------------------------------------|------------------|-----------|------------------|--------------------|
@@ -62,16 +63,19 @@ because the Verilog-A model does not exist yet.
 | Noise budget against .noise (noise_budget)        | at most 0.5 dB   | 0.12 dB   | tt               | met                |
 | Bias start-up ratio, 10 us and 1 ms ramps         | 0.95 to 1.05     | 0.999999  | ff_cold, 1 ms    | met                |
 | Supply power, typical (power)                     | at most 25 mW    | 24.09 mW  | tt               | met                |
+| Model gain against transistors (model_gain)       | at most 1 dB     | 0.25 dB   | ff_cold          | met                |
+| Two-tone IIP3, model (iip3)                       | at least -10 dBm | -5.16 dBm | ss_cold          | met                |
+| Two-tone IIP3, model (iip3_stretch)               | at least -5 dBm  | -5.16 dBm | ss_cold          | missed, stretch    |
 | M2 headroom, own row (m2_headroom)                | at least 0.2 V   | 0.35 V    | ss_hot           | met                |
 | NF with drawn gate resistance, own row (nf_gate)  | at most 4.5 dB   | 4.34 dB   | ss_hot, sample 6 | met                |
-| Model gain against transistors (model_gain)       | at most 1 dB     |           |                  | not measured       |
-| Two-tone IIP3, model (iip3)                       | at least -10 dBm |           |                  | not measured       |
 
-The stretch NF at 900 MHz reads 3.11 dB on the extracted blocks against
-3.00 dB on the schematic. Stretch rows gate nothing, and this one is listed in
-signoff/pending. Supply power reaches 29.2 mW at ff_cold (1.98 V), from the
-startup testbench of the same run. The specification bounds power at the
-typical corner only.
+`signoff run signoff/haulfront.toml` ends in SIGNOFF PASS. Two stretch rows
+are missed and gate nothing: NF at 900 MHz at tt (3.11 dB on the extracted
+blocks against 3.00 dB on the schematic) and the model's IIP3 at ss_cold
+(-5.16 dBm, where the transistors' own two-tone reads -4.74 dBm). Both are
+listed in signoff/pending. Supply power reaches 29.2 mW at ff_cold (1.98 V),
+from the startup testbench of the same run. The specification bounds power at
+the typical corner only.
 
 Each drawn block has its own configuration, which runs DRC in the kit's KLayout
 deck and in Magic's rules, LVS in netgen, extraction and one row on the block
@@ -84,18 +88,24 @@ alone. All four ended in SIGNOFF PASS in the same run, as given below.
 | hf_outbuf | 91.9 x 54.0   | gain from z to rfout at 900 MHz, at least -1.5 dB | -1.12 dB, tt       |
 | hf_bias   | 189.5 x 55.9  | start-up injector current, at most 1 uA           | 7.0e-4 uA, ff_cold |
 
-Three planted faults were caught in that run. Two are circuit slips made in
-the schematic and the drawing alike (Cc3 on x, which fails the gain row, and
-the start-up injector's gate on vdd, which fails the startup row), and one is
-a layout slip (M3's deep n-well pocket left out, which fails LVS of hf_cancel).
-The whole of `.ci/run` took 3 min 53 s on 8 cores.
+Four planted faults were caught in that run. Three are circuit slips: Cc3 on
+x (fails the gain row) and the start-up injector's gate on vdd (fails the
+startup row), both made in the schematic and the drawing alike, and M5's sink
+line wired to the bleed's line at the top level, which starves the output
+follower and fails the model's IIP3 row at every corner (-10.53 to
+-12.96 dBm in the same run). The fourth is a layout slip (M3's deep
+n-well pocket left out, which fails LVS of hf_cancel). The whole of `.ci/run`
+took 9 min 46 s on 8 cores.
 
+The datasheet, doc/datasheet.rst, gives every row with its corner figures,
+the curves, the layout and the model with its parameters at each corner.
 Everything that is not met or not built yet is listed in signoff/pending,
 which the test command prints. The noise budget and the gate resistance are
-written in doc/noise_budget.rst, the layout in doc/layout.rst, the bias
-generator in doc/hf_bias.rst, the review of the plan in doc/design_review.rst,
-each design failure in doc/failures.rst and the runs at the crossings of the
-ranges in doc/crossings.rst.
+written in doc/noise_budget.rst, the linearity against the model in
+doc/linearity.rst, the layout in doc/layout.rst, the bias generator in
+doc/hf_bias.rst, the review of the plan in doc/design_review.rst, each design
+failure in doc/failures.rst and the runs at the crossings of the ranges in
+doc/crossings.rst.
 
 ## 3 Use
 
