@@ -219,12 +219,20 @@ test amplifier-op-truncated {a raw file cut short fails} -setup {
     hfmeas::amplifier::op_read $folder op [lrange $op_names 0 99]
 } -returnCodes error -match glob -result {op_read: raw file */op_0.raw*truncated*}
 
+# The hand-written raw files are kept as text and put under the name that
+# op_read looks for in a scratch folder.
+proc raw_case {name} {
+    set folder [hftest::folder $name]
+    file copy [file join $hftest::cases $name.txt] [file join $folder ${name}_0.raw]
+    return $folder
+}
+
 test amplifier-op-garbled {a garbled value fails} -body {
-    hfmeas::amplifier::op_read $hftest::cases op_garbled {mid_v r1_current}
+    hfmeas::amplifier::op_read [raw_case op_garbled] op_garbled {mid_v r1_current}
 } -returnCodes error -match glob -result {op_read: raw file */op_garbled_0.raw*'5.0O0000000000000e-04', not a finite number}
 
 test amplifier-op-complex {a value that is no real number fails} -body {
-    hfmeas::amplifier::op_read $hftest::cases op_complex {mid_v r1_current}
+    hfmeas::amplifier::op_read [raw_case op_complex] op_complex {mid_v r1_current}
 } -returnCodes error -match glob -result {op_read: vector mid_v in */op_complex_0.raw is '0.5 0.0', which is not a number}
 
 test amplifier-op-empty {asking for no vectors fails} -body {
