@@ -154,14 +154,7 @@ if {[catch {hfmeas::amplifier::op_read $folder op $op_names} op]} {
 # Gamma of each device from a run of that device alone
 # ------------------------------------------------------------------------------
 
-if {[catch {hfmeas::amplifier::gamma_deck $amplifier $op $header $frequency} setup]} {
-    Fail $setup
-}
-lassign $setup deck groups gamma_names
-Run gamma $deck
-if {[catch {hfmeas::amplifier::gamma_read $folder $groups $gamma_names $device_k} gammas]} {
-    Fail $gammas
-}
+set gammas [Gammas $header $frequency $device_k]
 dict for {key gamma} $gammas {
     dict set devices $key gamma $gamma
 }

@@ -242,14 +242,7 @@ set nf_transistors   [NoiseFigure noise.raw]
 # Gamma of each device alone
 # ------------------------------------------------------------------------------
 
-if {[catch {hfmeas::amplifier::gamma_deck $amplifier $op $header $frequency} setup]} {
-    Fail $setup
-}
-lassign $setup deck groups gamma_names
-Run gamma $deck
-if {[catch {hfmeas::amplifier::gamma_read $folder $groups $gamma_names $device_k} gammas]} {
-    Fail $gammas
-}
+set gammas [Gammas $header $frequency $device_k]
 
 proc Excess {class} {
     global gammas op

@@ -74,3 +74,17 @@ proc BodyLoad {class} {
     }
     return $total
 }
+
+# Gamma of every device key from runs of one device of each kind alone
+proc Gammas {header frequency kelvin} {
+    global amplifier op folder
+    if {[catch {hfmeas::amplifier::gamma_deck $amplifier $op $header $frequency} setup]} {
+        Fail $setup
+    }
+    lassign $setup deck groups names
+    Run gamma $deck
+    if {[catch {hfmeas::amplifier::gamma_read $folder $groups $names $kelvin} gammas]} {
+        Fail $gammas
+    }
+    return $gammas
+}
