@@ -51,22 +51,25 @@ XM6  vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10    l=0.5  nf=2  ad=1.45  
 * ------------------------------------------------------------------------------
 
 XM7  vbb   sink  vss  vss sky130_fd_pr__nfet_01v8 w=163.2 l=4    nf=32 ad=23.66 as=25.14 pd=172.5 ps=183.3  $ as XM5
-XM8  vbb   vbb   bleed vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ unit of the bleed, as the vbp unit
-XRD  vdd   bleed vss      sky130_fd_pr__res_high_po w=1.41 l=3.05                                           $ 1 kohm, 0.1 V at tt
+XM8  vbb   vbb   vdd  vdd sky130_fd_pr__pfet_01v8 w=5     l=0.18 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one finger of the bleed
 
 * ------------------------------------------------------------------------------
 * vbn reference
 * ------------------------------------------------------------------------------
 
 XM9  vbn   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80.24 l=1    nf=16 ad=11.63 as=13.09 pd=84.88 ps=95.49  $ 2 x XM4, trimmed for 100 uA at tt
-XM10 vbn   vbn   vss  vss sky130_fd_pr__nfet_01v8 w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ unit of the M5 sink
+XM10 vbn   vbn   vss  vss sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ two fingers of the M5 sink
 
 * ------------------------------------------------------------------------------
 * vb4 replica of the output follower
 * ------------------------------------------------------------------------------
 
 XM11 vb4   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=101.8 l=1    nf=20 ad=14.76 as=16.24 pd=107.6 ps=118.4  $ 2.5 x XM4, trimmed for 125 uA at tt
-XM12 vb4   vb4   level level sky130_fd_pr__nfet_01v8 w=5  l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one finger of M4, body at source as in its deep n-well
-XR4  level vss   vss      sky130_fd_pr__res_high_po w=1.41 l=12.69                                          $ 3.2 kohm, level at 0.4 V as rfout
+XM12 vb4   vb4   level level sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ two fingers of M4, body at source as in its deep n-well
+
+* rfout sits at level. A resistor here carried the constant-gm current, so the
+* level fell to 0.31 V at ss_cold. A wide low-threshold diode holds it at 0.56
+* to 0.60 V over the corners, which leaves vb4 below XM11's saturation at 1.62 V.
+XD4  level level vss  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 .ends hf_bias

@@ -107,18 +107,20 @@ XCc3  g3 y              sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRb3  vdd g3 vss        sky130_fd_pr__res_high_po w=0.69 l=40
 
 * ------------------------------------------------------------------------------
-* Bleed into z
+* Bleed, second common source from x
 * ------------------------------------------------------------------------------
 
-* 24 units of the vbb reference, its 1 kohm degeneration scaled to four 168 ohm in parallel (2.4 mA)
-XMb   z gb sb vdd       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
-XRsb1 vdd sb vss        sky130_fd_pr__res_high_po w=5.73 l=1.71
-XRsb2 vdd sb vss        sky130_fd_pr__res_high_po w=5.73 l=1.71
-XRsb3 vdd sb vss        sky130_fd_pr__res_high_po w=5.73 l=1.71
-XRsb4 vdd sb vss        sky130_fd_pr__res_high_po w=5.73 l=1.71
+* 24 fingers of the vbb unit (2.4 mA). Its gate follows x through XCcb, so its gm
+* adds to M2's at no extra current while its noise lands at z as M2's does. No
+* degeneration, since its noise now shares the signal's path. 120 um rather
+* than 240 um, because the wider device took S11 at ff_cold to -9.6 dB.
+XMb   z gb vdd vdd      sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
-* gate filter, 20 kohm and 5 pF (1.6 MHz), because reference noise at z is never cancelled
+* gate coupling, 5 pF against the 0.2 pF gate. The bottom plate faces gb, so
+* its substrate capacitance stays off x.
+XCcb  x gb              sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* bias from vbb, 20 kohm into XCcb (1.6 MHz), because reference noise at z is never cancelled
 XRgb  vbb gb vss        sky130_fd_pr__res_high_po w=0.69 l=40
-XCgb  gb vdd            sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends hf_cancel

@@ -4,15 +4,17 @@
 
 .subckt hf_outbuf z rfout vb4 vbn vdd vss
 
-* follower, 24 fingers of the vb4 replica (3 mA, gm4 near 33 mS), body at its own source in deep n-well
-XM4   vdd g4 rfout rfout  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* follower, 24 units of the vb4 replica (3 mA), body at its own source in deep
+* n-well. 48 fingers, so that VGS4 leaves vb4 room under the supply at ss.
+XM4   vdd g4 rfout rfout  sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 
 * gate coupling and bias return, 2 pF against 20 kohm (4 MHz)
 XCc4  z g4              sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRb4  vb4 g4 vss        sky130_fd_pr__res_high_po w=0.69 l=40
 
-* sink, 26 units of the vbn reference (2.6 mA)
-XM5   rfout g5 vss vss  sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1
+* sink, 26 units of the vbn reference (2.6 mA). 52 fingers for a VDSsat near
+* 0.2 V at ss_hot, which leaves rfout 0.3 V of down-swing for a blocker.
+XM5   rfout g5 vss vss  sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
 
 * gate filter, 20 kohm and 5 pF (1.6 MHz)
 XRg5  vbn g5 vss        sky130_fd_pr__res_high_po w=0.69 l=40
