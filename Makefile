@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout model signoff test tcltest pending crossings twotone stress pictures datasheet clean
+.PHONY: all setup layout density model signoff test tcltest pending crossings twotone stress pictures datasheet clean
 
 all: setup signoff
 
@@ -31,6 +31,15 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/include/*.tcl)
 	    echo "layout: $* failed, see build/layout/$*.log" >&2; exit 1; \
 	fi
 
+# Current density of every supply path that the layout logs print, cuts
+# counted from the GDS, against the kit's average limits
+PYTHON := $(or $(PYTHON_EXE),python3)
+
+density: layout
+	@status=0; for block in $(BLOCKS); do \
+	    echo "$$block:"; $(PYTHON) scripts/density.py $$block 2>&1 || status=1; \
+	done > build/density.txt; cat build/density.txt; exit $$status
+
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
@@ -46,7 +55,7 @@ build/hf_lna.osdi: model/hf_lna.va
 # ------------------------------------------------------------------------------
 
 # every configuration, whole
-signoff: setup layout model
+signoff: setup layout density model
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -73,7 +82,7 @@ stress: setup layout
 
 # layout pictures for the documents, committed with their generator
 pictures: layout
-	$(or $(PYTHON_EXE),python3) scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py
 
 # datasheet plots from the last sign-off run, committed with their generator
 datasheet: setup

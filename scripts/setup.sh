@@ -23,6 +23,9 @@ fi
 for tool in ngspice signoff tclsh magic openvaf; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+# KLayout's Python module reads the GDS for the current-density table
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || {
+    echo "setup: KLayout's Python module is missing (PYTHON_EXE=${PYTHON_EXE:-python3})" >&2; exit 1; }
 command -v gnuplot >/dev/null || { echo "setup: gnuplot is not on PATH" >&2; exit 1; }
 echo 'package require tcltest 2' | tclsh >/dev/null || { echo "setup: tcltest is missing" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] || {
