@@ -18,9 +18,9 @@ xdut    vbp vbb vb4 vbn vdd 0 hf_bias
 xrgp    vbp gp 0        sky130_fd_pr__res_high_po w=0.69 l=40
 xcgp    gp vdd          sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* vbb into the bleed's gate filter in hf_cancel
+* vbb into the bleed's gate coupling in hf_cancel, x taken as ground
 xrgb    vbb gb 0        sky130_fd_pr__res_high_po w=0.69 l=40
-xcgb    gb vdd          sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccb    0 gb            sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * vb4 into M4's bias return and coupling capacitor, z taken as ground
 xrb4    vb4 g4 0        sky130_fd_pr__res_high_po w=0.69 l=40

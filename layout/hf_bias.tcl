@@ -18,23 +18,50 @@ set head_offset  {n 0.275 p 0.32}
 set guard_offset {n 0.785 p 0.83}
 set guard_side   0.57
 set well_margin  0.35
+set generators   {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+                  n_lvt sky130_fd_pr__nfet_01v8_lvt}
 
-# A MOS device as a dictionary. Poly contacts stay at both finger ends
-# (min_allc 0), which the generator would otherwise alternate below l = 0.26 um.
-proc mos {name type x y w l fingers {rows 1} {min_effl 0.185}} {
-    global head_offset
-    set generator [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
-    place $name $generator $x $y w $w l $l nf $fingers m $rows guard 1 \
-        min_allc 0 min_effl $min_effl
-    set head  [dict get $head_offset $type]
-    set pitch [expr {max($l, $min_effl) + 0.29}]
+proc polarity {type} {
+    return [string index $type 0]
+}
+
+# The generator rounds each half pitch up to the 5 nm grid, so l = 0.18 is
+# drawn at 0.48 um.
+proc finger_pitch {l fingers min_effl} {
     if {$fingers == 1} {
-        set pitch [expr {$l + 0.29}]
+        return [expr {$l + 0.29}]
     }
+    set half [expr {max($l, $min_effl) / 2.0 + 0.145}]
+    return [expr {ceil($half * 200.0 - 1e-6) / 100.0}]
+}
+
+# A MOS device as a dictionary. Options: -rows, -min_effl, -active (fingers
+# that are not dummies), -left (dummies left of them, half the rest unless
+# given) and -interleave. Poly contacts stay at both finger ends (min_allc 0),
+# which the generator would otherwise alternate below l = 0.26 um. With
+# -interleave the generator alternates them: finger 0 is contacted at its
+# lower end, finger 1 at its upper end, and so on.
+proc mos {name type x y w l fingers args} {
+    global head_offset generators
+    set options [dict merge [list -rows 1 -min_effl 0.185 -active $fingers -left {} -interleave 0] $args]
+    set rows       [dict get $options -rows]
+    set min_effl   [dict get $options -min_effl]
+    set active     [dict get $options -active]
+    set left       [dict get $options -left]
+    set interleave [dict get $options -interleave]
+    if {$left eq ""} {
+        set left [expr {($fingers - $active) / 2}]
+    }
+    set contacts [expr {$interleave ? {} : {min_allc 0}}]
+    place $name [dict get $generators $type] $x $y w $w l $l nf $fingers m $rows guard 1 \
+        min_effl $min_effl {*}$contacts
+    set head [dict get $head_offset [polarity $type]]
+    set pitch [finger_pitch $l $fingers $min_effl]
     # rows sit a head contact and a poly space apart
     set row_pitch [expr {$w + 2.0 * $head + 0.33 + 0.21}]
-    return [dict create name $name type $type x $x y $y w $w l $l fingers $fingers \
-        active $fingers rows $rows pitch $pitch head $head row_pitch $row_pitch]
+    return [dict create name $name type [polarity $type] x $x y $y w $w l $l fingers $fingers \
+        active $active left $left interleave $interleave rows $rows pitch $pitch \
+        head $head row_pitch $row_pitch]
 }
 
 proc column {dev k} {
@@ -55,34 +82,35 @@ proc range {first last} {
     return $values
 }
 
-# Dummy pairs for -dummy, the same number either side of the active fingers.
-# Every dummy on a side ties to the outer column, so the ties on that side
-# merge into one strip of local interconnect across the dummy heads.
-proc dummies {dev active} {
-    set fingers [dict get $dev fingers]
-    set count [expr {($fingers - $active) / 2}]
+# Dummy pairs {finger column} for -dummy. Every dummy on a side ties to the
+# outer column, so the ties on that side merge into one strip of local
+# interconnect across the dummy heads.
+proc dummies {dev} {
+    dict with dev {}
     set pairs {}
-    for {set j 0} {$j < $count} {incr j} {
-        lappend pairs [list $j 0] [list [expr {$fingers - 1 - $j}] $fingers]
+    for {set j 0} {$j < $left} {incr j} {
+        lappend pairs [list $j 0]
+    }
+    for {set j [expr {$left + $active}]} {$j < $fingers} {incr j} {
+        lappend pairs [list $j $fingers]
     }
     return $pairs
 }
 
-# Columns of a strip whose active fingers sit amid equal dummy groups: the
-# source columns with every dummy column, the drain columns, and the active
-# fingers. The strip starts and ends on a source column.
+# Columns of a strip whose active fingers sit amid dummy groups: the source
+# columns with every dummy column, the drain columns, and the active fingers.
+# The active group starts and ends on a source column.
 proc columns {dev} {
     dict with dev {}
-    set side [expr {($fingers - $active) / 2}]
-    set sources [concat [range 0 [expr {$side - 1}]] [range [expr {$side + $active + 1}] $fingers]]
+    set sources [concat [range 0 [expr {$left - 1}]] [range [expr {$left + $active + 1}] $fingers]]
     set drains {}
-    for {set k $side} {$k <= $side + $active} {incr k 2} {
+    for {set k $left} {$k <= $left + $active} {incr k 2} {
         lappend sources $k
-        if {$k < $side + $active} {
+        if {$k < $left + $active} {
             lappend drains [expr {$k + 1}]
         }
     }
-    return [list [lsort -integer $sources] $drains [range $side [expr {$side + $active - 1}]]]
+    return [list [lsort -integer $sources] $drains [range $left [expr {$left + $active - 1}]]]
 }
 
 proc row_y {dev r} {
@@ -93,8 +121,9 @@ proc row_y {dev r} {
 # Half-sizes of the generated cells, used only to line up the rows.
 proc mos_size {type w l fingers {rows 1} {min_effl 0.185}} {
     global head_offset guard_offset guard_side well_margin
+    set type  [polarity $type]
     set head  [dict get $head_offset $type]
-    set pitch [expr {$fingers == 1 ? $l + 0.29 : max($l, $min_effl) + 0.29}]
+    set pitch [finger_pitch $l $fingers $min_effl]
     set row_pitch [expr {$w + 2.0 * $head + 0.54}]
     return [list [expr {$fingers / 2.0 * $pitch + $guard_side + $well_margin}] \
         [expr {($rows - 1) / 2.0 * $row_pitch + $w / 2.0 + [dict get $guard_offset $type] + $well_margin}]]
@@ -102,6 +131,32 @@ proc mos_size {type w l fingers {rows 1} {min_effl 0.185}} {
 
 proc res_size {l} {
     return [list 1.535 [expr {$l / 2.0 + 2.6475 + 0.35}]]
+}
+
+# ------------------------------------------------------------------------------
+# Path records
+# ------------------------------------------------------------------------------
+
+# Via 1 and via 3 cuts are recorded by device and net for the current
+# density lines.
+set records {}
+
+proc record {owner net kind args} {
+    global records
+    if {$owner ne ""} {
+        lappend records [list $owner $net $kind {*}$args]
+    }
+}
+
+proc recorded {owner net kind} {
+    global records
+    set found {}
+    foreach item $records {
+        if {[lrange $item 0 2] eq [list $owner $net $kind]} {
+            lappend found [lrange $item 3 end]
+        }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------------
@@ -124,7 +179,7 @@ proc bus_y {net} {
 }
 
 # Metal 3 from the far end to the bus, via 3 at the bus.
-proc riser {net x end side} {
+proc riser {net x end side {owner ""}} {
     global stubs
     set bus [bus_y $net]
     if {$side eq "top"} {
@@ -135,18 +190,20 @@ proc riser {net x end side} {
         set y2 [expr {$bus + 0.25}]
     }
     rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-    rect via3 [expr {$x - 0.16}] [expr {$bus - 0.16}] [expr {$x + 0.16}] [expr {$bus + 0.16}]
+    set cut [list [expr {$x - 0.16}] [expr {$bus - 0.16}] [expr {$x + 0.16}] [expr {$bus + 0.16}]]
+    rect via3 {*}$cut
+    record $owner $net via3 {*}$cut
     lappend stubs [list $net $x $y1 $y2]
 }
 
 # Via 2 over every band (y1 y2 on metal 2) of the net, metal 3 to the bus.
-proc stub {net x bands side} {
+proc stub {net x bands side {owner ""}} {
     set lows  [lmap {y1 y2} $bands {set y1}]
     set highs [lmap {y1 y2} $bands {set y2}]
     if {$side eq "top"} {
-        riser $net $x [tcl::mathfunc::max {*}$highs] $side
+        riser $net $x [tcl::mathfunc::max {*}$highs] $side $owner
     } else {
-        riser $net $x [tcl::mathfunc::min {*}$lows] $side
+        riser $net $x [tcl::mathfunc::min {*}$lows] $side $owner
     }
     foreach {b1 b2} $bands {
         if {$b2 - $b1 < 0.38} {
@@ -217,16 +274,20 @@ proc wire {dev side args} {
             set b1 [expr {min($y1, $y2)}]
             set b2 [expr {max($y1, $y2)}]
             set cx [lmap k $columns {column $dev $k}]
-            foreach cxk $cx {
+            foreach k $columns cxk $cx {
                 rect metal1 [expr {$cxk - 0.13}] [expr {$b1 + 0.025}] [expr {$cxk + 0.13}] [expr {$b2 - 0.025}]
-                rect via1   [expr {$cxk - 0.13}] [expr {$b1 + 0.085}] [expr {$cxk + 0.13}] [expr {$b2 - 0.085}]
+                set cut [list [expr {$cxk - 0.13}] [expr {$b1 + 0.085}] [expr {$cxk + 0.13}] [expr {$b2 - 0.085}]]
+                rect via1 {*}$cut
+                if {$r == 0} {
+                    record $name $net via1 $k {*}$cut
+                }
             }
             rect metal2 [expr {min([tcl::mathfunc::min {*}$cx] - 0.2, $stub_lo)}] $b1 \
                 [expr {max([tcl::mathfunc::max {*}$cx] + 0.2, $stub_hi)}] $b2
             dict lappend bands $net $b1 $b2
         }
 
-        # gate bars at both finger ends
+        # gate bars at both finger ends, or at the contacted end only
         set gate [dict get $options -gate]
         if {$gate ne ""} {
             lassign $gate net fingers_on
@@ -234,9 +295,16 @@ proc wire {dev side args} {
                 if {$n ne $net} continue
                 expr {$x + $offset}
             }]
-            set left  [expr {[finger $dev [lindex $fingers_on 0]] - $half_bar}]
-            set right [expr {[finger $dev [lindex $fingers_on end]] + $half_bar}]
-            foreach end {1 -1} {
+            set left_x  [expr {[finger $dev [lindex $fingers_on 0]] - $half_bar}]
+            set right_x [expr {[finger $dev [lindex $fingers_on end]] + $half_bar}]
+            set ends {1 -1}
+            if {$interleave} {
+                set ends [lsort -unique [lmap j $fingers_on {expr {$j % 2 ? 1 : -1}}]]
+                if {[llength $ends] > 1} {
+                    error "$name: gate fingers $fingers_on are contacted at both ends"
+                }
+            }
+            foreach end $ends {
                 # between two rows one bar covers both heads
                 if {$end == -1 && $r > 0} {
                     continue
@@ -249,10 +317,10 @@ proc wire {dev side args} {
                 set b1 [expr {min($y1, $y2)}]
                 set b2 [expr {max($y1, $y2)}]
                 set middle [expr {($b1 + $b2) / 2.0}]
-                rect metal1 $left $b1 $right $b2
-                rect via1 [expr {$left + 0.055}] [expr {$middle - 0.13}] [expr {$right - 0.055}] [expr {$middle + 0.13}]
-                set m_lo [expr {min($left, [tcl::mathfunc::min {*}$gate_xs] - 0.3)}]
-                set m_hi [expr {max($right, [tcl::mathfunc::max {*}$gate_xs] + 0.3)}]
+                rect metal1 $left_x $b1 $right_x $b2
+                rect via1 [expr {$left_x + 0.055}] [expr {$middle - 0.13}] [expr {$right_x - 0.055}] [expr {$middle + 0.13}]
+                set m_lo [expr {min($left_x, [tcl::mathfunc::min {*}$gate_xs] - 0.3)}]
+                set m_hi [expr {max($right_x, [tcl::mathfunc::max {*}$gate_xs] + 0.3)}]
                 rect metal2 $m_lo $b1 $m_hi $b2
                 dict lappend bands $net $b1 $b2
             }
@@ -265,15 +333,31 @@ proc wire {dev side args} {
             rect locali $cx [expr {$yr - 0.2}] $gx [expr {$yr + 0.2}]
         }
 
-        # dummy gates to their outer column, at both ends
+        # Dummy gates to their outer column, at both ends. An interleaved
+        # dummy is tied at its contacted end only, and there its tie runs on
+        # over the next column inward, which is of its own side's net, because
+        # at 0.48 um pitch a tie ending at the finger would sit closer than
+        # the local interconnect spacing to that column.
         foreach pair [dict get $options -dummy] {
             lassign $pair j k
             set cx [column $dev $k]
             set fx [finger $dev $j]
-            foreach end {1 -1} {
+            set ends {1 -1}
+            if {$interleave} {
+                set ends [expr {$j % 2 ? 1 : -1}]
+                set reach [column $dev [expr {$k == 0 ? $j + 1 : $j}]]
+            }
+            foreach end $ends {
                 set y1 [expr {$yr + $end * ($w / 2.0 - 0.1)}]
                 set y2 [expr {$yr + $end * ($w / 2.0 + $head + 0.085)}]
-                rect locali [expr {min($cx - 0.085, $fx)}] $y1 [expr {max($cx + 0.085, $fx)}] $y2
+                if {$interleave} {
+                    set x1 [expr {min($cx, $reach) - 0.085}]
+                    set x2 [expr {max($cx, $reach) + 0.085}]
+                } else {
+                    set x1 [expr {min($cx - 0.085, $fx)}]
+                    set x2 [expr {max($cx + 0.085, $fx)}]
+                }
+                rect locali $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
                 set y1 [expr {$yr + $end * ($w / 2.0 + $head - 0.115)}]
                 set y2 [expr {$yr + $end * ($w / 2.0 + $head + 0.375)}]
                 rect metal1 [expr {$fx - 0.145}] $y1 [expr {$fx + 0.145}] $y2
@@ -283,9 +367,9 @@ proc wire {dev side args} {
 
     foreach {net offset} [dict get $options -stubs] {
         if {![dict exists $bands $net]} {
-            error "[dict get $dev name]: no band of net $net"
+            error "$name: no band of net $net"
         }
-        stub $net [expr {$x + $offset}] [dict get $bands $net] $side
+        stub $net [expr {$x + $offset}] [dict get $bands $net] $side $name
     }
 }
 
@@ -297,7 +381,7 @@ proc resistor {name x y l side top_net top_offset bottom_net bottom_offset} {
         set sx [expr {$x + $offset}]
         rect via1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] [expr {$yc + 0.3}]
         rect metal2 [expr {min($x - 0.2, $sx - 0.3)}] [expr {$yc - 0.4}] [expr {max($x + 0.2, $sx + 0.3)}] [expr {$yc + 0.4}]
-        stub $net $sx [list [expr {$yc - 0.4}] [expr {$yc + 0.4}]] $side
+        stub $net $sx [list [expr {$yc - 0.4}] [expr {$yc + 0.4}]] $side $name
     }
 }
 
@@ -342,9 +426,51 @@ proc report_gate {device dev} {
 # dummy on a side adds one pitch.
 proc report_diffusion {device dev} {
     dict with dev {}
-    set end [expr {0.29 + ($fingers - $active) / 2 * $pitch}]
+    set right [expr {$fingers - $active - $left}]
     set shared [expr {$active > 1 ? $pitch - $l : 0.0}]
-    puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $device $end $end $shared]
+    puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $device [expr {0.29 + $left * $pitch}] \
+        [expr {0.29 + $right * $pitch}] $shared]
+}
+
+# A device's tap on a rail: the via 3 cut of its stub at the bus.
+proc report_tap {owner net current} {
+    set cuts [recorded $owner $net via3]
+    if {[llength $cuts] != 1} {
+        error "$owner has [llength $cuts] stubs on $net"
+    }
+    density_cut ${owner}_${net}_via3 via3 {*}[lindex $cuts 0] $current
+}
+
+# The generator's mcon column on one diffusion column and the strap's via 1
+# over it.
+proc report_column {label dev net k current} {
+    dict with dev {}
+    set xc [column $dev $k]
+    density_cut ${label}_mcon mcon [expr {$xc - 0.15}] [expr {$y - $w / 2.0 + 0.05}] \
+        [expr {$xc + 0.15}] [expr {$y + $w / 2.0 - 0.05}] $current
+    foreach cut [recorded $name $net via1] {
+        if {[lindex $cut 0] == $k} {
+            density_cut ${label}_via1 via1 {*}[lrange $cut 1 end] $current
+            return
+        }
+    }
+    error "no via 1 of $name on column $k"
+}
+
+# ------------------------------------------------------------------------------
+# Currents
+# ------------------------------------------------------------------------------
+
+# ff, 1.98 V, 85 C, low resistors: schematic operating point, mA a branch
+set branch_ma {
+    core   0.071
+    sink   0.036
+    vbp    0.145
+    vbb    0.147
+    vbn    0.142
+    vb4    0.177
+    sense  0.005
+    block  0.80
 }
 
 # ------------------------------------------------------------------------------
@@ -352,37 +478,42 @@ proc report_diffusion {device dev} {
 # ------------------------------------------------------------------------------
 
 proc draw {} {
-    global buses channel_y
+    global buses channel_y branch_ma
 
     load hf_bias -force
     units internal
     snap internal
 
     # channel, bottom to top
-    set buses {vss level vb4 vbn bleed vbb vbp sink tail kick ngate sense pgate vdd}
+    set buses {vss level vb4 vbn vbb vbp sink tail kick ngate sense pgate vdd}
     set bottom_edge 27.0
     set channel_y   [expr {$bottom_edge + 1.5}]
     set top_edge    [expr {$channel_y + [llength $buses] + 0.5}]
     set gap 0.6
 
     # --------------------------------------------------------------------------
-    # Top row: the pfets in one n-well, then the resistors
+    # Top row: the pfets in one n-well, the resistors, the level diode
     # --------------------------------------------------------------------------
 
     # The pgate mirrors and their start-up copy take dummies a side so that
     # each one's mean stress term, 1/(sa + l/2) + 1/(sb + l/2) over its active
     # fingers, lies within 0.02 /um of 0.25 /um (XS1 weighted for its
-    # narrower finger). XM3 and XM4 are drawn alike.
+    # narrower finger). XM3 and XM4 are drawn alike. The vbp unit takes eight
+    # a side against Mp. The vbb unit is one finger of the bleed at its
+    # 0.48 um pitch, with seven dummies on its source side and eight on its
+    # drain side, which puts its term at 0.504 /um against 0.512 /um for the
+    # bleed's 24 fingers between two dummies.
     set cursor 0.5
     set pfets {}
-    foreach {name w l active side} {xs3 1 1 1 0  xs1 2 1 1 5  xm3 5 1 8 3  xm4 5 1 8 3
-                                    xm13 5 1 4 4  xm9 5.015 1 16 1  xm11 5.09 1 20 1
-                                    xm6 5 0.5 2 8  xm8 5 0.5 2 8} {
-        set fingers [expr {$active + 2 * $side}]
+    foreach {name w l active left right} {xs3 1 1 1 0 0  xs1 2 1 1 5 5  xm3 5 1 8 3 3
+                                          xm4 5 1 8 3 3  xm13 5 1 4 4 4  xm9 5.015 1 16 1 1
+                                          xm11 5.09 1 20 1 1  xm6 5 0.5 2 8 8  xm8 5 0.18 1 7 8} {
+        set fingers [expr {$active + $left + $right}]
         lassign [mos_size p $w $l $fingers] half_w half_h
         set x [expr {$cursor + $half_w}]
         set y [expr {$top_edge + $half_h}]
-        dict set pfets $name [dict replace [mos $name p $x $y $w $l $fingers] active $active]
+        dict set pfets $name [mos $name p $x $y $w $l $fingers -active $active -left $left \
+            -interleave [expr {$l < 0.26}]]
         set cursor [expr {$x + $half_w}]
     }
     set well_top [expr {$top_edge + [lindex [mos_size p 5 1 1] 1] * 2.0}]
@@ -394,7 +525,7 @@ proc draw {} {
     # The copy's dummies on the drain side sit on sense.
     set xs1 [dict get $pfets xs1]
     wire $xs1 top -a [list sense [range 0 5]] -b [list vdd [range 6 11]] -gate {pgate {5}} \
-        -ring {11} -dummy [dummies $xs1 1] -stubs {sense -1.0 pgate 0 vdd 1.0}
+        -ring {11} -dummy [dummies $xs1] -stubs {sense -1.0 pgate 0 vdd 1.0}
 
     # multiplier pfets and mirrors, dummies on vdd
     foreach {name drain stubs} {xm3  pgate {pgate -2.0 vdd 2.0}
@@ -405,31 +536,38 @@ proc draw {} {
         set dev [dict get $pfets $name]
         lassign [columns $dev] sources drains gates
         wire $dev top -a [list vdd $sources] -b [list $drain $drains] -gate [list pgate $gates] \
-            -ring [list 0 [dict get $dev fingers]] -dummy [dummies $dev [dict get $dev active]] \
-            -stubs $stubs
+            -ring [list 0 [dict get $dev fingers]] -dummy [dummies $dev] -stubs $stubs
     }
 
-    # vbp and vbb units, two fingers amid eight dummies a side, so their mean
-    # stress matches the 48-finger strips of Mp and XMb. A dummy shares its
-    # diffusion with the unit's source, so the vbb dummies sit on bleed. The
-    # vbb unit's body is the shared n-well.
+    # vbp unit, two fingers with its dummies on vdd
     set xm6 [dict get $pfets xm6]
-    set xm8 [dict get $pfets xm8]
-    set source_columns [concat [range 0 8] [range 10 18]]
-    wire $xm6 top -a [list vdd $source_columns] -b {vbp {9}} -gate {vbp {8 9}} \
-        -ring {0 18} -dummy [dummies $xm6 2] -stubs {vbp -0.8 vdd 0.8}
-    wire $xm8 top -a [list bleed $source_columns] -b {vbb {9}} -gate {vbb {8 9}} \
-        -dummy [dummies $xm8 2] -stubs {vbb -0.8 bleed 0.8}
+    lassign [columns $xm6] sources drains gates
+    wire $xm6 top -a [list vdd $sources] -b [list vbp $drains] -gate [list vbp $gates] \
+        -ring {0 18} -dummy [dummies $xm6] -stubs {vbp -0.8 vdd 0.8}
 
-    # resistors, 1.79 kohm Rb and Rs and 1 kohm Rd
+    # vbb unit: the dummies on its drain side sit on vbb, and its body is the
+    # shared n-well
+    set xm8 [dict get $pfets xm8]
+    wire $xm8 top -a [list vdd [range 0 7]] -b [list vbb [range 8 16]] -gate {vbb {7}} \
+        -ring {0} -dummy [dummies $xm8] -stubs {vbb -0.8 vdd 0.8}
+
+    # resistors, 1.79 kohm Rb and Rs
     set cursor [expr {$cursor + 2.0}]
-    foreach {name l top_net bottom_net} {xrd 3.05 vdd bleed  xrs 6.545 kick ngate  xrb 6.545 tail vss} {
+    foreach {name l top_net bottom_net} {xrs 6.545 kick ngate  xrb 6.545 tail vss} {
         lassign [res_size $l] half_w half_h
         set x [expr {$cursor + $half_w}]
         resistor $name $x [expr {$top_edge + $half_h}] $l top $top_net -0.8 $bottom_net 0.8
         set cursor [expr {$x + $half_w + $gap}]
     }
-    set top_right [expr {$cursor - $gap}]
+
+    # level diode, sixteen fingers of the low-threshold nfet
+    lassign [mos_size n 5 1 16] half_w half_h
+    set x [expr {$cursor + $half_w}]
+    set xd4 [mos xd4 n_lvt $x [expr {$top_edge + $half_h}] 5 1 16]
+    lassign [columns $xd4] sources drains gates
+    wire $xd4 top -a [list vss $sources] -b [list level $drains] -gate [list level $gates] \
+        -ring {0 16} -stubs {level -3.0 vss 4.5}
+    set top_right [expr {$x + $half_w}]
 
     # --------------------------------------------------------------------------
     # Bottom row: multiplier nfets, start-up diode, references, output sinks
@@ -441,18 +579,18 @@ proc draw {} {
     set cursor 0.5
     lassign [mos_size n 5 1 10] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm1 [dict replace [mos xm1 n $x [expr {$bottom_edge - $half_h}] 5 1 10] active 2]
+    set xm1 [mos xm1 n $x [expr {$bottom_edge - $half_h}] 5 1 10 -active 2]
     lassign [columns $xm1] sources drains gates
     wire $xm1 bottom -a [list vss $sources] -b [list ngate $drains] -gate [list ngate $gates] \
-        -ring {0 10} -dummy [dummies $xm1 2] -stubs {ngate -0.8 vss 0.8}
+        -ring {0 10} -dummy [dummies $xm1] -stubs {ngate -0.8 vss 0.8}
     set cursor [expr {$x + $half_w + $gap}]
 
     lassign [mos_size n 5 1 12] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm2 [dict replace [mos xm2 n $x [expr {$bottom_edge - $half_h}] 5 1 12] active 8]
+    set xm2 [mos xm2 n $x [expr {$bottom_edge - $half_h}] 5 1 12 -active 8]
     lassign [columns $xm2] sources drains gates
     wire $xm2 bottom -a [list tail $sources] -b [list pgate $drains] -gate [list ngate $gates] \
-        -dummy [dummies $xm2 8] -stubs {pgate -3.0 ngate 0 tail 3.0}
+        -dummy [dummies $xm2] -stubs {pgate -3.0 ngate 0 tail 3.0}
     set cursor [expr {$x + $half_w + $gap}]
 
     # start-up diode: drain to the top gate head on metal 1, source to vss
@@ -466,34 +604,38 @@ proc draw {} {
     rect metal1 [expr {$x - 3.98}] [expr {$y + 0.41}] [expr {$x + 3.98}] [expr {$y + 0.9}]
     rect via1   [expr {$x - 3.0}] [expr {$y + 0.525}] [expr {$x - 1.0}] [expr {$y + 0.785}]
     rect metal2 [expr {$x - 3.1}] [expr {$y + 0.41}] [expr {$x - 0.9}] [expr {$y + 0.9}]
-    stub sense [expr {$x - 2.5}] [list [expr {$y + 0.41}] [expr {$y + 0.9}]] bottom
+    stub sense [expr {$x - 2.5}] [list [expr {$y + 0.41}] [expr {$y + 0.9}]] bottom xs2
     rect locali $source [expr {$y - 0.2}] [expr {$source + 0.57}] [expr {$y + 0.2}]
     rect metal1 [expr {$source - 0.13}] [expr {$y - 0.19}] [expr {$source + 0.13}] [expr {$y + 0.19}]
     rect via1   [expr {$source - 0.13}] [expr {$y - 0.13}] [expr {$source + 0.13}] [expr {$y + 0.13}]
     rect metal2 [expr {$x + 2.7}] [expr {$y - 0.2}] [expr {$source + 0.2}] [expr {$y + 0.2}]
-    stub vss [expr {$x + 3.2}] [list [expr {$y - 0.2}] [expr {$y + 0.2}]] bottom
+    stub vss [expr {$x + 3.2}] [list [expr {$y - 0.2}] [expr {$y + 0.2}]] bottom xs2
     set cursor [expr {$x + $half_w + $gap}]
 
-    # vbn reference: one finger of M5 amid eight dummies a side, those on the
-    # drain side on vbn and those on the source side on vss
-    lassign [mos_size n 5 0.5 17] half_w half_h
+    # vbn reference: two fingers of M5 amid twelve dummies on one side and
+    # thirteen on the other, all on vss, for a mean stress term of 0.186 /um
+    # against 0.184 /um for M5's 52 fingers between two dummies
+    lassign [mos_size n 5 0.5 27] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 17]
-    wire $xm10 bottom -a [list vbn [range 0 8]] -b [list vss [range 9 17]] -gate {vbn {8}} \
-        -ring {17} -dummy [dummies $xm10 1] -stubs {vbn -0.8 vss 0.8}
+    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 27 -active 2 -left 12]
+    lassign [columns $xm10] sources drains gates
+    wire $xm10 bottom -a [list vss $sources] -b [list vbn $drains] -gate [list vbn $gates] \
+        -ring {0 27} -dummy [dummies $xm10] -stubs {vbn -0.8 vss 0.8}
     set cursor [expr {$x + $half_w + 1.0}]
 
-    # vb4 replica: one finger of M4 amid seven dummies a side, on vb4 and
-    # level, in its own pocket. The pocket edge lies 2.185 um beyond the
-    # outer columns.
-    set fingers 15
+    # vb4 replica: two fingers of M4 amid twelve dummies a side, all on level,
+    # in its own pocket, for a mean stress term of 0.282 /um against 0.286 /um
+    # for M4's 48 fingers. The pocket edge lies 2.185 um beyond the outer
+    # columns.
+    set fingers 26
     set pocket_half [expr {$fingers * 0.54 / 2.0 + 2.185}]
     set x [expr {$cursor + $pocket_half + 0.4}]
     set y [expr {$bottom_edge - 5.3}]
-    set xm12 [mos xm12 n $x $y 5 0.15 $fingers 1 0.25]
+    set xm12 [mos xm12 n $x $y 5 0.15 $fingers -min_effl 0.25 -active 2]
     set ring [pocket [expr {$x - $pocket_half}] [expr {$y - 4.9}] [expr {$x + $pocket_half}] [expr {$y + 4.9}]]
-    wire $xm12 bottom -a [list vb4 [range 0 7]] -b [list level [range 8 15]] -gate {vb4 {7}} \
-        -ring {15} -dummy [dummies $xm12 1] -stubs {vb4 -0.8 level 0.8}
+    lassign [columns $xm12] sources drains gates
+    wire $xm12 bottom -a [list level $sources] -b [list vb4 $drains] -gate [list vb4 $gates] \
+        -ring [list 0 $fingers] -dummy [dummies $xm12] -stubs {vb4 -0.8 level 0.8}
     set tap_x [expr {$x + 3.0}]
     set tap_y [lindex $ring 3]
     rect mcon   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.085}]
@@ -502,12 +644,6 @@ proc draw {} {
     rect metal2 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
     stub vdd $tap_x [list [expr {$tap_y - 0.2}] [expr {$tap_y + 0.2}]] bottom
     set cursor [expr {$x + $pocket_half + 0.4 + 1.0}]
-
-    # level resistor, 3.2 kohm
-    lassign [res_size 12.69] half_w half_h
-    set x [expr {$cursor + $half_w}]
-    resistor xr4 $x [expr {$bottom_edge - $half_h}] 12.69 bottom level -0.8 vss 0.8
-    set cursor [expr {$x + $half_w + $gap}]
 
     # sink diode, one row of eight fingers as every row of XM5 and XM7
     lassign [mos_size n 5 4 8] half_w half_h
@@ -530,7 +666,7 @@ proc draw {} {
     foreach {name drain} {xm5 vbp xm7 vbb} {
         lassign [mos_size n 5.1 4 8 4] half_w half_h
         set x [expr {$cursor + $half_w}]
-        set dev [mos $name n $x [expr {$bottom_edge - $half_h}] 5.1 4 8 4]
+        set dev [mos $name n $x [expr {$bottom_edge - $half_h}] 5.1 4 8 -rows 4]
         dict set sinks $name $dev
         wire $dev bottom -a {vss {0 2 4 6 8}} -b [list $drain {1 3 5 7}] \
             -gate {sink {0 1 2 3 4 5 6 7}} -ring {0 8} -stubs [list $drain -4.0 sink 0 vss 4.0]
@@ -555,7 +691,7 @@ proc draw {} {
     }
 
     # --------------------------------------------------------------------------
-    # Reports and output
+    # Reports
     # --------------------------------------------------------------------------
 
     foreach {name dev} [list XM2 $xm2 XM3 [dict get $pfets xm3] XM4 [dict get $pfets xm4] \
@@ -564,15 +700,22 @@ proc draw {} {
                              XM5 [dict get $sinks xm5] XM7 [dict get $sinks xm7]] {
         report_gate $name $dev
     }
-    puts [format "pitch XM12 %.3f" [dict get $xm12 pitch]]
-    puts [format "pitch XM10 %.3f" [dict get $xm10 pitch]]
+
+    # reference strips
+    foreach {device dev} [list XM12 $xm12 XM10 $xm10 XM6 $xm6 XM8 $xm8] {
+        dict with dev {
+            puts [format "pitch %s %.3f" $device $pitch]
+            puts [format "dummies %s left %d right %d" $device $left [expr {$fingers - $active - $left}]]
+        }
+    }
 
     # Diffusion lengths as drawn. BSIM4 takes every device as one strip of nf
     # fingers, which the four-row sinks are not, so they print the ends of one
     # row. That row is drawn exactly as XM14.
     foreach {name dev} [list XM1 $xm1 XM2 $xm2 XM3 [dict get $pfets xm3] XM4 [dict get $pfets xm4] \
                              XM13 [dict get $pfets xm13] XM14 $xm14 XM9 [dict get $pfets xm9] \
-                             XM11 [dict get $pfets xm11] XS1 $xs1] {
+                             XM11 [dict get $pfets xm11] XS1 $xs1 XD4 $xd4 \
+                             XM12 $xm12 XM10 $xm10 XM6 $xm6 XM8 $xm8] {
         report_diffusion $name $dev
     }
     foreach name {XM5 XM7} {
@@ -581,9 +724,31 @@ proc draw {} {
     foreach name {XS2 XS3} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0"
     }
-    foreach {name device active} [list XM12 $xm12 1 XM10 $xm10 1 XM6 $xm6 2 XM8 $xm8 2] {
-        report_diffusion $name [dict replace $device active $active]
+
+    # Current density. Each device reaches its rail through one via 3 cut at
+    # the bus, which is printed with the whole branch. The rest of each path
+    # (via 2, 0.5 um of metal 3, the metal 2 strap, via 1 and the generator's
+    # mcon) has at least that cut's limit, except in the 5 uA sense branch,
+    # where the source of XS2 has one mcon and one via 1 cut. No other bus
+    # carries more than one branch, on the rails' 0.5 um of metal 4. The
+    # injector and XRS carry nanoamperes once the core runs.
+    dict with branch_ma {}
+    density_metal vdd_rail metal4 0.5 $block
+    density_metal vss_rail metal4 0.5 $block
+    foreach {owner current} [list xm3 $core xm4 $core xm13 $sink xm6 $vbp xm8 $vbb \
+                                 xm9 $vbn xm11 $vb4 xs1 $sense] {
+        report_tap $owner vdd $current
     }
+    foreach {owner current} [list xm1 $core xrb $core xm14 $sink xm5 $vbp xm7 $vbb \
+                                 xm10 $vbn xd4 $vb4 xs2 $sense] {
+        report_tap $owner vss $current
+    }
+
+    # The vbb unit's one finger carries its whole branch, and the vb4
+    # replica's drain column carries both of its fingers.
+    report_column xm8_drain   $xm8  vbb 8  $vbb
+    report_column xm8_source  $xm8  vdd 7  $vbb
+    report_column xm12_drain  $xm12 vb4 13 $vb4
 
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] include drawing.tcl]
 
 # Every strip is one generator cell whose fingers share their diffusion. The
 # end fingers are dummies, so every active finger has a shared diffusion on
-# both sides, as the one-finger references in hf_bias do. The pitch is fixed
+# both sides, as the references in hf_bias do. The pitch is fixed
 # through min_effl and poly contacts are kept at both ends (min_allc 0), which
 # the generator would otherwise alternate below l = 0.26 um.
 set min_effl 0.25
@@ -116,21 +116,43 @@ proc report_strip {name l fingers w} {
 }
 
 # ------------------------------------------------------------------------------
+# Currents
+# ------------------------------------------------------------------------------
+
+# ff, 1.98 V, 85 C, low resistors: schematic operating point, mA
+set follower_ma 4.32
+set sink_ma     3.73
+set load_ma     0.60
+
+# The generator's mcon column and a via 1 column on one diffusion column,
+# which carries the current of the two fingers beside it.
+proc report_column {name x l fingers k y w y1 y2 current} {
+    set xc [column $x $l $fingers $k]
+    density_cut ${name}_mcon mcon [expr {$xc - 0.15}] [expr {$y - $w / 2.0 + 0.05}] \
+        [expr {$xc + 0.15}] [expr {$y + $w / 2.0 - 0.05}] $current
+    density_cut ${name}_via1 via1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2 $current
+}
+
+# ------------------------------------------------------------------------------
 # Block
 # ------------------------------------------------------------------------------
 
 proc draw {} {
+    global follower_ma sink_ma load_ma
     load hf_outbuf -force
     units internal
     snap internal
 
     # floorplan, in um
+    set m4_fingers 48
+    set m5_fingers 52
     set cc4_x 16.93;  set cc4_y 16.2
-    set m4_x  10.2;   set m4_y  38.7
-    set m5_x  12.0;   set m5_y  48.05
-    set rb4_x 35.6;   set rg5_x 38.25;  set r_y 23.0
-    set cg5_x 65.93;  set cg5_y 25.2
-    set right 91.86
+    set m4_x  16.68;  set m4_y  38.7
+    set m5_x  22.27;  set m5_y  48.05
+    set rb4_x 47.7;   set rg5_x 50.35;  set r_y 23.0
+    set cg5_x 78.03;  set cg5_y 25.2
+    set riser {42.6 44.6}
+    set right 103.96
     set top   54.0
 
     # capacitors, top plate first in the schematic
@@ -142,29 +164,31 @@ proc draw {} {
     place xrg5 sky130_fd_pr__res_high_po_0p69 $rg5_x $r_y l 40
 
     # follower and sink
-    strip xm4 $m4_x $m4_y 5 0.15 24
-    strip xm5 $m5_x $m5_y 5 0.5  26
-    report_strip XM4 0.15 24 5
-    report_strip XM5 0.5  26 5
+    strip xm4 $m4_x $m4_y 5 0.15 $m4_fingers
+    strip xm5 $m5_x $m5_y 5 0.5  $m5_fingers
+    report_strip XM4 0.15 $m4_fingers 5
+    report_strip XM5 0.5  $m5_fingers 5
 
     # --------------------------------------------------------------------------
     # M4 in its pocket
     # --------------------------------------------------------------------------
 
-    set ring [pocket [expr {$m4_x - 9.205}] [expr {$m4_y - 4.9}] [expr {$m4_x + 9.205}] [expr {$m4_y + 4.9}]]
-    dummies $m4_x $m4_y 5 0.15 24
+    set n $m4_fingers
+    set last [expr {$n + 2}]
+    set pocket_half [expr {$last * [pitch 0.15] / 2.0 + 2.185}]
+    set ring [pocket [expr {$m4_x - $pocket_half}] [expr {$m4_y - 4.9}] [expr {$m4_x + $pocket_half}] [expr {$m4_y + 4.9}]]
+    dummies $m4_x $m4_y 5 0.15 $n
 
     # source columns (odd, and the dummy ends) to rfout, drains to vdd
     set rfout4 [list [expr {$m4_y - 2.4}] [expr {$m4_y - 0.15}]]
     set vdd4   [list [expr {$m4_y + 0.15}] [expr {$m4_y + 2.4}]]
-    column_vias $m4_x 0.15 24 [concat 0 [range 1 25 2] 26] \
-        [expr {[lindex $rfout4 0] + 0.15}] [expr {[lindex $rfout4 1] - 0.15}]
-    column_vias $m4_x 0.15 24 [range 2 24 2] \
-        [expr {[lindex $vdd4 0] + 0.15}] [expr {[lindex $vdd4 1] - 0.15}]
-    set k0 [column $m4_x 0.15 24 0]
-    set k26 [column $m4_x 0.15 24 26]
-    rect metal2 [expr {$k0 - 0.2}] [lindex $rfout4 0] 22.2 [lindex $rfout4 1]
-    rect metal2 0 [lindex $vdd4 0] [expr {[column $m4_x 0.15 24 24] + 0.2}] [lindex $vdd4 1]
+    set rfout4_vias [list [expr {[lindex $rfout4 0] + 0.15}] [expr {[lindex $rfout4 1] - 0.15}]]
+    set vdd4_vias   [list [expr {[lindex $vdd4 0] + 0.15}] [expr {[lindex $vdd4 1] - 0.15}]]
+    column_vias $m4_x 0.15 $n [concat 0 [range 1 [expr {$n + 1}] 2] $last] {*}$rfout4_vias
+    column_vias $m4_x 0.15 $n [range 2 $n 2] {*}$vdd4_vias
+    set k0 [column $m4_x 0.15 $n 0]
+    rect metal2 [expr {$k0 - 0.2}] [lindex $rfout4 0] [lindex $riser 1] [lindex $rfout4 1]
+    rect metal2 0 [lindex $vdd4 0] [expr {[column $m4_x 0.15 $n $n] + 0.2}] [lindex $vdd4 1]
 
     # n-tap ring to vdd where the drain strap crosses it
     set tap_x [lindex $ring 0]
@@ -173,7 +197,7 @@ proc draw {} {
     rect via1   [expr {$tap_x - 0.13}]  [expr {$m4_y + 0.6}] [expr {$tap_x + 0.13}] [expr {$m4_y + 1.9}]
 
     # g4: both gate bars to the bottom plate of Cc4 on metal 3
-    set bars [gate_bars $m4_x $m4_y 5 0.15 24 1.0]
+    set bars [gate_bars $m4_x $m4_y 5 0.15 $n 1.0]
     rect metal3 1.0 [expr {$cc4_y + 16.1}] 2.0 [lindex $bars 1]
     foreach {y1 y2} $bars {
         set middle [expr {($y1 + $y2) / 2.0}]
@@ -184,18 +208,21 @@ proc draw {} {
     # M5
     # --------------------------------------------------------------------------
 
-    dummies $m5_x $m5_y 5 0.5 26
+    set n $m5_fingers
+    set last [expr {$n + 2}]
+    dummies $m5_x $m5_y 5 0.5 $n
     set rfout5 [list [expr {$m5_y - 2.4}] [expr {$m5_y - 0.15}]]
     set vss5   [list [expr {$m5_y + 0.15}] [expr {$m5_y + 2.4}]]
-    column_vias $m5_x 0.5 26 [range 2 26 2] \
-        [expr {[lindex $rfout5 0] + 0.15}] [expr {[lindex $rfout5 1] - 0.15}]
-    column_vias $m5_x 0.5 26 [concat 0 [range 1 27 2] 28] \
-        [expr {[lindex $vss5 0] + 0.15}] [expr {[lindex $vss5 1] - 0.15}]
-    rect metal2 [expr {[column $m5_x 0.5 26 2] - 0.2}] [lindex $rfout5 0] 22.2 [lindex $rfout5 1]
-    rect metal2 0 [lindex $vss5 0] 25.0 [lindex $vss5 1]
+    set rfout5_vias [list [expr {[lindex $rfout5 0] + 0.15}] [expr {[lindex $rfout5 1] - 0.15}]]
+    set vss5_vias   [list [expr {[lindex $vss5 0] + 0.15}] [expr {[lindex $vss5 1] - 0.15}]]
+    column_vias $m5_x 0.5 $n [range 2 $n 2] {*}$rfout5_vias
+    column_vias $m5_x 0.5 $n [concat 0 [range 1 [expr {$n + 1}] 2] $last] {*}$vss5_vias
+    rect metal2 [expr {[column $m5_x 0.5 $n 2] - 0.2}] [lindex $rfout5 0] [lindex $riser 1] [lindex $rfout5 1]
+    set jog [list [expr {[lindex $riser 1] + 0.4}] [expr {[lindex $riser 1] + 1.4}]]
+    rect metal2 0 [lindex $vss5 0] [lindex $jog 1] [lindex $vss5 1]
 
     # g5: both gate bars joined on metal 3 at the left end
-    set bars [gate_bars $m5_x $m5_y 5 0.5 26 1.0]
+    set bars [gate_bars $m5_x $m5_y 5 0.5 $n 1.0]
     rect metal3 1.0 43.6 2.0 [lindex $bars 1]
     foreach {y1 y2} $bars {
         set middle [expr {($y1 + $y2) / 2.0}]
@@ -206,11 +233,15 @@ proc draw {} {
     # Nets between the devices
     # --------------------------------------------------------------------------
 
-    # rfout: M4 source and M5 drain on metal 3, out at the right edge
-    rect metal3 21.2 [lindex $rfout4 0] 22.2 $top
-    rect via2 21.56 [expr {[lindex $rfout4 0] + 0.3}] 21.84 [expr {[lindex $rfout4 1] - 0.3}]
-    rect via2 21.56 [expr {[lindex $rfout5 0] + 0.3}] 21.84 [expr {[lindex $rfout5 1] - 0.3}]
-    rect metal3 21.2 [expr {$top - 1.0}] $right $top
+    # rfout: M4 source and M5 drain on a metal 3 riser, out at the right edge
+    lassign $riser r1 r2
+    rect metal3 $r1 [lindex $rfout4 0] $r2 $top
+    set via_x [list [expr {$r1 + 0.2}] [expr {$r2 - 0.2}]]
+    set via_m4 [list [expr {[lindex $rfout4 0] + 0.2}] [expr {[lindex $rfout4 1] - 0.2}]]
+    set via_m5 [list [expr {[lindex $rfout5 0] + 0.2}] [expr {[lindex $rfout5 1] - 0.2}]]
+    rect via2 [lindex $via_x 0] [lindex $via_m4 0] [lindex $via_x 1] [lindex $via_m4 1]
+    rect via2 [lindex $via_x 0] [lindex $via_m5 0] [lindex $via_x 1] [lindex $via_m5 1]
+    rect metal3 $r1 [expr {$top - 1.0}] $right $top
 
     # g4: Rb4's lower end to the bottom plate of Cc4
     set r_low  [expr {$r_y - 21.0}]
@@ -233,10 +264,11 @@ proc draw {} {
 
     # vss: M5 source to the bottom plate of Cg5, through a metal 3 stub above
     # the plate because via 2 may not sit under the MIM layer
-    rect metal2 24.0 [lindex $vss5 0] 25.0 51.8
-    rect metal2 24.0 50.9 47.0 51.8
-    rect metal3 44.8 [expr {$cg5_y + 25.1}] 46.7 51.8
-    rect via2   45.0 51.2 46.5 51.48
+    set stub_x [expr {$cg5_x - 20.18}]
+    rect metal2 [lindex $jog 0] [lindex $vss5 0] [lindex $jog 1] 51.8
+    rect metal2 [lindex $jog 0] 50.9 [expr {$stub_x + 1.25}] 51.8
+    rect metal3 [expr {$stub_x - 0.95}] [expr {$cg5_y + 25.1}] [expr {$stub_x + 0.95}] 51.8
+    rect via2   [expr {$stub_x - 0.75}] 51.2 [expr {$stub_x + 0.75}] 51.48
 
     # --------------------------------------------------------------------------
     # Labels
@@ -251,6 +283,29 @@ proc draw {} {
     pin vss   metal2 0 [lindex $vss5 0] 0.6 [lindex $vss5 1]
     pin g4    metal3 1.0 34.0 2.0 35.0
     pin g5    metal2 10.0 $g5_y1 11.0 $g5_y2
+
+    # --------------------------------------------------------------------------
+    # Current density
+    # --------------------------------------------------------------------------
+
+    set m4_column [expr {2.0 * $follower_ma / $m4_fingers}]
+    set m5_column [expr {2.0 * $sink_ma / $m5_fingers}]
+    set strap [expr {[lindex $vdd4 1] - [lindex $vdd4 0]}]
+    set m4_cuts [list [lindex $via_x 0] [lindex $via_m4 0] [lindex $via_x 1] [lindex $via_m4 1]]
+    set m5_cuts [list [lindex $via_x 0] [lindex $via_m5 0] [lindex $via_x 1] [lindex $via_m5 1]]
+
+    density_metal m2_vdd_rail     metal2 $strap $follower_ma
+    report_column m4_drain  $m4_x 0.15 $m4_fingers 24 $m4_y 5 {*}$vdd4_vias   $m4_column
+    report_column m4_source $m4_x 0.15 $m4_fingers 25 $m4_y 5 {*}$rfout4_vias $m4_column
+    density_metal m2_m4_source    metal2 $strap $follower_ma
+    density_cut   via2_m4_source  via2 {*}$m4_cuts $follower_ma
+    density_metal m3_rfout_riser  metal3 [expr {$r2 - $r1}] $follower_ma
+    density_cut   via2_m5_drain   via2 {*}$m5_cuts $sink_ma
+    density_metal m2_m5_drain     metal2 $strap $sink_ma
+    report_column m5_drain  $m5_x 0.5 $m5_fingers 26 $m5_y 5 {*}$rfout5_vias $m5_column
+    report_column m5_source $m5_x 0.5 $m5_fingers 27 $m5_y 5 {*}$vss5_vias   $m5_column
+    density_metal m2_vss_rail     metal2 $strap $sink_ma
+    density_metal m3_rfout_out    metal3 1.0 $load_ma
 
     # --------------------------------------------------------------------------
     # Output

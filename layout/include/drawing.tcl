@@ -63,3 +63,18 @@ proc pocket {x1 y1 x2 y2} {
     }
     return [list $a $b $c $d]
 }
+
+# ------------------------------------------------------------------------------
+# Current density lines
+# ------------------------------------------------------------------------------
+
+# One line a path, read by the density check against the GDS. A cut box must
+# hold exactly the cuts that share the path's current.
+proc density_metal {name layer width current} {
+    puts [format "density %s metal %s width_um %.3f current_ma %.4f" $name $layer $width $current]
+}
+
+proc density_cut {name layer x1 y1 x2 y2 current} {
+    puts [format "density %s cut %s box %.3f %.3f %.3f %.3f current_ma %.4f" $name $layer \
+        [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}] $current]
+}
