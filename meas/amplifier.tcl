@@ -9,12 +9,14 @@ namespace eval hfmeas::amplifier {
     variable placement {rfin rfout vdd 0}
     variable blocks    {hf_match hf_cancel hf_outbuf hf_bias}
 
-    # Extraction renames devices, so every device is found by the nets of its pins.
+    # Extraction renames devices, so every device is found by the nets of its
+    # pins. M3 and the bleed both sit between vdd and z, and their bodies tell
+    # them apart.
     variable classes {
         m1     hf_match   {d y g x s vss}
         mp     hf_match   {d y s vdd}
         m2     hf_cancel  {d z g x s vss}
-        m3     hf_cancel  {d vdd s z}
+        m3     hf_cancel  {d vdd s z b z}
         bleed  hf_cancel  {d z b vdd}
         m4     hf_outbuf  {d vdd s rfout}
         m5     hf_outbuf  {d rfout s vss}
@@ -388,11 +390,24 @@ proc hfmeas::amplifier::simulate {folder name text} {
         error "ngspice on $name.sp failed ($message), see $log"
     }
     set channel [open $log r]
-    set lines [split [::read $channel] \n]
+    set text [::read $channel]
     close $channel
-    foreach line $lines {
+    if {[catch {log_check $text} message]} {
+        error "ngspice on $name.sp: $message (see $log)"
+    }
+}
+
+# Fails on the first line of an ngspice log that reports a failed run. The
+# kit's pd2nw diode card has ikr = 0, for which ngspice prints "IKR too small
+# - model effect disabled" on every run. That line is the card's, not a
+# failure, and is passed over.
+proc hfmeas::amplifier::log_check {text} {
+    foreach line [split $text \n] {
+        if {[regexp {IKR too small - model effect disabled!?\s*$} $line]} {
+            continue
+        }
         if {[regexp -nocase {error|aborted|singular|too small|not available|no such} $line]} {
-            error "ngspice on $name.sp: [string trim $line] (see $log)"
+            error [string trim $line]
         }
     }
 }

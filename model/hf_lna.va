@@ -23,12 +23,14 @@ module hf_lna(rfin, rfout, vdd, vss);
     parameter real gds1  = 1e-3    from [0:inf);
     parameter real gdsp  = 0.2e-3  from [0:inf);
 
-    // common source, follower and bleed into z
+    // common sources M2 and bleed, follower M3, into z
     parameter real gm2   = 60e-3   from (0:inf);
     parameter real gds2  = 2e-3    from [0:inf);
     parameter real gm3   = 12e-3   from (0:inf);
     parameter real gs3   = 0       from [0:inf);
     parameter real ag3   = 1       from (0:inf);
+    parameter real gmb   = 15e-3   from [0:inf);
+    parameter real agb   = 1       from (0:inf);
     parameter real gbz   = 0.1e-3  from [0:inf);
 
     // output follower and sink
@@ -92,9 +94,10 @@ module hf_lna(rfin, rfout, vdd, vss);
         I(y, vss)  <+ white_noise(fourkt * n1, "m1");
         I(y, vss)  <+ white_noise(fourkt * np, "mp");
 
-        // node z: M2 from x, follower M3 from y, bleed
+        // node z: M2 and the bleed from x, follower M3 from y. The bleed is
+        // a pfet from vdd, so a rise at its gate takes current out of z.
         I(z, vss)  <+ id2 + gm2 * vx + gds2 * vz;
-        I(vdd, z)  <+ id2 + gm3 * (ag3 * vy - vz) - (gs3 + gbz) * vz;
+        I(vdd, z)  <+ id2 + gm3 * (ag3 * vy - vz) - (gs3 + gbz) * vz - gmb * agb * vx;
         I(z, vss)  <+ white_noise(fourkt * n2, "m2");
         I(z, vss)  <+ white_noise(fourkt * n3, "m3");
         I(z, vss)  <+ white_noise(fourkt * nb, "bleed");

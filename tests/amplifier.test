@@ -239,5 +239,25 @@ test amplifier-op-empty {asking for no vectors fails} -body {
     hfmeas::amplifier::op_read $op_folder op {}
 } -returnCodes error -match glob -result {op_read: no vectors asked for*}
 
+# ------------------------------------------------------------------------------
+# Run logs
+# ------------------------------------------------------------------------------
+
+test amplifier-log-clean {a log without failures passes} -body {
+    hfmeas::amplifier::log_check "Circuit: haulfront\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n"
+} -result {}
+
+test amplifier-log-ikr {the kit's pd2nw card warning is passed over} -body {
+    hfmeas::amplifier::log_check "Warning: xdut.xmatch.xd2:pdiode: IKR too small - model effect disabled!\nNo. of Data Rows : 1\n"
+} -result {}
+
+test amplifier-log-timestep {a time step too small still fails} -body {
+    hfmeas::amplifier::log_check "Warning: xdut.xmatch.xd2:pdiode: IKR too small - model effect disabled!\nError: timestep too small; time = 1e-09\n"
+} -returnCodes error -result {Error: timestep too small; time = 1e-09}
+
+test amplifier-log-singular {a singular matrix fails} -body {
+    hfmeas::amplifier::log_check "Warning: singular matrix:  check nodes xdut.x and xdut.y\n"
+} -returnCodes error -match glob -result {*singular matrix*}
+
 hftest::cleanup
 cleanupTests
