@@ -29,9 +29,9 @@ Ib4     vdd vb4 125u
 Xm12    vb4 vb4 level level sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xd4     level level 0 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
-* vbn: two fingers of M5
+* vbn: one finger of M5
 Ibn     vdd vbn 100u
-Xm10    vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xm10    vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Runs

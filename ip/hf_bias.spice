@@ -58,7 +58,7 @@ XM8  vbb   vbb   vdd  vdd sky130_fd_pr__pfet_01v8 w=5     l=0.18 nf=1  ad=1.45  
 * ------------------------------------------------------------------------------
 
 XM9  vbn   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80.24 l=1    nf=16 ad=11.63 as=13.09 pd=84.88 ps=95.49  $ 2 x XM4, trimmed for 100 uA at tt
-XM10 vbn   vbn   vss  vss sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ two fingers of the M5 sink
+XM10 vbn   vbn   vss  vss sky130_fd_pr__nfet_01v8 w=5     l=0.25 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one finger of the M5 sink
 
 * ------------------------------------------------------------------------------
 * vb4 replica of the output follower
@@ -68,7 +68,7 @@ XM11 vb4   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=101.8 l=1    nf=20 ad=14.76 
 XM12 vb4   vb4   level level sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ two fingers of M4, body at source as in its deep n-well
 
 * rfout sits at level. A resistor here carried the constant-gm current, so the
-* level fell to 0.31 V at ss_cold. A wide low-threshold diode holds it at 0.56
+* level fell to 0.31 V at ss_cold. A wide low-threshold diode holds it at 0.55
 * to 0.60 V over the corners, which leaves vb4 below XM11's saturation at 1.62 V.
 XD4  level level vss  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 

@@ -500,14 +500,14 @@ proc draw {} {
     # fingers, lies within 0.02 /um of 0.25 /um (XS1 weighted for its
     # narrower finger). XM3 and XM4 are drawn alike. The vbp unit takes eight
     # a side against Mp. The vbb unit is one finger of the bleed at its
-    # 0.48 um pitch, with seven dummies on its source side and eight on its
-    # drain side, which puts its term at 0.504 /um against 0.512 /um for the
-    # bleed's 24 fingers between two dummies.
+    # 0.48 um pitch, with five dummies a side, which puts its term at
+    # 0.719 /um against 0.721 /um for the bleed, whose 24 fingers are drawn
+    # without dummies.
     set cursor 0.5
     set pfets {}
     foreach {name w l active left right} {xs3 1 1 1 0 0  xs1 2 1 1 5 5  xm3 5 1 8 3 3
                                           xm4 5 1 8 3 3  xm13 5 1 4 4 4  xm9 5.015 1 16 1 1
-                                          xm11 5.09 1 20 1 1  xm6 5 0.5 2 8 8  xm8 5 0.18 1 7 8} {
+                                          xm11 5.09 1 20 1 1  xm6 5 0.5 2 8 8  xm8 5 0.18 1 5 5} {
         set fingers [expr {$active + $left + $right}]
         lassign [mos_size p $w $l $fingers] half_w half_h
         set x [expr {$cursor + $half_w}]
@@ -548,7 +548,7 @@ proc draw {} {
     # vbb unit: the dummies on its drain side sit on vbb, and its body is the
     # shared n-well
     set xm8 [dict get $pfets xm8]
-    wire $xm8 top -a [list vdd [range 0 7]] -b [list vbb [range 8 16]] -gate {vbb {7}} \
+    wire $xm8 top -a [list vdd [range 0 5]] -b [list vbb [range 6 11]] -gate {vbb {5}} \
         -ring {0} -dummy [dummies $xm8] -stubs {vbb -0.8 vdd 0.8}
 
     # resistors, 1.79 kohm Rb and Rs
@@ -612,15 +612,15 @@ proc draw {} {
     stub vss [expr {$x + 3.2}] [list [expr {$y - 0.2}] [expr {$y + 0.2}]] bottom xs2
     set cursor [expr {$x + $half_w + $gap}]
 
-    # vbn reference: two fingers of M5 amid twelve dummies on one side and
-    # thirteen on the other, all on vss, for a mean stress term of 0.186 /um
-    # against 0.184 /um for M5's 52 fingers between two dummies
-    lassign [mos_size n 5 0.5 27] half_w half_h
+    # vbn reference: one finger of M5 at its 0.54 um pitch, with nine dummies
+    # on its source side and ten on its drain side, for a mean stress term of
+    # 0.362 /um against 0.360 /um for M5's 34 fingers between two dummies. The
+    # dummies on the drain side sit on vbn.
+    lassign [mos_size n 5 0.25 20] half_w half_h
     set x [expr {$cursor + $half_w}]
-    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.5 27 -active 2 -left 12]
-    lassign [columns $xm10] sources drains gates
-    wire $xm10 bottom -a [list vss $sources] -b [list vbn $drains] -gate [list vbn $gates] \
-        -ring {0 27} -dummy [dummies $xm10] -stubs {vbn -0.8 vss 0.8}
+    set xm10 [mos xm10 n $x [expr {$bottom_edge - $half_h}] 5 0.25 20 -active 1 -left 9]
+    wire $xm10 bottom -a [list vss [range 0 9]] -b [list vbn [range 10 20]] -gate {vbn {9}} \
+        -ring {0} -dummy [dummies $xm10] -stubs {vbn -0.8 vss 0.8}
     set cursor [expr {$x + $half_w + 1.0}]
 
     # vb4 replica: two fingers of M4 amid twelve dummies a side, all on level,
@@ -636,7 +636,10 @@ proc draw {} {
     lassign [columns $xm12] sources drains gates
     wire $xm12 bottom -a [list level $sources] -b [list vb4 $drains] -gate [list vb4 $gates] \
         -ring [list 0 $fingers] -dummy [dummies $xm12] -stubs {vb4 -0.8 level 0.8}
-    set tap_x [expr {$x + 3.0}]
+    # The tap's vdd stub keeps clear of XM13's vdd stub above it. Via 3 areas
+    # that overlap on the bus merge into one cut array, which leaves no cut
+    # inside XM13's density box.
+    set tap_x [expr {$x + 4.0}]
     set tap_y [lindex $ring 3]
     rect mcon   [expr {$tap_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.085}]
     rect metal1 [expr {$tap_x - 0.4}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.4}] [expr {$tap_y + 0.2}]
@@ -744,10 +747,12 @@ proc draw {} {
         report_tap $owner vss $current
     }
 
-    # The vbb unit's one finger carries its whole branch, and the vb4
-    # replica's drain column carries both of its fingers.
-    report_column xm8_drain   $xm8  vbb 8  $vbb
-    report_column xm8_source  $xm8  vdd 7  $vbb
+    # The one finger of the vbb and vbn units carries its whole branch, and
+    # the vb4 replica's drain column carries both of its fingers.
+    report_column xm8_drain   $xm8  vbb 6  $vbb
+    report_column xm8_source  $xm8  vdd 5  $vbb
+    report_column xm10_drain  $xm10 vbn 10 $vbn
+    report_column xm10_source $xm10 vss 9  $vbn
     report_column xm12_drain  $xm12 vb4 13 $vb4
 
     select top cell

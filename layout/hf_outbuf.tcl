@@ -120,9 +120,9 @@ proc report_strip {name l fingers w} {
 # ------------------------------------------------------------------------------
 
 # ff, 1.98 V, 85 C, low resistors: schematic operating point, mA
-set follower_ma 4.32
-set sink_ma     3.73
-set load_ma     0.60
+set follower_ma 5.24
+set sink_ma     4.66
+set load_ma     0.58
 
 # The generator's mcon column and a via 1 column on one diffusion column,
 # which carries the current of the two fingers beside it.
@@ -145,10 +145,10 @@ proc draw {} {
 
     # floorplan, in um
     set m4_fingers 48
-    set m5_fingers 52
+    set m5_fingers 34
     set cc4_x 16.93;  set cc4_y 16.2
     set m4_x  16.68;  set m4_y  38.7
-    set m5_x  22.27;  set m5_y  48.05
+    set m5_x  33.88;  set m5_y  48.05
     set rb4_x 47.7;   set rg5_x 50.35;  set r_y 23.0
     set cg5_x 78.03;  set cg5_y 25.2
     set riser {42.6 44.6}
@@ -165,9 +165,9 @@ proc draw {} {
 
     # follower and sink
     strip xm4 $m4_x $m4_y 5 0.15 $m4_fingers
-    strip xm5 $m5_x $m5_y 5 0.5  $m5_fingers
+    strip xm5 $m5_x $m5_y 5 0.25 $m5_fingers
     report_strip XM4 0.15 $m4_fingers 5
-    report_strip XM5 0.5  $m5_fingers 5
+    report_strip XM5 0.25 $m5_fingers 5
 
     # --------------------------------------------------------------------------
     # M4 in its pocket
@@ -180,8 +180,8 @@ proc draw {} {
     dummies $m4_x $m4_y 5 0.15 $n
 
     # source columns (odd, and the dummy ends) to rfout, drains to vdd
-    set rfout4 [list [expr {$m4_y - 2.4}] [expr {$m4_y - 0.15}]]
-    set vdd4   [list [expr {$m4_y + 0.15}] [expr {$m4_y + 2.4}]]
+    set rfout4 [list [expr {$m4_y - 2.5}] [expr {$m4_y - 0.15}]]
+    set vdd4   [list [expr {$m4_y + 0.15}] [expr {$m4_y + 2.5}]]
     set rfout4_vias [list [expr {[lindex $rfout4 0] + 0.15}] [expr {[lindex $rfout4 1] - 0.15}]]
     set vdd4_vias   [list [expr {[lindex $vdd4 0] + 0.15}] [expr {[lindex $vdd4 1] - 0.15}]]
     column_vias $m4_x 0.15 $n [concat 0 [range 1 [expr {$n + 1}] 2] $last] {*}$rfout4_vias
@@ -208,25 +208,28 @@ proc draw {} {
     # M5
     # --------------------------------------------------------------------------
 
+    # The strip ends under the rfout riser, and its drain strap is no wider
+    # than the sink current needs, to keep the capacitance on rfout low.
     set n $m5_fingers
     set last [expr {$n + 2}]
-    dummies $m5_x $m5_y 5 0.5 $n
-    set rfout5 [list [expr {$m5_y - 2.4}] [expr {$m5_y - 0.15}]]
+    dummies $m5_x $m5_y 5 0.25 $n
+    set rfout5 [list [expr {$m5_y - 2.25}] [expr {$m5_y - 0.15}]]
     set vss5   [list [expr {$m5_y + 0.15}] [expr {$m5_y + 2.4}]]
     set rfout5_vias [list [expr {[lindex $rfout5 0] + 0.15}] [expr {[lindex $rfout5 1] - 0.15}]]
     set vss5_vias   [list [expr {[lindex $vss5 0] + 0.15}] [expr {[lindex $vss5 1] - 0.15}]]
-    column_vias $m5_x 0.5 $n [range 2 $n 2] {*}$rfout5_vias
-    column_vias $m5_x 0.5 $n [concat 0 [range 1 [expr {$n + 1}] 2] $last] {*}$vss5_vias
-    rect metal2 [expr {[column $m5_x 0.5 $n 2] - 0.2}] [lindex $rfout5 0] [lindex $riser 1] [lindex $rfout5 1]
+    column_vias $m5_x 0.25 $n [range 2 $n 2] {*}$rfout5_vias
+    column_vias $m5_x 0.25 $n [concat 0 [range 1 [expr {$n + 1}] 2] $last] {*}$vss5_vias
+    rect metal2 [expr {[column $m5_x 0.25 $n 2] - 0.2}] [lindex $rfout5 0] [lindex $riser 1] [lindex $rfout5 1]
     set jog [list [expr {[lindex $riser 1] + 0.4}] [expr {[lindex $riser 1] + 1.4}]]
     rect metal2 0 [lindex $vss5 0] [lindex $jog 1] [lindex $vss5 1]
 
     # g5: both gate bars joined on metal 3 at the left end
-    set bars [gate_bars $m5_x $m5_y 5 0.5 $n 1.0]
-    rect metal3 1.0 43.6 2.0 [lindex $bars 1]
+    set g5_x [expr {[column $m5_x 0.25 $n 0] - 1.7}]
+    set bars [gate_bars $m5_x $m5_y 5 0.25 $n [expr {$g5_x - 0.5}]]
+    rect metal3 [expr {$g5_x - 0.5}] 43.6 [expr {$g5_x + 0.5}] [lindex $bars 1]
     foreach {y1 y2} $bars {
         set middle [expr {($y1 + $y2) / 2.0}]
-        rect via2 1.36 [expr {$middle - 0.14}] 1.64 [expr {$middle + 0.14}]
+        rect via2 [expr {$g5_x - 0.14}] [expr {$middle - 0.14}] [expr {$g5_x + 0.14}] [expr {$middle + 0.14}]
     }
 
     # --------------------------------------------------------------------------
@@ -254,8 +257,8 @@ proc draw {} {
     # g5: Rg5's upper end to the gate bars and, on metal 4, to Cg5's top plate
     set g5_y1 [expr {$r_high - 0.4}]
     set g5_y2 [expr {$r_high + 0.4}]
-    rect metal2 1.0 $g5_y1 [expr {$rg5_x + 0.3}] $g5_y2
-    rect via2   1.36 [expr {$g5_y1 + 0.26}] 1.64 [expr {$g5_y2 - 0.26}]
+    rect metal2 [expr {$g5_x - 0.5}] $g5_y1 [expr {$rg5_x + 0.3}] $g5_y2
+    rect via2   [expr {$g5_x - 0.14}] [expr {$g5_y1 + 0.26}] [expr {$g5_x + 0.14}] [expr {$g5_y2 - 0.26}]
     rect via1   [expr {$rg5_x - 0.13}] $g5_y1 [expr {$rg5_x + 0.13}] $g5_y2
     rect metal3 [expr {$rg5_x - 0.3}] $g5_y1 [expr {$rg5_x + 0.3}] $g5_y2
     rect via2   [expr {$rg5_x - 0.14}] [expr {$g5_y1 + 0.1}] [expr {$rg5_x + 0.14}] [expr {$g5_y2 - 0.1}]
@@ -282,7 +285,7 @@ proc draw {} {
     pin vdd   metal2 0 [lindex $vdd4 0] 0.6 [lindex $vdd4 1]
     pin vss   metal2 0 [lindex $vss5 0] 0.6 [lindex $vss5 1]
     pin g4    metal3 1.0 34.0 2.0 35.0
-    pin g5    metal2 10.0 $g5_y1 11.0 $g5_y2
+    pin g5    metal2 [expr {$g5_x + 1.0}] $g5_y1 [expr {$g5_x + 2.0}] $g5_y2
 
     # --------------------------------------------------------------------------
     # Current density
@@ -290,21 +293,24 @@ proc draw {} {
 
     set m4_column [expr {2.0 * $follower_ma / $m4_fingers}]
     set m5_column [expr {2.0 * $sink_ma / $m5_fingers}]
-    set strap [expr {[lindex $vdd4 1] - [lindex $vdd4 0]}]
+    set drain4  [expr {[lindex $vdd4 1] - [lindex $vdd4 0]}]
+    set source4 [expr {[lindex $rfout4 1] - [lindex $rfout4 0]}]
+    set drain5  [expr {[lindex $rfout5 1] - [lindex $rfout5 0]}]
+    set source5 [expr {[lindex $vss5 1] - [lindex $vss5 0]}]
     set m4_cuts [list [lindex $via_x 0] [lindex $via_m4 0] [lindex $via_x 1] [lindex $via_m4 1]]
     set m5_cuts [list [lindex $via_x 0] [lindex $via_m5 0] [lindex $via_x 1] [lindex $via_m5 1]]
 
-    density_metal m2_vdd_rail     metal2 $strap $follower_ma
+    density_metal m2_vdd_rail     metal2 $drain4 $follower_ma
     report_column m4_drain  $m4_x 0.15 $m4_fingers 24 $m4_y 5 {*}$vdd4_vias   $m4_column
     report_column m4_source $m4_x 0.15 $m4_fingers 25 $m4_y 5 {*}$rfout4_vias $m4_column
-    density_metal m2_m4_source    metal2 $strap $follower_ma
+    density_metal m2_m4_source    metal2 $source4 $follower_ma
     density_cut   via2_m4_source  via2 {*}$m4_cuts $follower_ma
     density_metal m3_rfout_riser  metal3 [expr {$r2 - $r1}] $follower_ma
     density_cut   via2_m5_drain   via2 {*}$m5_cuts $sink_ma
-    density_metal m2_m5_drain     metal2 $strap $sink_ma
-    report_column m5_drain  $m5_x 0.5 $m5_fingers 26 $m5_y 5 {*}$rfout5_vias $m5_column
-    report_column m5_source $m5_x 0.5 $m5_fingers 27 $m5_y 5 {*}$vss5_vias   $m5_column
-    density_metal m2_vss_rail     metal2 $strap $sink_ma
+    density_metal m2_m5_drain     metal2 $drain5 $sink_ma
+    report_column m5_drain  $m5_x 0.25 $m5_fingers 18 $m5_y 5 {*}$rfout5_vias $m5_column
+    report_column m5_source $m5_x 0.25 $m5_fingers 19 $m5_y 5 {*}$vss5_vias   $m5_column
+    density_metal m2_vss_rail     metal2 $source5 $sink_ma
     density_metal m3_rfout_out    metal3 1.0 $load_ma
 
     # --------------------------------------------------------------------------
