@@ -30,23 +30,21 @@ Xm1     xbias xbias 0 0 sky130_fd_pr__nfet_01v8 w=132 l=0.18 nf=22 ad=19.14 as=2
 Rx      xbias x 10k
 Ry      xbias y 10k
 
-* vbb: the unit of the bleed over 1 kohm, fed by 100 uA, as in hf_bias
+* vbb: one finger of the bleed as a diode, fed by 100 uA, as in hf_bias
 Ibb     vbb 0 100u
-Xm8     vbb vbb bleed vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xrd     vdd bleed 0 sky130_fd_pr__res_high_po w=1.41 l=3.05
+Xm8     vbb vbb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
-* Copy of the degeneration
+* Copy of the bleed
 * ------------------------------------------------------------------------------
 
-* The bleed current is read from a copy of the four Rsb resistors held across
-* the same voltage as the block's own, vdd to sb. Their sizes must follow XRsb.
-Esb     sbcopy 0 xdut.sb 0 1
-Vcopy   vdd copytop 0
-Xcopy1  copytop sbcopy 0 sky130_fd_pr__res_high_po w=5.73 l=1.71
-Xcopy2  copytop sbcopy 0 sky130_fd_pr__res_high_po w=5.73 l=1.71
-Xcopy3  copytop sbcopy 0 sky130_fd_pr__res_high_po w=5.73 l=1.71
-Xcopy4  copytop sbcopy 0 sky130_fd_pr__res_high_po w=5.73 l=1.71
+* The bleed current is read from a copy of XMb whose gate and drain follow the
+* block's gb and z through unity buffers, so it draws what XMb draws without
+* loading either node. Its size must follow XMb.
+Egb     gbcopy 0 xdut.gb 0 1
+Ez      zcopy 0 z 0 1
+Vcopy   vdd copysource 0
+Xcopy   zcopy gbcopy copysource vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * ------------------------------------------------------------------------------
 * Run
