@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout density model signoff test tcltest pending crossings twotone stress pictures datasheet clean
+.PHONY: all setup layout density model signoff test tcltest pending crossings padsweep twotone stress pictures datasheet clean
 
 all: setup signoff
 
@@ -71,6 +71,10 @@ test: tcltest pending signoff
 # outside CI, results in build/crossings.txt
 crossings: setup
 	scripts/crossings.sh
+
+# outside CI, S11 and NF against a pad capacitance, results in build/padsweep.txt
+padsweep: setup layout
+	scripts/padsweep.sh
 
 # outside CI, linearity at every corner, results in build/twotone.txt
 twotone: setup layout

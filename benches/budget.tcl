@@ -95,6 +95,8 @@ proc Bench {title} {
         "xdut    rfin rfout vdd 0 hf_lna" \
         "Cl      rfout 0 0.5p" \
         "Rl      rfout 0 $load_ohm" \
+        "" \
+        [hfmeas::layout::poly_lines] \
         ""] \n]
 }
 
@@ -113,7 +115,7 @@ if {[catch {hfmeas::amplifier::op_control $amplifier op {gm gds gmbs id vdsat}} 
     Fail $op_control
 }
 lassign $op_control op_lines op_names
-set control [concat {.control op} $op_lines]
+set control [concat {.control op} $op_lines [hfmeas::layout::poly_writes poly.raw]]
 
 # signal at 900 MHz
 lappend control \
@@ -121,13 +123,14 @@ lappend control \
     "let signal_x = [Voltage [Node hf_match x]]" \
     "let signal_y = [Voltage [Node hf_match y]]" \
     "let signal_g3 = [Voltage [lindex $m3_nodes 1]]" \
-    "write ac.raw signal_x signal_y signal_g3"
+    "let signal_gb = [Voltage [lindex $bleed_nodes 1]]" \
+    "write ac.raw signal_x signal_y signal_g3 signal_gb"
 
-# The lines' own noise is read at each gate. M3 and M4 are AC-coupled, so
-# their lines are read across the coupling capacitor.
+# The lines' own noise is read at each gate. M3, M4 and the bleed are
+# AC-coupled, so their lines are read across the coupling capacitor.
 set lines [dict create \
     vbp   [Voltage [lindex $mp_nodes 1]] \
-    gb    [Voltage [lindex $bleed_nodes 1]] \
+    gb    "v([lindex $bleed_nodes 1],[Node hf_cancel x])" \
     g3    "v([lindex $m3_nodes 1],[Node hf_cancel y])" \
     g4    "v([lindex $m4_nodes 1],[Node hf_outbuf z])" \
     g5    [Voltage [lindex $m5_nodes 1]]]
@@ -192,16 +195,8 @@ for {set index 0} {$index < [llength [dict get $amplifier feedback]]} {incr inde
 }
 set rf [expr {1.0 / $conductance}]
 
-# The bleed's degeneration is read from the drop across it, since its
-# source node carries nothing else.
 set bleed_current [Sum bleed id]
-set bleed_drop [expr {abs([Terminal bleed_0 b] - [Terminal bleed_0 s])}]
-set rsb [expr {$bleed_drop / $bleed_current}]
-set bleed_g [expr {$gmb + [Sum bleed gmbs] + [Sum bleed gds]}]
-set bleed_loop [expr {1.0 + $bleed_g * $rsb}]
-
-set gz [expr {$gm3 + [BodyLoad m3] + [Sum m2 gds] + [Sum m3 gds] \
-    + [Sum bleed gds] / $bleed_loop}]
+set gz [expr {$gm3 + [BodyLoad m3] + [Sum m2 gds] + [Sum m3 gds] + [Sum bleed gds]}]
 
 # ------------------------------------------------------------------------------
 # Node equations at x and y
@@ -214,19 +209,24 @@ foreach {name value} [list gm1 $gm1 gmp $gmp gm2 $gm2 gm3 $gm3 gm4 $gm4 gm5 $gm5
     }
 }
 
+# The bleed's gate follows x through its coupling capacitor, so it adds to
+# M2 by that capacitor's ratio at 900 MHz.
+set ac [Plot ac.raw]
+set coupling [hfmeas::cabs [hfmeas::cdiv [Value $ac signal_gb] [Value $ac signal_x]]]
+set gmx [expr {$gm2 + $coupling * $gmb}]
+
 set gs [expr {1.0 / $source_ohm}]
 set gf [expr {1.0 / $rf}]
 set det [expr {$gs * $gf + ($gs + $gf) * $go + $gf * $gm1}]
 
-set signal   [expr {$gs * ($gm3 * ($gm1 - $gf) + $gm2 * ($gf + $go)) / $det}]
-set residue  [expr {($gm3 * ($gs + $gf) - $gm2 * $gf) / $det}]
-set resistor [expr {($gm3 * ($gs + $gm1) + $gm2 * $go) / $det}]
+set signal   [expr {$gs * ($gm3 * ($gm1 - $gf) + $gmx * ($gf + $go)) / $det}]
+set residue  [expr {($gm3 * ($gs + $gf) - $gmx * $gf) / $det}]
+set resistor [expr {($gm3 * ($gs + $gm1) + $gmx * $go) / $det}]
 set gain_xy  [expr {(1.0 - $gm1 * $rf) / (1.0 + $go * $rf)}]
 
 # signal current into z at 900 MHz
-set ac [Plot ac.raw]
 set current [hfmeas::csub [hfmeas::cscale [Value $ac signal_g3] $gm3] \
-                          [hfmeas::cscale [Value $ac signal_x] $gm2]]
+    [hfmeas::cadd [hfmeas::cscale [Value $ac signal_x] $gm2] [hfmeas::cscale [Value $ac signal_gb] $gmb]]]
 set signal_ac [hfmeas::cabs $current]
 set loss [expr {($signal / $signal_ac) ** 2}]
 set gain_xy_ac [expr {-[hfmeas::cabs [hfmeas::cdiv [Value $ac signal_y] [Value $ac signal_x]]]}]
@@ -250,10 +250,10 @@ set f_rf    [expr {$scale * $gf * $resistor ** 2}]
 set f_m1    [expr {$scale * ([Excess m1] + [Excess mp]) * $residue ** 2}]
 set f_m2    [expr {$loss * $scale * [Excess m2]}]
 set f_m3    [expr {$loss * $scale * [Excess m3]}]
-set f_bleed [expr {$loss * $scale * ([Excess bleed] + $bleed_g ** 2 * $rsb) / $bleed_loop ** 2}]
+set f_bleed [expr {$loss * $scale * [Excess bleed]}]
 set f_out   [expr {$loss * $scale * ([Excess m4] + [Excess m5] + 1.0 / $load_ohm) * $refer}]
 set f_bias  [expr {[Line vbp] * ($gmp * $residue) ** 2 \
-    + $loss * ([Line gb] * ($gmb / $bleed_loop) ** 2 + [Line g3] * $gm3 ** 2 \
+    + $loss * ([Line gb] * $gmb ** 2 + [Line g3] * $gm3 ** 2 \
                + [Line g4] * $gz ** 2 + [Line g5] * $gm5 ** 2 * $refer)}]
 
 set factor [expr {1.0 + $f_rf + $f_m1 + $f_m2 + $f_m3 + $f_bleed + $f_out + $f_bias}]
@@ -268,7 +268,8 @@ if {[catch {hfmeas::nf_db [Value [Plot noise.raw] inoise_spectrum] $source_ohm} 
 
 # Capacitance-only extraction leaves the gate poly out, so each wide device's
 # gate resistance is taken from the finger width, finger count and contacted
-# ends that its layout script prints, and its noise is added to .noise here.
+# ends that its layout script prints, with the kit's poly sheet and contact
+# resistance at this corner, and its noise is added to .noise here.
 # A voltage 4kT Rg at the gate gives gm Rg / gamma times the channel noise that
 # the device already puts at the output.
 set gate_names {
@@ -281,6 +282,10 @@ set gate_names {
     m5    {hf_outbuf xm5}
 }
 
+if {[catch {hfmeas::layout::poly_read [file join $folder poly.raw]} poly]} {
+    Fail $poly
+}
+lassign $poly poly_sheet poly_contact
 set gate_ohm [dict create]
 dict for {class place} $gate_names {
     lassign $place block name
@@ -298,7 +303,7 @@ dict for {class place} $gate_names {
     if {abs($fingers * $width - $total) > 0.01 * $total} {
         Fail "$name in the layout log has $fingers fingers of $width um, against $total um in the netlist"
     }
-    dict set gate_ohm $class [hfmeas::layout::gate_ohm $fingers $width $length $ends]
+    dict set gate_ohm $class [hfmeas::layout::gate_ohm $fingers $width $length $ends $poly_sheet $poly_contact]
 }
 
 # output noise of each class over the band
@@ -346,13 +351,14 @@ set figures [list \
     gain_xy      $gain_xy \
     gain_xy_ac   $gain_xy_ac \
     rf_ohm       $rf \
-    rsb_ohm      $rsb \
+    coupling_b   $coupling \
     gm1_ms       [expr {1e3 * $gm1}] \
     gm2_ms       [expr {1e3 * $gm2}] \
     gm3_ms       [expr {1e3 * $gm3}] \
     gm4_ms       [expr {1e3 * $gm4}] \
     gz_ms        [expr {1e3 * $gz}] \
-    bleed_ms     [expr {1e3 * $gmb / $bleed_loop}] \
+    bleed_ms     [expr {1e3 * $gmb}] \
+    gmx_ms       [expr {1e3 * $gmx}] \
     gamma_m1     [Gamma m1] \
     gamma_mp     [Gamma mp] \
     gamma_m2     [Gamma m2] \
@@ -375,6 +381,8 @@ foreach key [Members m5] {
 lappend figures downswing_v [lindex [hfmeas::worst min $swings] 0]
 
 lappend figures \
+    poly_sheet_ohm $poly_sheet \
+    poly_contact_ohm $poly_contact \
     nf_band_max_db [lindex [hfmeas::worst max $nf_band] 0] \
     nf_gate_max_db [lindex [hfmeas::worst max $nf_gate] 0]
 dict for {class ohm} $gate_ohm {

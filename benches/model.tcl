@@ -107,6 +107,7 @@ proc Number {text where} {
 set plain {}
 set mims  {}
 set junctions {}
+set diodes {}
 dict for {block cell} [dict get $amplifier cells] {
     foreach element [dict get $cell elements] {
         set name  [dict get $element name]
@@ -123,6 +124,7 @@ dict for {block cell} [dict get $amplifier cells] {
             lappend mims [list {*}[lmap net [lrange $nets 0 1] {
                 hfmeas::amplifier::node $amplifier $block $net}] $vector $path]
         } elseif {[string match *diode* $model]} {
+            lappend diodes [list $block $element]
             set vector junction_[llength $junctions]
             set path "xdut.[dict get $cell instance].$name.d$model"
             lappend junctions [list {*}[lmap net [lrange $nets 0 1] {
@@ -250,6 +252,35 @@ proc NoiseFigure {file} {
 }
 
 set gain_transistors [Gain gain.raw]
+
+# ------------------------------------------------------------------------------
+# Loading of the ESD pair at rfin
+# ------------------------------------------------------------------------------
+
+# The diodes of the netlist alone, rfin on an AC source at its own 0 V and
+# the rails on their supplies, read at 900 MHz.
+set esd_lines [list "haulfront model bench, ESD pair" ".include $header" "" \
+    "Vdd     vdd 0 {vdd}" "Vpad    pad 0 dc 0 ac 1"]
+foreach diode $diodes {
+    lassign $diode block element
+    set nets {}
+    foreach net [lrange [dict get $element nets] 0 1] {
+        set rails {rfin pad vdd vdd vss 0}
+        if {![dict exists $rails $net]} {
+            Fail "[dict get $element name] of $block sits on $net, not between rfin and a rail"
+        }
+        lappend nets [dict get $rails $net]
+    }
+    lappend esd_lines "[dict get $element name] $nets [dict get $element model] [dict get $element params]"
+}
+if {[llength $diodes] == 0} {
+    Fail "no diode at rfin in the netlist"
+}
+lappend esd_lines "" ".control" "ac lin 1 $frequency $frequency" \
+    "let esd_farad = imag(-i(Vpad)) / (2 * pi * $frequency)" "write esd.raw esd_farad" ".endc" ".end"
+Run esd "[join $esd_lines \n]\n"
+# An AC plot keeps every vector complex, so the real part is taken.
+set esd_farad [lindex [Vector [Plot esd.raw] esd_farad] 0 0]
 set nf_transistors   [NoiseFigure noise.raw]
 
 # ------------------------------------------------------------------------------
@@ -584,7 +615,8 @@ set figures [list \
     power_mw             [expr {1e3 * $supply * [dict get $extra supply_a]}] \
     nf_model_db          $nf_model \
     nf_transistors_db    $nf_transistors \
-    cap_folded_ff        [expr {1e15 * $folded}]]
+    cap_folded_ff        [expr {1e15 * $folded}] \
+    esd_load_ff          [expr {1e15 * $esd_farad}]]
 foreach {name value} $figures {
     if {![hfmeas::is_finite $value]} {
         Fail "$name is '$value'"
