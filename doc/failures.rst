@@ -188,3 +188,74 @@ The cubic of the model is set by scaling a trial cubic, and a fixed trial of
 32 to 9 mS), because the trial's slope outgrew gm4 within the fitted levels.
 The trial is now a tenth of gm4 at 0.1 V, and the datasheet sweep keeps 20 dB
 below the fitted intercept, because near 15 dB the fitted cubic outgrows gm4.
+
+16 S11 at ff_cold with a wide second common-source device
+=========================================================
+
+The first cut of the second common-source device from x was a pfet of 240 by
+0.18 um, 48 fingers, driven through 5 pF. With the ESD pair at rfin it took
+the worst NF at ss_hot from 4.01 to 3.50 dB on the schematic, but its gate
+capacitance on x took S11 at ff_cold to -9.63 dB, 0.6 dB from the -9 dB limit
+before any extraction. At 120 um (24 fingers) the same runs gave -10.25 dB at
+ff_cold and 3.62 dB at ss_hot, and 180 um gave -9.92 and 3.55 dB, so 120 um
+was kept. Rf of 325, 360 and 396 ohm (l of 4.5, 5.0 and 5.5 um) moved S11 at
+ff_cold by less than 0.02 dB, because there it is set by the capacitance of x
+at 1 GHz, and 396 ohm took 0.05 dB off NF at ss_hot against 360 ohm. All figures are from
+plain ngspice runs of the schematic at the four corners.
+
+17 Output level falling with the resistor corner
+================================================
+
+rfout sat at 0.31 V at ss_cold, 0.16 V above M5's VDSsat, because the level
+resistor of the vb4 replica carried the constant-gm current, which falls as
+the resistor rises. Scaling the resistor up to raise ss_cold took vb4 at
+ss_hot to within 0.05 V of XM11's saturation, since the same product rises at
+ss_hot. A diode-connected nfet_01v8 of 80 by 0.5 um held the level nearly
+flat over the corners (0.65 to 0.70 V), but too high for vb4 at 1.62 V. The
+low-threshold nfet_01v8_lvt of 80 by 1 um as the
+diode puts the level at 0.55 to 0.60 V over the corners and crossings, with
+M5 widened to lower its VDSsat and M4 widened to lower its VGS, so vb4 keeps
+70 to 80 mV above XM11's saturation at ss. The figures are from plain ngspice
+runs of the schematic.
+
+18 Desense under a blocker after the re-centring
+================================================
+
+The first blocker testbench run on the re-centred schematic read a desense of
+0.81 dB at tt, 1.52 dB at ss_hot and 1.14 dB at ss_cold (signoff sim, blocker,
+schematic). Two stages compressed. At ss_hot z sits at 0.51 V, and its 0.42 V
+of 1.7 GHz took M2 into triode while M3 cut off at the peaks of x, since M3
+carries the signal current of M2 and of the second common-source device on
+top of I3. At ss_cold the sink M5 carries only 1.7 mA, and the output follower
+cut off while it slewed rfout at 1.7 GHz into 0.72 pF (M4's current fell to
+0.05 mA in the same run).
+
+Four changes together bring the worst case to 0.79 dB on the schematic. M3
+is an nfet_01v8_lvt, which raises z by 0.08 V at ss_hot with its overdrive
+unchanged. A 0.6 pF MIM capacitor at z takes part of the 1.7 GHz current and
+lowers the Miller capacitance at x (S11 improved by 0.2 dB at ff_cold and 1.1 dB
+at ss_hot). M2
+has 64 fingers instead of 74, which pays for the sink's current at tt. M5 has
+34 fingers of 0.25 um, 3.2 mA at tt and 2.1 mA at ss_cold, with half the drain
+capacitance per unit of width. More fingers of M3 (9 and 11) raised z further
+but took NF at ss_hot to 3.76 and 4.02 dB, and a capacitive divider at M4's
+gate cut the output's swing but loaded z, and both were dropped.
+
+19 Follower counted with the bleed
+==================================
+
+Once the bleed became a common-source device with its source on vdd, M3 and
+the bleed both sat between vdd and z, and the lookup by nets put the bleed's
+24 fingers into M3's class. The model then took gm3 as 30 mS, and its 900 MHz
+gain read 1.95 dB under the transistors at tt. M3's class now names its body
+(z, in its deep n-well) as well, which the bleed's body (vdd) does not match,
+and the model reads 0.25 dB over the transistors at tt.
+
+20 Kit warning taken for a failed run
+=====================================
+
+The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets ikr = 0, so every run with
+the ESD pair prints "IKR too small - model effect disabled", and the command
+testbenches' log check, which fails on "too small" to catch a time step too
+small, refused every run. The check now passes over that one warning, and a
+tcltest keeps a time step too small failing.

@@ -8,10 +8,10 @@
 * M2, common source from x
 * ------------------------------------------------------------------------------
 
-* 74 unit fingers of 6 um at M1's length and current density (7.6 mA at tt),
-* 0.18 um long to hold gds2 down at z at fast and hot. gm2/gm3 sits near 5
-* against 1 + Rf/Rs = 8, which gave the least noise at ss_hot. Fewer fingers of
-* M3 would close the gap but push z below 0.45 V there.
+* 64 unit fingers of 6 um at M1's length and current density (6.9 mA at tt),
+* 0.18 um long to hold gds2 down at z at fast and hot. With the bleed it gives
+* about 6 times gm3 against 1 + Rf/Rs = 9. 64 rather than 74 fingers, because
+* the output sink needs the current at tt for a blocker.
 * Each finger is its own instance so that each draws its own mismatch.
 XM2_1   z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM2_2   z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -77,30 +77,21 @@ XM2_61  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12
 XM2_62  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM2_63  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM2_64  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_65  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_66  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_67  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_68  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_69  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_70  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_71  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_72  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_73  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2_74  z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * M3, follower from y
 * ------------------------------------------------------------------------------
 
-* 7 unit fingers at 5 mA, overdrive near 0.5 V so that M3 stays on under gm2 vx.
-* Body at z in its own deep n-well.
-XM3_1   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_2   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_3   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_4   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_5   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_6   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3_7   vdd g3 z z      sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 7 unit fingers at 4.5 mA, overdrive near 0.5 V so that M3 stays on under gm2 vx.
+* Body at z in its own deep n-well. Low threshold, which lifts z by 0.08 V at
+* ss_hot for M2's swing under a blocker at the same overdrive.
+XM3_1   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_2   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_3   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_4   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_5   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_6   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3_7   vdd g3 z z      sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gate coupling and return to vdd, 2 pF against 20 kohm (4 MHz)
 XCc3  g3 y              sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -122,5 +113,9 @@ XCcb  x gb              sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * bias from vbb, 20 kohm into XCcb (1.6 MHz), because reference noise at z is never cancelled
 XRgb  vbb gb vss        sky130_fd_pr__res_high_po w=0.69 l=40
+
+* 0.6 pF at z takes part of a blocker's current off M3 and lowers the Miller
+* capacitance of Cgd2 at x. The bottom plate is on vss.
+XCz   z vss             sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 .ends hf_cancel

@@ -20,18 +20,20 @@ set vss_foot      {3.3 5.7}
 set z_trunk       {26.3 28.7}
 
 # vdd rail along the bottom edge right of the core (m4), M3's vdd leg down to
-# it, and the z line to the right edge (m3)
+# it, the z line to the right edge (m3) and XCz's vss line under the rail (m3)
 set vdd_rail      {0.0 2.4}
 set vdd_leg       {29.5 32.5}
 set z_line        {3.6 5.4}
+set vss_line      {0.3 3.0}
 
 # device centres
 set cc3_centre    {17.2 53.0}
 set y_port        {49.4 53.4}
 set rb3_centre    {31.0 29.0}
-set ccb_centre    {64.93 38.7}
+set ccb_centre    {64.93 50.7}
 set mb_centre     {88.5 5.8}
-set rgb_centre    {93.12 36.86}
+set rgb_centre    {93.12 48.86}
+set cz_centre     {42.38 15.45}
 
 # M3 is drawn at a stretched pitch, so that each source and drain strip can
 # carry its two fingers' current on its own metal 3.
@@ -42,12 +44,12 @@ set m3_min_effl   0.51
 # ------------------------------------------------------------------------------
 
 # branch currents in mA, ff, 1.98 V, 85 C, low resistors
-set m2_ma           11.86
-set m3_ma           8.09
-set m3_finger_ma    1.16
-set bleed_ma        3.78
+set m2_ma           10.71
+set m3_ma           7.10
+set m3_finger_ma    1.01
+set bleed_ma        3.61
 
-set m2_finger_ma    [expr {$m2_ma / 74}]
+set m2_finger_ma    [expr {$m2_ma / 64}]
 set bleed_finger_ma [expr {$bleed_ma / 24}]
 set row_ma          [expr {$m2_ma / 2}]
 set band_ma         [expr {$row_ma / 2}]
@@ -176,14 +178,17 @@ proc diffusion_lengths {diffusion x y nf pitch length} {
 
 # Below 0.26 um the generator contacts each finger at one end only, alternating
 # ends. A poly strap with its own contacts on the open ends gives every finger
-# a contact at both ends. side is +1 (top) or -1 (bottom), half is w/2. lift
-# moves the contacts outwards, since a poly contact must keep 0.235 um from
-# p-diffusion, while the strap's poly still reaches the finger ends.
-proc gate_strap {cx cy side half first last nf pitch shift_ends {lift 0}} {
+# a contact at both ends. side is +1 (top) or -1 (bottom), half is w/2, and
+# shifted holds one flag for each strap end (left, right) that lies beside a
+# dummy's pad. lift moves the contacts outwards, since a poly contact must keep
+# 0.235 um from p-diffusion, while the strap's poly still reaches the finger
+# ends.
+proc gate_strap {cx cy side half first last nf pitch shifted {lift 0}} {
     set poly_in [expr {$cy + $side * ($half + 0.11)}]
     set half [expr {$half + $lift}]
     set fx1 [expr {$cx + [finger_x $first $nf $pitch]}]
     set fx2 [expr {$cx + [finger_x $last $nf $pitch]}]
+    lassign $shifted shift_left shift_right
 
     # the generator pads the odd fingers at the bottom and the even ones at the top
     set open [expr {$side > 0 ? 1 : 0}]
@@ -191,20 +196,18 @@ proc gate_strap {cx cy side half first last nf pitch shift_ends {lift 0}} {
     for {set k $first} {$k <= $last} {incr k} {
         if {$k % 2 != $open} continue
         set x [expr {$cx + [finger_x $k $nf $pitch]}]
-        if {$shift_ends && $k == $first} {set x [expr {$x + 0.05}]}
-        if {$shift_ends && $k == $last}  {set x [expr {$x - 0.05}]}
+        if {$shift_left && $k == $first} {set x [expr {$x + 0.05}]}
+        if {$shift_right && $k == $last} {set x [expr {$x - 0.05}]}
         lappend contacts $x
     }
 
     # a strap end beside a dummy's pad keeps to the finger's own poly
-    if {$shift_ends} {
-        set poly_end 0.09
-        set li_end   0.115
-        set m1_end   0.095
-    } else {
-        set poly_end 0.165
-        set li_end   0.165
-        set m1_end   0.145
+    foreach end {left right} shift $shifted {
+        if {$shift} {
+            lassign {0.09 0.115 0.095} poly_$end li_$end m1_$end
+        } else {
+            lassign {0.165 0.165 0.145} poly_$end li_$end m1_$end
+        }
     }
 
     set y_poly  [list $poly_in [expr {$cy + $side * ($half + 0.44)}]]
@@ -212,14 +215,14 @@ proc gate_strap {cx cy side half first last nf pitch shift_ends {lift 0}} {
     set y_metal [list [expr {$cy + $side * ($half + 0.16)}] [expr {$cy + $side * ($half + 0.50)}]]
     set y_via   [list [expr {$cy + $side * ($half + 0.20)}] [expr {$cy + $side * ($half + 0.46)}]]
 
-    rect poly  [expr {$fx1 - $poly_end}] [lindex $y_poly 0] [expr {$fx2 + $poly_end}] [lindex $y_poly 1]
-    rect li    [expr {$fx1 - $li_end}] [lindex $y_cut 0] [expr {$fx2 + $li_end}] [lindex $y_cut 1]
+    rect poly  [expr {$fx1 - $poly_left}] [lindex $y_poly 0] [expr {$fx2 + $poly_right}] [lindex $y_poly 1]
+    rect li    [expr {$fx1 - $li_left}] [lindex $y_cut 0] [expr {$fx2 + $li_right}] [lindex $y_cut 1]
     foreach x $contacts {
         rect pc    [expr {$x - 0.085}] [lindex $y_cut 0] [expr {$x + 0.085}] [lindex $y_cut 1]
         rect viali [expr {$x - 0.085}] [lindex $y_cut 0] [expr {$x + 0.085}] [lindex $y_cut 1]
     }
-    rect m1   [expr {$fx1 - $m1_end}] [lindex $y_metal 0] [expr {$fx2 + $m1_end}] [lindex $y_metal 1]
-    rect via1 [expr {$fx1 - $m1_end + 0.04}] [lindex $y_via 0] [expr {$fx2 + $m1_end - 0.04}] [lindex $y_via 1]
+    rect m1   [expr {$fx1 - $m1_left}] [lindex $y_metal 0] [expr {$fx2 + $m1_right}] [lindex $y_metal 1]
+    rect via1 [expr {$fx1 - $m1_left + 0.04}] [lindex $y_via 0] [expr {$fx2 + $m1_right - 0.04}] [lindex $y_via 1]
 }
 
 # one via1 column on a source or drain strip, inside an m2 band, with the
@@ -230,7 +233,7 @@ proc strip_via {x y1 y2} {
 }
 
 # ------------------------------------------------------------------------------
-# M2 row, 37 fingers between two dummies
+# M2 row, 32 fingers between two dummies
 # ------------------------------------------------------------------------------
 
 # A row carries half of M2's current on two z bands and two vss bands, so each
@@ -239,23 +242,24 @@ proc strip_via {x y1 y2} {
 # vss trunk beside the row.
 proc m2_row {name cx cy vss_right} {
     global x_trunk vss_trunk z_trunk m2_finger_ma band_ma
-    set nf 39
+    set nf 34
     device sky130_fd_pr__nfet_01v8 $name $cx $cy w 6 l 0.18 nf $nf
     set pitch [pitch_of nfet $cx $cy $nf 0.18]
     set half 3.0
     set ring_half [expr {(($nf - 1) * $pitch + 0.77) / 2.0}]
 
-    # gates of fingers 2 to 38 on x, contacted at both ends
-    gate_strap $cx $cy  1 $half 2 38 $nf $pitch 0
-    gate_strap $cx $cy -1 $half 2 38 $nf $pitch 1
+    # Gates of fingers 2 to 33 on x, contacted at both ends. The left dummy is
+    # padded at the bottom and the right one at the top.
+    gate_strap $cx $cy  1 $half 2 33 $nf $pitch {0 1}
+    gate_strap $cx $cy -1 $half 2 33 $nf $pitch {1 0}
 
-    # Dummies keep drain, gate and source on one net, so LVS drops them: the
-    # left one on vss through the guard ring, the right one on z by its drains.
+    # Dummies keep drain, gate and source on vss, so LVS drops them. The left
+    # gate reaches the guard ring, the right one its outer source strip.
     set x [expr {$cx + [finger_x 1 $nf $pitch]}]
     rect m1    [expr {$x - 0.145}] [expr {$cy - $half - 0.93}] [expr {$x + 0.145}] [expr {$cy - $half - 0.16}]
     rect viali [expr {$x - 0.085}] [expr {$cy - $half - 0.87}] [expr {$x + 0.085}] [expr {$cy - $half - 0.70}]
-    set x [expr {$cx + [strip_x 39 $nf $pitch]}]
-    rect m1    [expr {$x - 0.115}] [expr {$cy - $half - 0.39}] [expr {$x + 0.115}] [expr {$cy - $half + 0.05}]
+    set x [expr {$cx + [strip_x $nf $nf $pitch]}]
+    rect m1    [expr {$x - 0.115}] [expr {$cy + $half - 0.05}] [expr {$x + 0.115}] [expr {$cy + $half + 0.39}]
 
     # x bands at both gate ends, out to the x trunk
     set right_end [expr {$cx + $ring_half + 0.6}]
@@ -282,7 +286,7 @@ proc m2_row {name cx cy vss_right} {
     set index 0
     foreach band $vss_bands {
         lassign $band b1 b2
-        rect m2 [lindex $vss_trunk 0] [expr {$cy + $b1}] [expr {$cx + [strip_x 37 $nf $pitch] + 0.2}] [expr {$cy + $b2}]
+        rect m2 [lindex $vss_trunk 0] [expr {$cy + $b1}] [expr {$cx + [strip_x $nf $nf $pitch] + 0.2}] [expr {$cy + $b2}]
         set via [list [expr {[lindex $vss_trunk 0] + 0.1}] [expr {$cy + $b1 + 0.1}] [expr {$vss_right - 0.1}] [expr {$cy + $b2 - 0.1}]]
         rect via2 {*}$via
         density_cut ${name}_vss_band_${index}_via2 via2 {*}$via $band_ma
@@ -294,8 +298,8 @@ proc m2_row {name cx cy vss_right} {
     }
     for {set j 0} {$j <= $nf} {incr j} {
         set x [expr {$cx + [strip_x $j $nf $pitch]}]
-        # the right dummy has z on both sides, so LVS drops it
-        set on_z [expr {$j == $nf || ($j > 0 && $j % 2 == 0)}]
+        # both dummies have vss on either side
+        set on_z [expr {$j > 0 && $j < $nf && $j % 2 == 0}]
         foreach band [expr {$on_z ? $z_bands : $vss_bands}] {
             lassign $band b1 b2
             strip_via $x [expr {$cy + $b1}] [expr {$cy + $b2}]
@@ -306,7 +310,7 @@ proc m2_row {name cx cy vss_right} {
     # same contacts and cuts, and an inner one serves two fingers.
     if {$name eq "XM2A"} {
         set strip_ma [expr {2 * $m2_finger_ma}]
-        set x [expr {$cx + [strip_x 20 $nf $pitch]}]
+        set x [expr {$cx + [strip_x 18 $nf $pitch]}]
         set y1 [expr {$cy + [lindex $z_bands 1 0]}]
         set y2 [expr {$cy + [lindex $z_bands 0 1]}]
         density_cut m2_strip_mcon mcon [expr {$x - 0.1}] [expr {$cy - $half}] [expr {$x + 0.1}] [expr {$cy + $half}] $strip_ma
@@ -324,7 +328,7 @@ proc m2_row {name cx cy vss_right} {
     }
 
     set centres {}
-    for {set k 2} {$k <= 38} {incr k} {
+    for {set k 2} {$k < $nf} {incr k} {
         lappend centres [list [expr {$cx + [finger_x $k $nf $pitch]}] $cy]
     }
     return [list $pitch $centres]
@@ -341,8 +345,8 @@ proc m2_row {name cx cy vss_right} {
 proc m3_pocket {cx cy} {
     global z_trunk vdd_leg vdd_rail m3_min_effl m3_finger_ma m3_ma
     set nf 7
-    device sky130_fd_pr__nfet_01v8 XM3 $cx $cy w 5 l 0.15 nf $nf min_allc 0 min_effl $m3_min_effl
-    set pitch [pitch_of nfet $cx $cy $nf 0.15]
+    device sky130_fd_pr__nfet_01v8_lvt XM3 $cx $cy w 5 l 0.15 nf $nf min_allc 0 min_effl $m3_min_effl
+    set pitch [pitch_of nfetlvt $cx $cy $nf 0.15]
     set half 2.5
     set lengths [diffusion_lengths ndiff $cx $cy $nf $pitch 0.15]
 
@@ -483,8 +487,8 @@ proc bleed {cx cy} {
 
     # gates contacted at both ends, the two straps joined right of the ring on m1
     set lift 0.045
-    gate_strap $cx $cy  1 $half 1 $nf $nf $pitch 0 $lift
-    gate_strap $cx $cy -1 $half 1 $nf $nf $pitch 0 $lift
+    gate_strap $cx $cy  1 $half 1 $nf $nf $pitch {0 0} $lift
+    gate_strap $cx $cy -1 $half 1 $nf $nf $pitch {0 0} $lift
     set last  [expr {$cx + [finger_x $nf $nf $pitch] + 0.145}]
     set joiner [list [expr {$cx + $ring_half + 0.3}] [expr {$cx + $ring_half + 0.7}]]
     foreach side {1 -1} {
@@ -560,8 +564,8 @@ proc centroid {centres} {
 
 proc draw_block {} {
     global core_x pocket_y row_offset block_width
-    global x_trunk vss_trunk vss_foot z_trunk vdd_rail vdd_leg z_line
-    global cc3_centre y_port rb3_centre ccb_centre mb_centre rgb_centre
+    global x_trunk vss_trunk vss_foot z_trunk vdd_rail vdd_leg z_line vss_line
+    global cc3_centre y_port rb3_centre ccb_centre mb_centre rgb_centre cz_centre
     global m2_ma row_ma vdd_ma m3_ma bleed_ma
 
     load hf_cancel -force
@@ -604,10 +608,32 @@ proc draw_block {} {
     # second common source below XCcb
     lassign [bleed {*}$mb_centre] pitchb bleed_centres bleed_lengths joiner
 
+    # XCz above the z line, between Rb3 and the bleed. The kit's rule capm.2b_a
+    # keeps its bottom plate 1.2 um from any other m3, so the z line and Rb3's
+    # lower head fix its corner.
+    device sky130_fd_pr__cap_mim_m3_1 XCz {*}$cz_centre w 17.3 l 17.3
+    lassign $cz_centre zx zy
+    lassign [feature m3 [expr {$zx - 10.5}] [expr {$zy - 9.3}] [expr {$zx + 10.5}] [expr {$zy + 9.3}]] c1 c2 c3 c4
+    lassign [feature m4 [expr {$c1 + 0.1}] [expr {$c2 + 0.1}] [expr {$c3 - 1.2}] [expr {$c4 - 0.1}]] e1 e2 e3 e4
+
+    # top plate down to the z line on a short m4 tab
+    set z_tab [list $e1 [expr {$e1 + 5.0}]]
+    stack m3 m4 [lindex $z_tab 0] [lindex $z_line 0] [lindex $z_tab 1] [lindex $z_line 1]
+    rect m4 [lindex $z_tab 0] [lindex $z_line 0] [lindex $z_tab 1] [expr {$e2 + 1.0}]
+
+    # bottom plate to the vss foot, under the z line on m2 and along the
+    # bottom edge on m3
+    set vss_tab [list [expr {$c3 - 0.1}] [expr {$c3 + 3.3}]]
+    stack m2 m3 [lindex $vss_tab 0] $c2 [lindex $vss_tab 1] [expr {$c2 + 5.0}]
+    stack m2 m3 [lindex $vss_tab 0] [lindex $vss_line 0] [lindex $vss_tab 1] [lindex $vss_line 1]
+    rect m2 [lindex $vss_tab 0] [lindex $vss_line 0] [lindex $vss_tab 1] [expr {$c2 + 5.0}]
+    rect m3 [lindex $vss_foot 0] [lindex $vss_line 0] [lindex $vss_tab 1] [lindex $vss_line 1]
+
     # XCcb from x to gb, its top plate reached on a narrow m4 run from the
     # upper x band of the upper row
     device sky130_fd_pr__cap_mim_m3_1 XCcb {*}$ccb_centre w 50 l 50 wmax 50 lmax 50
-    lassign [feature m3 36 10 92 67] b1 b2 b3 b4
+    set ccb_y [lindex $ccb_centre 1]
+    lassign [feature m3 36 [expr {$ccb_y - 25.6}] 92 [expr {$ccb_y + 25.6}]] b1 b2 b3 b4
     lassign [feature m4 [expr {$b1 - 0.1}] [expr {$b2 + 0.1}] [expr {$b1 + 45}] [expr {$b4 - 0.1}]] t1 t2 t3 t4
     set x_band [list [expr {$y_top + 3.10}] [expr {$y_top + 4.25}]]
     set x_stack [list [expr {[lindex $z_trunk 0] - 2.1}] [expr {[lindex $z_trunk 0] - 0.6}]]
@@ -676,13 +702,13 @@ proc draw_block {} {
 
     # Diffusion lengths as drawn. M2's follow from its pitch, since the
     # generator ends a strip 0.77 um beyond the centres of its outer gates, and
-    # its strips carry 39 fingers with the dummies at positions 1 and 39. M3's
+    # its strips carry 34 fingers with the dummies at positions 1 and 34. M3's
     # and the bleed's are read from their drawn diffusion.
     set edge2 [expr {(0.77 - 0.18) / 2.0}]
-    for {set n 1} {$n <= 74} {incr n} {
-        set k [expr {$n <= 37 ? $n + 1 : $n - 36}]
+    for {set n 1} {$n <= 64} {incr n} {
+        set k [expr {$n <= 32 ? $n + 1 : $n - 31}]
         puts [format "diffusion XM2_%d sa %.3f sb %.3f sd 0" $n \
-            [expr {$edge2 + ($k - 1) * $pitch2}] [expr {$edge2 + (39 - $k) * $pitch2}]]
+            [expr {$edge2 + ($k - 1) * $pitch2}] [expr {$edge2 + (34 - $k) * $pitch2}]]
     }
     set k 1
     foreach pair $m3_lengths {
