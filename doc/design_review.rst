@@ -239,3 +239,113 @@ results from the extracted layout unless a row says otherwise.
        -15.8 dBm (ss_cold), set by the output clipping (doc/linearity.rst).
        The budget testbench prints downswing_v, 0.206 V at tt and 0.159 V at
        ss_cold.
+
+2 Review of the signed-off amplifier
+====================================
+
+The signed-off amplifier was reviewed once more, for the circuit with its
+testbenches and for the drawn blocks, and the plan for the product around it
+after that. The table below gives each finding of both that this revision
+covers, with the test or run that covers it and what it gave. C and L are
+the review of the amplifier, P2 the review of the plan for the product. The
+findings C2, P1, P3 and P4 belong to the macro, the package and the enable
+mode, which are not built yet and stand in signoff/pending. Runs named
+``signoff sim`` are single benches of signoff/haulfront.toml at one corner on
+the four extracted blocks of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and result
+   * - C1
+     - high
+     - rfin has no ESD device and no pad. 0.3 to 0.6 pF at rfin takes
+       nf_gate at ss_hot past 4.5 dB and S11 at ff_cold toward -9 dB.
+     - The kit's pw2nd and pd2nw diodes, 40 um2 and 44 um of edge each, at
+       rfin ahead of Cin in hf_match, drawn with their own rings and in every
+       row. The margin is re-centred for them (C4, C5, P2).
+     - Model bench, AC run of the extracted diodes alone at 0 V: 77.4 fF at
+       tt, with 31.5 fF of rfin's extracted wiring. Every row on the
+       extracted blocks with the diodes: nf 4.06 dB and nf_gate 4.35 dB at
+       ss_hot, sample 1 (``signoff sim``). nf_margin (4.2 dB, stretch) is
+       missed there and listed. ``make padsweep`` gives S11 and NF with 0,
+       150 and 300 fF more at rfin (datasheet, section 5).
+   * - C2
+     - high
+     - No decoupling and an ideal supply in every testbench.
+     - Not built yet: the decoupling and the package bench come with the
+       drawn macro.
+     - None yet, listed in signoff/pending (package_bench).
+   * - C3
+     - high
+     - rfout sat 0.16 V above M5's VDSsat at ss_cold, and a -15 dBm blocker
+       at 1.7 GHz desensed a -60 dBm tone by 2.3 dB there.
+     - rfout's level is taken from a low-threshold diode (0.55 to 0.60 V),
+       M3 has a low threshold and 0.6 pF at z, and M5 has 34 fingers of
+       0.25 um (doc/failures.rst, sections 17 and 18).
+     - Own row downswing (at least 0.3 V): 0.369 V at ss_hot, 0.420 V at tt,
+       0.485 V at ss_cold, 0.487 V at ff_cold. Own row blocker_desense (at
+       most 1 dB, blocker testbench): 0.49 dB at tt, 0.69 dB at ss_hot,
+       0.93 dB at ss_cold, 0.35 dB at ff_cold (``signoff sim``).
+       ``make crossings`` prints the down-swing at the nine crossings
+       (doc/crossings.rst).
+   * - C4
+     - medium
+     - Power follows the resistor as about 1/R squared, so a sheet 1.8% low
+       at tt exceeds 25 mW.
+     - The aim of 22.5 mW at tt is not reached, because the sink needs its
+       current at tt for the blocker at ss_cold. The datasheet gives power at
+       tt with both resistor corners.
+     - power row: 24.41 mW at tt (startup bench, ``signoff sim``), met.
+       ``make crossings`` at tt with high and low resistors (datasheet).
+   * - C5
+     - medium
+     - nf_gate took the poly sheet and contact at their typical values at
+       every corner.
+     - The budget testbench reads the kit's gate poly sheet (sw_rp1 with its
+       temperature coefficients) and poly contact (sw_rcp1) at the run's
+       corner and temperature.
+     - tcltest layout-poly-nominal, layout-poly-high-hot (58.633 ohm/sq and
+       240.13 ohm at the high corner and 85 C, as computed by hand from the
+       kit's cards), layout-poly-low-cold and layout-gate-corner. The budget
+       bench prints 58.63 ohm/sq and 240.1 ohm at ss_hot, where M2's gate
+       reads 4.4 ohm.
+   * - L1
+     - high
+     - M3's drain reached vdd through six via2 cuts at 0.96 mA a cut.
+     - Every supply and high-current path is sized for the kit's average
+       limits at the highest current of the corners and crossings (ff,
+       1.98 V, 85 C, low resistors). Each layout script prints its paths.
+     - ``make density``, run before every sign-off: every ratio at most 0.80
+       (doc/layout.rst). M3's strips are stacked to metal3 and its vdd run
+       crosses to metal4 through 28 via3 cuts.
+   * - L2
+     - high
+     - M2's vss rail and Mp's source straps ran over the kit's limits.
+     - As L1.
+     - As L1: M2's bands read 0.71 and Mp's source bar 0.71.
+   * - L3
+     - medium
+     - Cin's bottom plates sat over substrate with no tap in the array.
+     - A p-tap ring round the array with tap lines in every gap, tied to
+       M1's source bar by its own wire. The plate orientation was chosen by
+       runs of both.
+     - Whole-amplifier runs with hf_match extracted in each orientation
+       (doc/layout.rst): the flipped array costs 0.12 dB of S11 at ff_cold
+       and saves at most 0.02 dB of NF, so the top plates stay on rfin.
+   * - P2
+     - high
+     - The diodes and the new device took S11 at ff_cold from -11.3 to
+       -9.3 dB on the schematic.
+     - The device's coupling capacitor has its bottom plate on the gate,
+       its gate capacitance is about 0.15 pF at tt (0.25 pF seen at x with
+       its overlap to z), and it is 120 rather than 240 um wide
+       (doc/failures.rst, section 16). 0.6 pF at z lowers the Miller
+       capacitance at x.
+     - s11 row: -10.49 dB at ff_cold, the worst corner (``signoff sim``, ac).
+       Own stretch row s11_margin (at most -10 dB) is met at every corner.

@@ -9,11 +9,15 @@ voltage. It runs from 1.62 to 1.98 V and from -40 to 85 C.
 
 A shunt-feedback stage (M1 with Rf) sets the input match. M1's channel noise
 appears with the same sign at the input node x and the feedback node y, while
-the signal appears with opposite signs. A common-source device M2 senses x and
-a source follower M3 senses y, and both drive node z, so M1's noise cancels at
-z while the two signal paths add. An output follower M4 buffers z into the
-mixer load (0.5 pF in parallel with 1 kohm), and a constant-gm beta multiplier
-biases every stage through its own filtered line.
+the signal appears with opposite signs. Two common-source devices sense x, M2
+and a pfet from vdd whose gate follows x through its own coupling capacitor,
+and a source follower M3 senses y. All three drive node z, so M1's noise
+cancels at z while the signal paths add. An output follower M4 buffers z into
+the mixer load (0.5 pF in parallel with 1 kohm), and a constant-gm beta
+multiplier biases every stage through its own filtered line. rfout's DC level
+is set by a low-threshold diode in the bias block, which leaves the output
+0.3 V of down-swing for a blocker at every corner. A pair of the kit's ESD
+diodes at rfin, ahead of Cin, clamps the antenna port to the rails.
 
 ```
                  +------------------------ hf_bias ------------------------+
@@ -21,8 +25,8 @@ biases every stage through its own filtered line.
                  +---+-------------------+----------------------+-----------+
                      |                   |                      |
   rfin --Cin-- x --> hf_match --y------> hf_cancel --z--------> hf_outbuf --> rfout
-                 |                       ^                                   |
-                 +---------- x ----------+                         0.5 pF || 1 kohm
+    |            |                       ^                                   |
+  ESD pair       +---------- x ----------+                         0.5 pF || 1 kohm
 ```
 
 Each block is one hand-written SPICE subcircuit in ip/, and is drawn by one
@@ -32,7 +36,7 @@ the floorplan in doc/layout.rst. The top level has the ports below.
 
 | Port  | Direction | Description                                      |
 |-------|-----------|--------------------------------------------------|
-| rfin  | input     | 50 ohm antenna port, DC-blocked on chip by Cin   |
+| rfin  | input     | 50 ohm antenna port, DC-blocked on chip by Cin, with ESD diodes to vdd and vss |
 | rfout | output    | single-ended voltage to the mixer switches       |
 | vdd   | supply    | 1.62 to 1.98 V                                   |
 | vss   | ground    | substrate and return                             |
@@ -117,6 +121,8 @@ The others are run outside CI and record their results.
 | `make`           | installs the packages, draws the four blocks, then runs `signoff run` on every configuration in signoff/ |
 | `make test`      | installs the packages, runs the tcltest suite, prints signoff/pending, then draws the blocks and runs `signoff run` on every configuration |
 | `make layout`    | runs the Magic scripts of layout/ into build/gds/, with their logs in build/layout/ |
+| `make density`   | tables the current density of every drawn supply path against the kit's limits into build/density.txt, and fails on a ratio above 1 (run by `make` and `make test` before sign-off) |
+| `make padsweep`  | runs S11 and NF at tt and ss_hot with 0, 150 and 300 fF more at rfin, results in build/padsweep.txt |
 | `make crossings` | runs the benches once at nine crossings of the ranges, results in build/crossings.txt |
 | `make stress`    | runs the operating point with the drawn diffusion lengths, results in build/stress.txt |
 | `make pictures`  | draws doc/figures/BLOCK_layout.png from each GDS                              |
@@ -127,8 +133,9 @@ The others are run outside CI and record their results.
 The project needs the machine's `signoff` command, ngspice 45, Magic, netgen
 and KLayout (which `signoff` runs for DRC, LVS and extraction), OpenVAF, tclsh
 8.6 with tcllib, gnuplot (installed from Debian by scripts/setup.sh), and the
-sky130A PDK under $PDK_ROOT. `make pictures` needs KLayout's
-Python module ($PYTHON_EXE). `signoff` is the project's sign-off. The last
+sky130A PDK under $PDK_ROOT. `make density`, its tests and `make pictures`
+need KLayout's Python module ($PYTHON_EXE), which scripts/setup.sh checks.
+`signoff` is the project's sign-off. The last
 line of its run gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 While designing, one bench runs at one corner with
@@ -148,4 +155,4 @@ The folders are laid out as below.
 | signoff/ | haulfront.toml, the copied limits, one configuration a drawn block, the block corners in include/, and the pending list |
 | tests/   | tcltest files, cases/ and faults/                            |
 | doc/     | the datasheet, design documents, and the curves and layout pictures in figures/ |
-| scripts/ | setup.sh, which installs the packages, crossings.sh, twotone.sh, stress.tcl, layout_png.py and datasheet.tcl |
+| scripts/ | setup.sh, which installs the packages, crossings.sh, padsweep.sh, twotone.sh, stress.tcl, density.py, layout_png.py and datasheet.tcl |
