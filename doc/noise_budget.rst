@@ -6,18 +6,22 @@ haulfront noise budget
 
 haulfront cancels the noise of its matching device M1. M1's channel noise
 current appears at x and at y with the same sign, while the signal appears
-with opposite signs. M2 senses x and the follower M3 senses y, and both drive
-z, so M1's noise largely cancels at z and the signal adds. Any other current
-into y (the load Mp and its gate line vbp) cancels the same way. What remains
-is the feedback resistor Rf, M2, M3 and the bleed at z, the output follower
-M4 with its sink M5 and the mixer load, the bias lines, and the part of M1
-that the operating point does not cancel.
+with opposite signs. Two common-source devices sense x. M2 is an nfet to vss,
+and the bleed XMb is a pfet from vdd whose gate follows x through the 5 pF
+capacitor XCcb and is biased from vbb through 20 kohm. The follower M3 senses
+y. All three drive z, so M1's noise largely cancels at z and the signal adds.
+Any other current into y (the load Mp and its gate line vbp) cancels the same
+way. What remains is the feedback resistor Rf, M2, the bleed and M3 at z, the
+output follower M4 with its sink M5 and the mixer load, the bias lines, and
+the part of M1 that the operating point does not cancel.
 
 The budget writes each of these as a term of the noise factor F at 900 MHz,
 from operating-point values and a gamma for each device. The budget testbench
 (command bench ``budget``) evaluates it at every run and sets it against
 ngspice ``.noise`` of the same netlist. NF is referred to a 290 K source at
-every corner, as in the noise testbench.
+every corner, as in the noise testbench. The ESD pair at rfin has no term of
+its own. Its loading of rfin is in the AC run of section 3.3, and its noise
+is in ``.noise`` only.
 
 2 Noise factor
 ==============
@@ -30,17 +34,19 @@ question 30, with the bleed, the output stage, the bias lines and the pole
 loss added, is::
 
     F = 1 + Rs/Rf + L (gamma (gm2 + gm3) Rs / (gm3 Rf)^2
-                       + gamma gm_b Rs / (gm3 Rf)^2 + F_out + F_bias)
+                       + gamma_b gmb Rs / (gm3 Rf)^2 + F_out + F_bias)
 
-It assumes gm1 = 1/Rs and gm2/gm3 = 1 + Rf/Rs, so that the signal current
-into z is gm3 Rf/Rs and M1 cancels exactly. The drawn circuit is away from
-that point. At typical gm2/gm3 is 5.3 against 1 + Rf/Rs = 8.1, and gm1 is
-28 mS rather than 1/Rs, with ro1 and rop holding vy/vx to -6.7. The signal
-current into z per volt of source EMF is then 98 mS instead of the 121 mS of
-gm3 Rf/Rs, and M1 is under-cancelled. On the first cut of the circuit (70
-fingers of M2 and 8 of M3) the first-order form, with the same gammas and
-losses, read 1.3 dB below ``.noise`` at typical and 1.8 dB below at slow hot.
-The budget therefore uses the node equations at x and y.
+It assumes gm1 = 1/Rs and gmx/gm3 = 1 + Rf/Rs, where gmx is the
+transconductance of both common-source devices from x (section 2.2), so that
+the signal current into z is gm3 Rf/Rs and M1 cancels exactly. The drawn
+circuit is away from that point. In the tt run of section 4 (extracted
+blocks) gmx/gm3 is 5.5 against 1 + Rf/Rs = 8.7, and gm1 is 27.7 mS rather
+than 1/Rs, with ro1 and rop holding vy/vx to -7.2. The signal current into z
+per volt of source EMF is then 103 mS instead of the 129 mS of gm3 Rf/Rs, and
+M1 is under-cancelled. On the first cut of the circuit (70 fingers of M2 and
+8 of M3) the first-order form, with the same gammas and losses, read 1.3 dB
+below ``.noise`` at typical and 1.8 dB below at slow hot. The budget
+therefore uses the node equations at x and y.
 
 2.2 Form used
 -------------
@@ -52,19 +58,23 @@ held at AC ground, the noise factor is::
 
 Every term is a noise current at z over the source's own, 4 k T0 Rs K^2,
 where T0 is 290 K and K is the signal current into z per volt of source EMF.
-The node equations at x and y give, with Gs = 1/Rs, Gf = 1/Rf and
+The bleed's gate follows x through XCcb, so its gm adds to M2's in the ratio
+c = ``|v(gb)/v(x)|`` from the AC run at 900 MHz (0.945 in the tt run of
+section 4). The node equations at x and y give, with Gs = 1/Rs, Gf = 1/Rf and
 go = gds1 + gdsp (ro1 in parallel with rop)::
 
+    gmx   = gm2 + c gmb
     D     = Gs Gf + (Gs + Gf) go + Gf gm1
-    K     = Gs (gm3 (gm1 - Gf) + gm2 (Gf + go)) / D
-    Hy    = (gm3 (Gs + Gf) - gm2 Gf) / D
-    Hf    = (gm3 (Gs + gm1) + gm2 go) / D
+    K     = Gs (gm3 (gm1 - Gf) + gmx (Gf + go)) / D
+    Hy    = (gm3 (Gs + Gf) - gmx Gf) / D
+    Hf    = (gm3 (Gs + gm1) + gmx go) / D
     vy/vx = (1 - gm1 Rf) / (1 + go Rf)
 
 Hy is the current into z for a unit current into y (M1, Mp, vbp) and Hf the
 same for a unit current through Rf. At the ideal point K = gm3 Rf/Rs, Hy = 0
 and Hf = gm3 Rf, which gives the first-order form back. M3's gate follows y
-through Cc3 with a gain of 1.005 at 900 MHz, so it is taken as 1.
+through Cc3 with a gain of 0.999 at 900 MHz in the same tt run, so it is
+taken as 1.
 
 3 Terms
 =======
@@ -80,21 +90,22 @@ amplifier's operating point, with gate and drain held by ideal sources::
     gamma = S_id(900 MHz) / (4 k T gm)
 
 This gamma holds the channel noise, the flicker noise at 900 MHz, which is
-still a large share in these minimum-length devices, and the noise of the
-series and body resistances. It is the figure at 900 MHz and not a thermal
-gamma. The table below gives it at both corners run.
+still a large share in these short devices, and the noise of the series and
+body resistances. It is the figure at 900 MHz and not a thermal gamma. The
+table below gives it, weighted by gm over each class, from the runs of
+section 4 on the extracted blocks.
 
-=========================  ========  ========
-Device                     tt        ss_hot
-=========================  ========  ========
-M1 (l = 0.18)              2.00      2.12
-Mp (pfet, l = 0.5)         1.04      1.07
-M2 unit finger (l = 0.18)  1.97      2.10
-M3 unit finger (l = 0.15)  1.83      1.78
-bleed (pfet, l = 0.5)      1.03      1.06
-M4 (l = 0.15)              1.87      1.91
-M5 (l = 0.5)               2.00      2.06
-=========================  ========  ========
+=========================  ========  ========  ========  ========
+Device                     tt        ss_hot    ss_cold   ff_cold
+=========================  ========  ========  ========  ========
+M1 (l = 0.18)              1.97      2.10      1.90      1.87
+Mp (pfet, l = 0.5)         1.02      1.06      1.00      0.99
+M2 (l = 0.18)              1.97      2.10      1.90      1.89
+M3 (lvt, l = 0.15)         1.37      1.45      1.36      1.44
+bleed (pfet, l = 0.18)     1.04      1.09      1.01      0.98
+M4 (l = 0.15)              1.70      1.81      1.76      1.80
+M5 (l = 0.25)              2.07      2.14      1.98      2.00
+=========================  ========  ========  ========  ========
 
 3.2 Term equations
 ------------------
@@ -106,23 +117,22 @@ and resistor::
     F_M1   = (T/T0) (gamma1 gm1 + gammap gmp) Hy^2 / N
     F_M2   = (T/T0) gamma2 gm2 / N
     F_M3   = (T/T0) gamma3 gm3 / N
-    F_b    = (T/T0) (gammab gmb + Gb^2 Rsb) / ((1 + Gb Rsb)^2 N)
+    F_b    = (T/T0) gammab gmb / N
     F_out  = (T/T0) (gamma4 gm4 + gamma5 gm5 + 1/RL) (Gz/gm4)^2 / N
-    F_bias = (S_vbp (gmp Hy)^2 + L (S_gb (gmb / (1 + Gb Rsb))^2
-              + S_g3 gm3^2 + S_g4 Gz^2 + S_g5 (gm5 Gz/gm4)^2)) / (4 k T0 N)
+    F_bias = (S_vbp (gmp Hy)^2 + L (S_gb gmb^2 + S_g3 gm3^2 + S_g4 Gz^2
+              + S_g5 (gm5 Gz/gm4)^2)) / (4 k T0 N)
 
 where:
 
-- Gb = gmb + gmbs_b + gds_b is the bleed's source conductance, and Rsb its
-  degeneration, taken as the drop from vdd to the bleed's source over its
-  current,
-- Gz = gm3 + gds2 + gds3 + gds_b / (1 + Gb Rsb) is the conductance at z,
-  with gmbs3 added if M3's body is not at its source,
+- the bleed's drain noise reaches z as M2's does, and the bleed has no
+  degeneration, so F_b has the form of F_M2,
+- Gz = gm3 + gds2 + gds3 + gds_b is the conductance at z, with gmbs3 added
+  if M3's body is not at its source (it is at z in this circuit),
 - RL is the 1 kohm of the mixer load, whose noise is part of F_out,
-- S_vbp, S_gb and S_g5 are the noise densities at the gates of Mp, the bleed
-  and M5, and S_g3 and S_g4 those across Cc3 and Cc4 (M3's gate against y,
-  M4's gate against z), each from a ``.noise`` run of the amplifier with that
-  node as output.
+- S_vbp and S_g5 are the noise densities at the gates of Mp and M5, and S_gb,
+  S_g3 and S_g4 those across XCcb, Cc3 and Cc4 (the bleed's gate against x,
+  M3's gate against y, M4's gate against z), each from a ``.noise`` run of
+  the amplifier with that node as output.
 
 A current at y or through Rf sees the same x and y network as the signal, so
 F_Rf and F_M1 carry no L. F_Rf reduces to (T/T0) Rs/Rf at the ideal point.
@@ -133,63 +143,69 @@ F_Rf and F_M1 carry no L. F_Rf reduces to (T/T0) Rs/Rf at the ideal point.
 L is the loss of the signal current into z at 900 MHz against the
 operating-point value K::
 
-    K_900 = |gm3 v(g3) - gm2 v(x)| / |vs|
+    K_900 = |gm3 v(g3) - gm2 v(x) - gmb v(gb)| / |vs|
     L     = (K / K_900)^2
 
-with v(x) and v(g3) from an AC run of the amplifier at 900 MHz. It holds the
-x and y poles and the reactance of Cin. The noise at z and at the output is
-not cut by it. At typical ``|vy/vx|`` is 6.71 from the operating point and
-6.28 in the AC run at 900 MHz. Mp's gate is held to vdd by its own RC filter,
+with v(x), v(g3) and v(gb) from an AC run of the amplifier at 900 MHz. It
+holds the poles at rfin, x and y, the reactance of Cin and the phase of the
+bleed's gate against x. The noise at z and at the output is not cut by it.
+In the tt run of section 4 ``|vy/vx|`` is 7.16 from the operating point and
+6.42 in the AC run at 900 MHz. Mp's gate is held to vdd by its own RC filter,
 because without it vbp followed y by about 2% through Mp's gate-drain
 capacitance and ``|vy/vx|`` at 900 MHz fell to 4.32.
 
 4 Figures
 =========
 
-The figures below come from the schematic, from
-``signoff sim signoff/haulfront.toml budget --corner tt`` and
-``--corner ss_hot`` on the circuit as committed with this document. The
-operating point is given in the table below.
+The figures below come from the extracted blocks (capacitance only, with the
+estimated wires between them), from ``signoff sim signoff/haulfront.toml
+budget --corner CORNER --samples 0`` at each of the four corners, on the
+circuit as committed with this document. Rf is drawn at 5.5 um (about
+396 ohm), and the table gives the value that the kit's resistor reads at the
+operating point. The operating point is given in the table below.
 
-==============================  ==========  ==========
-Quantity                        tt          ss_hot
-==============================  ==========  ==========
-Rf                              356.4 ohm   404.2 ohm
-gm1                             27.8 mS     23.3 mS
-gm2                             90.0 mS     70.3 mS
-gm3                             16.9 mS     14.3 mS
-gm4                             32.1 mS     27.6 mS
-Gz                              21.0 mS     18.0 mS
-gmb / (1 + Gb Rsb)              7.26 mS     6.26 mS
-Rsb                             42.4 ohm    49.0 ohm
-vy/vx, operating point          -6.71       -6.07
-vy/vx, AC at 900 MHz            -6.28       -5.77
-K                               97.8 mS     83.8 mS
-K_900                           91.3 mS     78.7 mS
-L                               1.149       1.134
-==============================  ==========  ==========
+==============================  ==========  ==========  ==========  ==========
+Quantity                        tt          ss_hot      ss_cold     ff_cold
+==============================  ==========  ==========  ==========  ==========
+Rf                              384.8 ohm   436.4 ohm   436.4 ohm   329.9 ohm
+gm1                             27.7 mS     23.2 mS     23.3 mS     33.8 mS
+gm2                             80.5 mS     64.0 mS     64.6 mS     103.1 mS
+gmb                             13.1 mS     11.4 mS     11.2 mS     15.2 mS
+c, ``|v(gb)/v(x)|``             0.945       0.953       0.953       0.936
+gmx                             92.9 mS     74.9 mS     75.3 mS     117.4 mS
+gm3                             16.8 mS     13.9 mS     16.2 mS     20.5 mS
+gm4                             48.2 mS     40.8 mS     42.5 mS     69.3 mS
+Gz                              20.9 mS     17.8 mS     19.9 mS     25.8 mS
+vy/vx, operating point          -7.16       -6.45       -6.61       -7.41
+vy/vx, AC at 900 MHz            -6.42       -5.82       -5.73       -6.64
+K                               103.4 mS    88.9 mS     97.5 mS     118.4 mS
+K_900                           91.2 mS     78.2 mS     83.6 mS     105.2 mS
+L                               1.285       1.292       1.360       1.267
+==============================  ==========  ==========  ==========  ==========
 
-The terms at 900 MHz are given in the table below, with L included in the
-terms that carry it.
+The terms at 900 MHz are given in the table below, from the same runs, with L
+included in the terms that carry it.
 
-==============================  ==========  ==========
-Term                            tt          ss_hot
-==============================  ==========  ==========
-F_Rf                            0.201       0.248
-F_M1 (M1, Mp)                   0.109       0.278
-L F_M2                          0.441       0.588
-L F_M3                          0.077       0.101
-L F_b (bleed, Rsb)              0.020       0.028
-L F_out (M4, M5, RL)            0.099       0.139
-F_bias                          0.002       0.002
-NF, budget                      2.90 dB     3.77 dB
-NF, .noise                      3.00 dB     3.87 dB
-Difference                      0.10 dB     0.10 dB
-==============================  ==========  ==========
+==============================  ==========  ==========  ==========  ==========
+Term                            tt          ss_hot      ss_cold     ff_cold
+==============================  ==========  ==========  ==========  ==========
+F_Rf                            0.189       0.225       0.162       0.149
+F_M1 (M1, Mp)                   0.117       0.249       0.234       0.034
+L F_M2                          0.395       0.542       0.281       0.282
+L F_M3                          0.057       0.082       0.051       0.043
+L F_b (bleed)                   0.034       0.050       0.026       0.022
+L F_out (M4, M5, RL)            0.069       0.100       0.066       0.040
+F_bias                          0.004       0.004       0.003       0.004
+NF, budget                      2.70 dB     3.53 dB     2.61 dB     1.97 dB
+NF, .noise                      2.95 dB     3.81 dB     2.84 dB     2.18 dB
+Difference                      0.247 dB    0.279 dB    0.227 dB    0.215 dB
+==============================  ==========  ==========  ==========  ==========
 
 The specification's noise_budget row holds the difference to 0.5 dB at the
-typical corner. The other two corners were run once for this document and
-gave differences of 0.06 dB (ss_cold) and 0.13 dB (ff_cold).
+typical corner, where it reads 0.247 dB. The budget reads low at every
+corner, by more than the 0.10 dB that the previous circuit gave at tt and
+ss_hot on the schematic. The split of section 5 has not been run on this
+circuit, so the share of the difference by device is not known.
 
 5 Budget against .noise by device
 =================================
@@ -237,34 +253,38 @@ process at a time:
 1. The amplifier deck takes the operating point, an AC point at 900 MHz, the
    ``.noise`` of rfout over the band with every device's contribution
    (section 7), the ``.noise`` of rfout at 900 MHz for the simulated NF, and
-   the ``.noise`` of each bias gate. ngspice drops a control line of about
-   16,000 characters without a message, so the operating-point vectors are
-   written 100 to a raw file.
+   the ``.noise`` of each bias gate. The same deck holds the two resistors
+   that read the gate poly at the corner (section 7). ngspice drops a control
+   line of about 16,000 characters without a message, so the
+   operating-point vectors are written 100 to a raw file.
 2. The one-device deck holds one copy of each distinct device, at the
    terminal voltages of the first, and takes its drain noise at 900 MHz.
 
 Every device is found by its nets in the netlist, because extraction renames
-devices. The classes are listed in the table below.
+devices. M3 and the bleed both sit between vdd and z, so M3 is also found by
+its body (z, in its own deep n-well), which the bleed's body (vdd) does not
+match. The classes are listed in the table below.
 
-========  ==========  ==========================
+========  ==========  ====================================
 Class     Block       Nets
-========  ==========  ==========================
+========  ==========  ====================================
 M1        hf_match    drain y, gate x, source vss
 Mp        hf_match    drain y, source vdd
 M2        hf_cancel   drain z, gate x, source vss
-M3        hf_cancel   drain vdd, source z
+M3        hf_cancel   drain vdd, source z, body z
 bleed     hf_cancel   drain z, body vdd
 M4        hf_outbuf   drain vdd, source rfout
 M5        hf_outbuf   drain rfout, source vss
-========  ==========  ==========================
+========  ==========  ====================================
 
 Rf is every resistor between x and y in hf_match, taken in parallel. Its
 value is read from the kit's head and body resistors at the operating point.
 A class of several devices sums their gm, gds and current, and each device
 keeps the gamma of its own parameters.
 
-The testbench prints the figures below as ``name = value`` lines. error_db,
-m2_margin_v and nf_gate_max_db are held to limits.
+The testbench prints the figures below as ``name = value`` lines. error_db
+(row noise_budget), m2_margin_v (m2_headroom), downswing_v (downswing) and
+nf_gate_max_db (nf_gate, and the stretch row nf_margin) are held to limits.
 
 ================  ===========================================================
 Figure            Meaning
@@ -278,21 +298,32 @@ signal_ms         K, mS
 signal_ac_ms      K_900, mS
 gain_xy           vy/vx from the operating point
 gain_xy_ac        vy/vx from the AC run at 900 MHz
+rf_ohm            Rf at the operating point, ohm
+coupling_b        c, ``|v(gb)/v(x)|`` of the bleed from the AC run at 900 MHz
+gm1_ms ... gz_ms  gm1, gm2, gm3, gm4 and Gz, mS
+bleed_ms          gmb, mS
+gmx_ms            gmx = gm2 + c gmb, mS
 gamma_m1 ...      gamma of each class, gm-weighted
-rf_ohm ...        Operating-point values of section 4 (``rf_ohm``, ``gm1_ms`` and so on)
-m2_margin_v       Least VDS - VDSsat over the M2 fingers, V (own row m2_headroom)
+m2_margin_v       Least VDS - VDSsat over the M2 fingers, V
+downswing_v       Least VDS - VDSsat over the M5 fingers, V
+poly_sheet_ohm    Gate poly sheet resistance at the corner, ohm a square
+poly_contact_ohm  Poly contact resistance at the corner, ohm a contact
 nf_band_max_db    Worst NF from ``.noise`` over 0.4 to 1.0 GHz, dB
-nf_gate_max_db    The same with the drawn gate resistances added, dB (own row nf_gate)
+nf_gate_max_db    The same with the drawn gate resistances added, dB
 rg_m1_ohm ...     Gate resistance of each class as drawn, ohm (section 7)
 ================  ===========================================================
 
 The testbench exits non-zero with a message, and prints no figure, when a
 device class or Rf is not found by its nets, when the devices found do not add
 up to the schematic's width of their class within 1%, when a layout log or its
-gate line is missing, when ngspice exits non-zero or
-writes an error line, when a raw file is missing or garbled, or when any
-value is not a finite number or a gm, current or resistance is not positive.
-A run takes about 2 s at each corner.
+gate line is missing, when ngspice exits non-zero or writes an error line,
+when a raw file is missing or garbled, or when any value is not a finite
+number or a gm, current or resistance is not positive. The kit's pd2nw diode
+card of the ESD pair sets ikr = 0, so ngspice prints "IKR too small - model
+effect disabled" on every run. That line is the card's and is passed over,
+while any other line with "too small" still fails the run. A run of
+``signoff sim signoff/haulfront.toml budget --corner tt --samples 0`` takes
+about 14 s with the netlists configured.
 
 7 Gate resistance
 =================
@@ -315,57 +346,105 @@ poly contact, and the fingers are in parallel::
     Rg = (Rsh W / (12 L) + Rc / 2) / N        both ends
     Rg = (Rsh W / (3 L) + Rc) / N             one end
 
-Rsh is 48.2 ohm per square and Rc 152 ohm a contact, the values of the kit's
-Magic extraction rules. The testbench checks N W against the width of the class
-in the netlist within 1%. Every wide device is contacted at both ends of every
-finger. Below a gate length of 0.26 um the kit's generator contacts each finger
-at one end only, so the scripts of hf_match and hf_cancel add a poly strap with
-its own contact on every open end, and the script of hf_outbuf sets the
-generator to contact both ends at a wider pitch. The classes read as in the
-table below.
+Rsh is the kit's gate poly sheet resistance (sw_rp1, with tc1rsgpu and
+tc2rsgpu) and Rc its poly contact resistance (sw_rcp1, with tc1rcgp and
+tc2rcgp referred to 30 C, as in the kit's own contact model). Both are read at
+the run's corner and temperature by two resistors across 1 V in the amplifier
+deck, so the ss corners take the kit's high resistor parameters and ff_cold
+its low ones. The values of the runs of section 4 are given in the table
+below.
 
-=======  =========  =======  =======  ===========
-Class    Fingers    W, um    L, um    Rg, ohm
-=======  =========  =======  =======  ===========
-M1       22         6        0.18     9.5
-Mp       48         5        0.5      2.4
-M2       74         6        0.18     2.8
-M3       7          5        0.15     30.0
-bleed    48         5        0.5      2.4
-M4       24         5        0.15     8.7
-M5       26         5        0.5      4.5
-=======  =========  =======  =======  ===========
+==========  ===============  ===============
+Corner      Rsh, ohm/sq      Rc, ohm
+==========  ===============  ===============
+tt          48.20            144.4
+ss_hot      58.63            240.1
+ss_cold     52.49            201.5
+ff_cold     39.74            53.7
+==========  ===============  ===============
+
+The testbench checks N W against the width of the class in the netlist within
+1%. Every wide device is contacted at both ends of every finger. Below a gate
+length of 0.26 um the kit's generator contacts each finger at one end only, so
+the scripts of hf_match and hf_cancel add a poly strap with its own contact on
+every open end, and the script of hf_outbuf sets the generator to contact both
+ends at a wider pitch. The classes read as in the table below, from the same
+runs on the extracted blocks.
+
+=======  =======  =====  =====  =======  =======  =======  =======
+Class    Fingers  W, um  L, um  Rg, ohm  Rg, ohm  Rg, ohm  Rg, ohm
+                                tt       ss_hot   ss_cold  ff_cold
+=======  =======  =====  =====  =======  =======  =======  =======
+M1       22       6      0.18   9.4      12.9     11.2     6.2
+Mp       48       5      0.5    2.3      3.5      3.0      1.2
+M2       64       6      0.18   3.2      4.4      3.9      2.1
+M3       7        5      0.15   29.4     40.4     35.2     19.6
+bleed    24       5      0.18   7.7      10.7     9.3      5.0
+M4       48       5      0.15   4.3      5.9      5.1      2.9
+M5       34       5      0.25   4.5      6.4      5.5      2.7
+=======  =======  =====  =====  =======  =======  =======  =======
+
+The gate resistances add 0.17 to 0.29 dB to the worst NF of the nominal
+sample, as given in the table below for the same runs.
+
+==========  ==================  ==================  ==========
+Corner      nf_band_max_db      nf_gate_max_db      Added, dB
+==========  ==================  ==================  ==========
+tt          3.00                3.22                0.22
+ss_hot      3.88                4.17                0.29
+ss_cold     2.89                3.11                0.23
+ff_cold     2.41                2.58                0.17
+==========  ==================  ==================  ==========
+
+Over 10 mismatch samples at ss_hot (``signoff sim signoff/haulfront.toml
+budget --corner ss_hot --samples 10``, extracted blocks) the worst
+nf_gate_max_db is 4.35 dB (sample 1, 4.06 dB without the gate resistances).
+The nf_gate row (4.5 dB) is met there. The stretch row nf_margin (4.2 dB) is
+missed, with 3 of the 10 samples above 4.2 dB, and stands in signoff/pending.
 
 M2's gate resistance is not cancelled and costs about Rg2/Rs of noise factor
-at the input, so it is held near 3 ohm. With one contacted end a finger, as the
-generator alone draws these devices, M2 would read 9.3 ohm and NF at ss_hot
-4.70 dB on the schematic. On the extracted netlist at the nominal sample the
-gate resistances add 0.25 dB at tt (3.30 to 3.55 dB) and 0.23 dB at ss_hot
-(4.06 to 4.29 dB), from ``signoff sim signoff/haulfront.toml budget --corner
-CORNER``. Over 10 mismatch samples at ss_hot the worst nf_gate_max_db was
-4.39 dB.
+at the input, so the architecture aims it near 2 ohm. As drawn it is 3.2 ohm
+at tt and 4.4 ohm at ss_hot. M2's fingers are 6 um wide because they are unit
+fingers of M1, at its length and current density. At that width the poly of
+each finger contacted at both ends is about 134 ohm at tt, against 72 ohm of
+its two contacts, and the 64 fingers (74 on the previous circuit, 2.8 ohm at
+tt) give 3.2 ohm. At ss_hot the high resistor corner and 85 C raise the poly
+part to 163 ohm and the contacts to 120 ohm a finger, which gives 4.4 ohm. By
+the same equation 2 ohm would take about 103 fingers of 6 um at tt and 141 at
+ss_hot. Scaling only M2's contribution in the band noise of the same ss_hot
+run (a calculation on its raw file, outside the testbench), its 4.4 ohm adds
+0.11 dB to the nominal sample (3.88 to 3.99 dB), where 2 ohm would add
+0.05 dB. The shortfall against the aim therefore costs about 0.06 dB at
+ss_hot, of the 0.29 dB that all the gate resistances add there. M1 (12.9 ohm)
+adds 0.09 dB alone and M3 (40.4 ohm) 0.05 dB in the same way. Sample 1 less
+0.06 dB would still read above the 4.2 dB of nf_margin.
 
+With one contacted end a finger, as the generator alone draws these devices,
+M2 read 9.3 ohm on an earlier drawing and NF at ss_hot 4.70 dB on the
+schematic (haulfront design failures, section 9).
 
 8 Mismatch at slow and hot
 ==========================
 
 The nf row takes 10 mismatch samples a corner. The noise testbench was run
-once more at ss_hot with 30 samples, outside CI, on the extracted netlists of
-all four blocks, with ``signoff sim signoff/haulfront.toml noise --corner
-ss_hot --samples 30``. The worst NF over 0.4 to 1.0 GHz of the 30 samples is
-summarised in the table below. The gate resistances of section 7 are not in
-these figures.
+once more at ss_hot with 30 samples, outside CI, on the extracted blocks, with
+``signoff sim signoff/haulfront.toml noise --corner ss_hot --samples 30``. The
+worst NF over 0.4 to 1.0 GHz of the 30 samples is summarised in the table
+below. The gate resistances of section 7 are not in these figures.
 
 ==========================  ==========
 Statistic                   NF, dB
 ==========================  ==========
-Nominal sample              4.057
-Mean of 30 samples          4.057
-Standard deviation          0.042
-Worst sample                4.127
-Best sample                 3.969
+Nominal sample              3.877
+Mean of 30 samples          3.883
+Standard deviation          0.056
+Worst sample (1)            4.061
+Best sample (22)            3.800
 ==========================  ==========
 
-The worst sample lies 1.7 standard deviations above the mean and 0.37 dB
-inside the limit. With the 0.23 dB that the gate resistances add at ss_hot, the
-same worst sample would read about 4.36 dB.
+The worst sample lies 3.2 standard deviations above the mean and 0.44 dB
+inside the limit. The next worst is 3.986 dB (sample 24). Samples 1 to 10
+take the same seeds as the 10 samples of the budget testbench and read the
+same NF, so the worst sample is the one that section 7 gives at 4.35 dB with
+the gate resistances. The gate resistances were not added to samples 11 to
+30, because the budget testbench was run with 10 samples.
