@@ -16,28 +16,44 @@ stays within 0.844 to 0.858.
 Each reference is a diode-connected unit device fed by a mirror of the core.
 The core never sees the loads on the references, so the gate capacitance and
 filters of the other blocks do not touch the loop or its start-up. Every output
-is a low-impedance diode node (about 1.5 to 4 kohm), and the consumers filter
-vbb and vbn beside their own devices. The pfet diodes of vbp and vbb are fed
-from a low-density sink mirror (XM13, XM14, l = 4 um) because vbp falls to
-0.13 V at ss_cold and a sink at the core density would leave saturation there.
+is a low-impedance diode node (about 0.9 to 2.3 kohm over the corners), and
+every consumer filters its line through 20 kohm beside its own devices. The
+pfet diodes of vbp and vbb are fed from a low-density sink mirror (XM13, XM14,
+l = 4 um) because vbp falls to 0.25 V at ss_cold and a sink at the core
+density would leave saturation there.
 
-The references are listed below, with their voltages at tt, 1.8 V and 27 C.
-A consumer repeats the unit device, and for vbb divides the resistor by the
-same count.
+The references are listed below, with their currents and voltages at tt,
+1.8 V and 27 C (section 3).
 
-====== =================================================================== ======= =======
-Output Unit device (diode-connected in hf_bias)                            Current Voltage
-====== =================================================================== ======= =======
-vbp    pfet_01v8 w=10 l=0.5 nf=2, source at vdd                            100 uA  0.45 V
-vbb    pfet_01v8 w=10 l=0.5 nf=2, source at vdd through 1 kohm res_high_po 100 uA  0.33 V
-vbn    nfet_01v8 w=5 l=0.5, source at vss                                  100 uA  0.90 V
-vb4    nfet_01v8 w=5 l=0.15, body at source, source on 3.2 kohm to vss     125 uA  1.23 V
-====== =================================================================== ======= =======
+====== =============================================================== ======= =======
+Output Unit device (diode-connected in hf_bias)                        Current Voltage
+====== =============================================================== ======= =======
+vbp    pfet_01v8 w=10 l=0.5 nf=2, source at vdd                        101 uA  0.45 V
+vbb    pfet_01v8 w=5 l=0.18, source at vdd                             102 uA  0.66 V
+vbn    nfet_01v8 w=5 l=0.25, source at vss                             100 uA  0.86 V
+vb4    nfet_01v8 w=10 l=0.15 nf=2, body at source, source on level     124 uA  1.35 V
+====== =============================================================== ======= =======
 
-The vb4 branch is a replica of one finger of the output follower M4, with its
-source node (level) at 0.40 V, so rfout sits at the same voltage. The bias
-draws 0.55 mA at tt, which covers the core, the sink mirror, the start-up sense
-branch and the four references.
+Each consumer repeats its unit device, as in the table below. The currents
+are the plain column of ``make stress``, the schematic's operating point at tt.
+
+====== ======================== ======================== ========
+Output Consumer                 Units                    Current
+====== ======================== ======================== ========
+vbp    Mp in hf_match           24, 240 um in 48 fingers 2.28 mA
+vbb    the bleed in hf_cancel   24, 120 um in 24 fingers 2.28 mA
+vbn    sink M5 in hf_outbuf     34, 170 um in 34 fingers 3.20 mA
+vb4    follower M4 in hf_outbuf 24, 240 um in 48 fingers 3.77 mA
+====== ======================== ======================== ========
+
+The vb4 branch is a replica of two fingers of the output follower M4. Its
+source node (level) is held by XD4, a diode-connected nfet_01v8_lvt of 16
+fingers (80 by 1 um) that carries the replica's current. On the schematic the
+level sits at 0.56 to 0.60 V over the corners, and rfout within 20 mV of it. A
+resistor at level carried the constant-gm current, so the level fell with the
+resistor corner, to about 0.3 V at ss_cold (design failures, section 17). The
+bias draws 0.56 mA at tt, which covers the core, the sink mirror, the start-up
+sense branch and the four references.
 
 2 Start-up
 ----------
@@ -45,59 +61,68 @@ branch and the four references.
 With no current the multiplier does not rest at the rails. At ss, 1.62 V and
 -40 C the idle core holds pgate about 0.8 V below vdd and ngate near 0.4 V. A
 diode-connected nfet from pgate to ngate barely conducts there, and left the
-core near 1 nA 30 us after a 10 us ramp. The start-up therefore senses the core
-instead. XS1 copies 3 uA of the core current into the
-long diode XS2. While the core is off, sense sits near ground and the injector
-XS3 drives current through XRS into ngate. Once the core runs, sense rises to
+core near 1 nA 30 us after a 10 us ramp. The start-up therefore senses the
+core instead. XS1 copies 3 uA of the core current into the long diode XS2.
+While the core is off, sense sits near ground and the injector XS3 drives
+current through XRS into ngate. Once the core runs, sense rises to
 1.15 to 1.34 V and XS3 is below its threshold. A 0.8 pF MIM capacitor (XCs)
 holds sense at ground while vdd ramps, because XS3's gate capacitance would
 otherwise lift sense to XS2's threshold, where XS3 injects almost nothing at
-ss and -40 C (doc/failures.rst, section 12).
+ss and -40 C (design failures, section 12).
 
-The injector carries at most 0.7 nA after start-up at the four corners (6 nA at
-ff, -40 C, 1.98 V with high resistors). On a 1 ms ramp the core reaches half its
-current at a supply of 1.14 to 1.29 V. After a 1 us ramp the drawn block, extracted,
-starts 0.96 us after the ramp begins at ss_cold, with up to 13 mV (7 uA) across
-XRS, and rfout settles by 2 us. That run is the tone testbench at ss_cold,
-lengthened to 8 us with the tone off, on the extracted netlists.
+The injector carries at most 0.7 nA after start-up at the four corners, both on
+the schematic (section 4) and on the extracted block, whose startup_release row
+reads 6.98e-4 uA at ff_cold. The core and the start-up are unchanged from the
+previous circuit, before the re-centring for the antenna port, and the figures
+that follow were taken on it and not repeated. The injector carried 6 nA at the
+crossing ff, -40 C, 1.98 V with high resistors, and on a 1 ms ramp the core
+reached half its current at a supply of 1.14 to 1.29 V. After a 1 us ramp the
+drawn block, extracted, started 0.96 us after the ramp began at ss_cold, with
+up to 13 mV (7 uA) across XRS, and rfout settled by 2 us. That run is the tone
+testbench at ss_cold, lengthened to 8 us with the tone off, on the extracted
+netlists.
 
 3 Operating points
 ------------------
 
 The table gives the schematic's currents and voltages at the four sign-off
-corners, taken from the settled end of a 10 us supply ramp.
+corners, taken from the settled end of a 10 us supply ramp (the mean over its
+last 10 us). They come from the ramp run of a copy of the startup testbench
+that saves the bias nodes and the device currents as well, on the schematic
+of the whole amplifier, run by ``signoff sim`` at each corner.
 
 ================ ======== ======== ======== ========
 Quantity         tt       ss_hot   ss_cold  ff_cold
 ================ ======== ======== ======== ========
-Rb (ohm)         1785     2073     1963     1500
+Rb (ohm)         1785     2073     1964     1500
 core (uA)        50.2     46.5     33.4     51.9
 gm Rb of XM1     0.846    0.844    0.851    0.858
-vbp (uA / V)     101 /    93.2 /   65.7 /   105.6 /
+vbp (uA / V)     101.3 /  93.2 /   65.8 /   105.6 /
                  0.454    0.341    0.248    0.570
-vbb (uA / V)     101 /    91.4 /   64.7 /   105.0 /
-                 0.333    0.215    0.164    0.464
-vbn (uA / V)     99.9 /   92.4 /   66.1 /   103.7 /
-                 0.900    0.905    0.880    0.891
-vb4 (uA / V)     124.9 /  114.3 /  82.6 /   130.2 /
-                 1.233    1.274    1.150    1.132
-level (V)        0.400    0.426    0.291    0.349
-supply (uA)      555      510      363      577
+vbb (uA / V)     102.4 /  94.2 /   66.7 /   106.9 /
+                 0.665    0.533    0.412    0.798
+vbn (uA / V)     100.0 /  92.5 /   66.2 /   103.7 /
+                 0.855    0.850    0.859    0.861
+vb4 (uA / V)     124.1 /  112.9 /  80.1 /   129.4 /
+                 1.346    1.343    1.415    1.323
+level (V)        0.569    0.557    0.603    0.585
+supply (uA)      556      512      364      579
 ================ ======== ======== ======== ========
 
-The vbp and vbb rows were taken again after both units were widened to two
-fingers (section 5). The vbb sink reads 2 to 3% below its mirror ratio at
-ss_hot and ss_cold, where its drain sits at 0.16 to 0.22 V. vbn and vb4 hold
-their ratio within 2% at every corner.
+The vbp and vbb sinks (XM5 and XM7) hold their ratio to XM14 within 2% of
+its value at tt at every corner, and vbn holds its ratio to the core within
+0.1%. vb4 reads 1.7% under its ratio at tt at ss_hot and 2.5% under it at
+ss_cold, where XM11's drain sits 0.28 and 0.21 V below vdd.
 
 4 Start-up testbench
 --------------------
 
-The startup testbench ramps vdd from 0 V over ramp_us (10 and 1000) and runs the
-whole amplifier twice. The first run is the ramp alone. The second adds 20 uA
-into ngate for 5 us, starting 5 us after the ramp, which forces the multiplier
-on. Both runs end 40 us after the ramp and are read over their last 10 us. The
-time step scales with the ramp, so both ramps take about 250 to 1000 points.
+The startup testbench ramps vdd from 0 V over ramp_us (10 and 1000) and runs
+the whole amplifier twice. The first run is the ramp alone. The second adds 20
+uA into ngate for 5 us, starting 5 us after the ramp, which forces the
+multiplier on. Both runs end 40 us after the ramp and are read over their last
+10 us. The time step scales with the ramp, so both ramps take about 250 to 1000
+points.
 
 Currents are taken from node voltages, because extraction renames devices. The
 multiplier current is the voltage across Rb (tail) and the start-up current is
@@ -120,50 +145,48 @@ power_mw    vdd times the mean supply current of the ramp run, whole amplifier
 
 The script fails unless ref_bias_ua is above 10 uA. A multiplier that did not
 start leaks nanoamperes, while a running one gives 33 uA or more at every
-sign-off corner and at each of the nine crossings (doc/crossings.rst), so a
-bias dead in both runs cannot read a ratio near 1 at any corner. A start-up injector that
-never turns off still reads a ratio of 1, and is seen in startup_ua instead.
+sign-off corner and gave 32.8 uA or more at each of the nine crossings of the
+previous circuit (crossing runs, section 1), so a bias dead in both runs
+cannot read a ratio near 1 at any corner. A start-up injector that never
+turns off still reads a ratio of 1, and is seen in startup_ua instead.
 
-The results below were taken on the schematic of the whole amplifier with
-``signoff sim signoff/haulfront.toml startup --corner CORNER --at ramp_us=N``.
-The power column was taken again on the circuit as committed with this
-document, the run times on the first cut. The run time is the wall time of one
-run of the testbench with its post script, on one ngspice thread.
+The results below were taken on the schematic of the whole amplifier, by
+``signoff sim`` of the startup testbench with its post script in a
+configuration that holds the four schematics and no layout, at each corner with
+``--at ramp_us=N``. The run time is the wall time of one such run, with its
+post script, on one ngspice thread.
 
 ========= ======= ========== ======= ============ ======== ========
 Corner    ramp_us bias_ratio bias_ua startup_ua   power_mw Run time
 ========= ======= ========== ======= ============ ======== ========
-tt        10      1.000      50.16   2.9e-5       24.11    4.4 s
-tt        1000    1.000      50.16   2.9e-5       24.11    2.2 s
-ss_hot    10      1.000      46.55   2.7e-6       18.98    4.1 s
-ss_hot    1000    1.000      46.55   2.7e-6       18.98    1.9 s
-ss_cold   10      1.000      33.43   8.4e-7       13.20    4.6 s
-ss_cold   1000    1.000      33.43   8.4e-7       13.20    2.2 s
-ff_cold   10      1.000      51.93   7.0e-4       29.30    3.8 s
-ff_cold   1000    1.000      51.93   7.0e-4       29.30    1.9 s
+tt        10      1.000      50.16   2.9e-5       24.43    3.0 s
+tt        1000    1.000      50.16   2.9e-5       24.43    1.6 s
+ss_hot    10      1.000      46.55   2.7e-6       19.44    3.2 s
+ss_hot    1000    1.000      46.55   2.7e-6       19.44    1.7 s
+ss_cold   10      1.000      33.43   8.4e-7       13.98    3.0 s
+ss_cold   1000    1.000      33.43   8.4e-7       13.98    1.6 s
+ff_cold   10      1.000      51.93   7.0e-4       29.36    3.1 s
+ff_cold   1000    1.000      51.93   7.0e-4       29.36    1.6 s
 ========= ======= ========== ======= ============ ======== ========
 
-With XS3 removed the ratio falls below 2e-5 at every corner and both ramps,
-because the multiplier does not start through its node capacitances even on
-the 10 us ramp. With the gate of XS3 tied to vss the ratio stays at 1 and
-startup_ua reads 22 uA at tt.
+On the previous circuit, with XS3 removed, the ratio fell below 2e-5 at every
+corner and both ramps, because the multiplier does not start through its node
+capacitances even on the 10 us ramp. With the gate of XS3 tied to vss the
+ratio stayed at 1 and startup_ua read 22 uA at tt.
 
 5 Limits
 --------
 
-The vbp and vbb units are two fingers of pfet_01v8 w=5 l=0.5. The kit's pfet
-threshold is near 1 V, so a single w=5 l=1 finger needs 1.77 V of source-gate
-voltage at 100 uA, which would leave vbb below ground at 1.8 V. The two-finger
-units need about 1.35 V at tt, which leaves vbp at 0.25 V and vbb at 0.16 V at
-ss_cold. The load in hf_match and the bleed in hf_cancel each repeat their unit
-24 times, the bleed with four 168 ohm resistors in parallel for the 1 kohm
-degeneration divided by 24.
+The vbp unit is two fingers of pfet_01v8 w=5 l=0.5. The kit's pfet threshold
+is near 1 V, so a single w=5 l=1 finger needs 1.77 V of source-gate voltage at
+100 uA, which would leave the reference below ground at 1.8 V. The two-finger
+unit needs about 1.35 V at tt and leaves vbp at 0.25 V at ss_cold. The vbb unit
+is one finger of the bleed, w=5 l=0.18, with no degeneration, because the bleed
+is a common-source device from x whose noise shares the signal's path. It needs
+about 1.14 V at tt and leaves vbb at 0.41 V at ss_cold. The load in hf_match
+and the bleed in hf_cancel each repeat their unit 24 times.
 
-The startup testbench was also run outside sign-off at seven crossings of the
-ranges, with the earlier single-finger vbp unit and the eight-finger l=1 vbb
-unit: ff at 85 C with 1.62 V and with 1.98 V; ss at -40 C with 1.98 V; ss at
--40 C and 1.62 V with low resistors; ff at -40 C and 1.98 V with high
-resistors; tt with high and with low resistors. The multiplier started on both
-ramps at all of them. Those units left vbp at 0.13 and 0.08 V at ff, 85 C,
-1.62 V and at ss, -40 C, 1.62 V with low resistors. The crossings have not been
-run again with the two-finger units.
+The startup testbench also runs at the nine crossings of ``make crossings``,
+on the extracted blocks. The crossing figures quoted in this document are
+those of the previous circuit, on which the multiplier started on both ramps
+at every crossing (crossing runs, section 1).
