@@ -292,8 +292,8 @@ the four extracted blocks of this revision.
        0.485 V at ss_cold, 0.487 V at ff_cold. Own row blocker_desense (at
        most 1 dB, blocker testbench): 0.49 dB at tt, 0.69 dB at ss_hot,
        0.93 dB at ss_cold, 0.35 dB at ff_cold (``signoff sim``).
-       ``make crossings`` prints the down-swing at the nine crossings
-       (doc/crossings.rst).
+       ``make crossings`` gives the down-swing at the nine crossings, 0.331 V
+       at the least (sf_hot_low, doc/crossings.rst).
    * - C4
      - medium
      - Power follows the resistor as about 1/R squared, so a sheet 1.8% low
@@ -302,7 +302,8 @@ the four extracted blocks of this revision.
        current at tt for the blocker at ss_cold. The datasheet gives power at
        tt with both resistor corners.
      - power row: 24.41 mW at tt (startup bench, ``signoff sim``), met.
-       ``make crossings`` at tt with high and low resistors (datasheet).
+       ``make crossings`` gives 20.42 mW at tt with high resistors and
+       30.73 mW with low ones (datasheet, section 6).
    * - C5
      - medium
      - nf_gate took the poly sheet and contact at their typical values at

@@ -259,3 +259,15 @@ the ESD pair prints "IKR too small - model effect disabled", and the command
 testbenches' log check, which fails on "too small" to catch a time step too
 small, refused every run. The check now passes over that one warning, and a
 tcltest keeps a time step too small failing.
+
+21 Compression testbench stopped at rfin
+========================================
+
+With the ESD pair at rfin, ``make twotone``'s compression testbench stopped
+at one level at ss_hot (-11 dBm) and at ff_cold (-10 dBm) on a time step too
+small, which ngspice laid on node rfin. The testbench's gain at that level
+could not be evaluated, and its post script refused the run, so P1dB is not
+given at those corners. The same level run alone stopped in the same way with
+Gear integration and with reltol 1e-4. The cause was not found, and the case
+stands in signoff/pending. The two-tone runs of the same target, at lower
+levels, were not affected.

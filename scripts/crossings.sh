@@ -41,6 +41,18 @@ for line in "${crossings[@]}"; do
         signoff sim "$config" "$bench" --corner "$name" --samples 0 2>&1 \
             | grep "^$bench $name" >> "$result" || status=1
     done
+
+    # signoff prints the first figures of a long line only, so the budget's
+    # own rows are taken from the command's log of the same run
+    log=build/signoff/crossings.sim.budget/spec/budget/$name/command.log
+    figures=$(grep -E '^(m2_margin_v|downswing_v|nf_gate_max_db) = ' "$log" 2>/dev/null \
+        | sed 's/ = /=/' | paste -sd, - | sed 's/,/, /g')
+    if [ "$(echo "$figures" | tr ',' '\n' | grep -c =)" -eq 3 ]; then
+        echo "rows $name: $figures" >> "$result"
+    else
+        echo "crossings: no budget rows in $log" >&2
+        status=1
+    fi
     for ramp in 10 1000; do
         signoff sim "$config" startup --corner "$name" --at "ramp_us=$ramp" 2>&1 \
             | grep "^startup $name" >> "$result" || status=1
