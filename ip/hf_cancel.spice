@@ -10,7 +10,7 @@
 
 * 64 unit fingers of 6 um at M1's length and current density (6.9 mA at tt),
 * 0.18 um long to hold gds2 down at z at fast and hot. With the bleed it gives
-* about 6 times gm3 against 1 + Rf/Rs = 9. 64 rather than 74 fingers, because
+* 5.5 times gm3 at tt against 1 + Rf/Rs = 8.7. 64 rather than 74 fingers, because
 * the output sink needs the current at tt for a blocker.
 * Each finger is its own instance so that each draws its own mismatch.
 XM2_1   z x vss vss     sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
