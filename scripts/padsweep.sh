@@ -21,7 +21,7 @@ deck = "benches/pad.sp"
 post = "tclsh benches/pad.tcl"
 TOML
 
-# one corner and pad at a time, nominal devices and the first mismatch sample
+# one corner and pad at a time, nominal devices without mismatch
 : > "$result"
 status=0
 for corner in "${corners[@]}"; do
