@@ -1,31 +1,19 @@
 * ------------------------------------------------------------------------------
-* hf_lna.spice   Noise-cancelling LNA top level
+* hf_lna.spice   Noise-cancelling LNA macro
 * ------------------------------------------------------------------------------
 
-.subckt hf_lna rfin rfout vdd vss
+* vss_in is the input stage's own return, bonded apart from vss: the source's
+* ground, the lower ESD diode, Cin's tap ring, M1, M2 and the bleed's rail
+* capacitor reach the board through it. The decoupling, the output stage and
+* the bias return on vss, so their supply current puts no ground bounce on the
+* input's reference.
+.subckt hf_lna rfin rfout en vdd vss vss_in
 
-xmatch  rfin x y vbp vdd vss        hf_match
-xcancel x y z vbb vdd vss           hf_cancel
-xoutbuf z rfout vb4 vbn vdd vss     hf_outbuf
-xbias   vbp vbb vb4 vbn vdd vss     hf_bias
-
-* ------------------------------------------------------------------------------
-* Wires between the blocks
-* ------------------------------------------------------------------------------
-
-* Each block is extracted with its own wiring, so only the runs between
-* blocks are estimated here, from the floorplan: hf_match at (0, 0),
-* hf_cancel abutting its right edge 25.5 um lower so that x lines up,
-* hf_outbuf abutting hf_cancel with z lined up, and hf_bias mirrored above
-* hf_outbuf with its ports facing hf_cancel. Metal2 1 um wide over field
-* is taken at 0.093 fF/um (17.5 aF/um2 and 37.8 aF/um an edge).
-Cwx     x vss       1f      $ across the abutment
-Cwy     y vss       2f      $ 17 um jog on the shared edge
-Cwz     z vss       1f      $ across the abutment
-Cwout   rfout vss   10f     $ 100 um to the mixer switches
-Cwbp    vbp vss     22f     $ 230 um to the top edge of hf_match
-Cwbb    vbb vss     1f      $ 6 um to the top edge of hf_cancel
-Cwb4    vb4 vss     7f      $ 77 um into hf_outbuf
-Cwbn    vbn vss     11f     $ 122 um into hf_outbuf
+xmatch  rfin x y vbp vdd vss_in         hf_match
+xcancel x y z vbb vddb vdd vss_in       hf_cancel
+xrail   vdd vddb vss_in                 hf_rail
+xoutbuf z rfout vb4 vbn vdd vss         hf_outbuf
+xbias   vbp vbb vb4 vbn en vdd vss      hf_bias
+xdecap  vdd vss                         hf_decap
 
 .ends hf_lna
