@@ -9,11 +9,11 @@ import sys
 import klayout.db as db
 
 # average limits at Tj 90 C, technology LEF of the kit's standard cells
-METAL_MA_PER_UM = {"metal1": 2.8, "metal2": 2.8, "metal3": 6.8, "metal4": 6.8}
-CUT_MA = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
+METAL_MA_PER_UM = {"metal1": 2.8, "metal2": 2.8, "metal3": 6.8, "metal4": 6.8, "metal5": 10.17}
+CUT_MA = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
 
 # GDS layer and datatype of each cut
-CUT_LAYER = {"mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+CUT_LAYER = {"mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 
 NUMBER = r"([-+0-9.eE]+)"
 METAL_LINE = re.compile(r"^density (\S+) metal (\S+) width_um " + NUMBER + r" current_ma " + NUMBER + r"$")

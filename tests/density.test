@@ -71,6 +71,12 @@ test density-cuts-layer {the limit follows the layer} -body {
     list $status [ratio $output one]
 } -result {0 1.00}
 
+# two via4 cuts, 4.0 mA: 2.0 mA a cut against 2.49
+test density-cuts-via4 {via4 cuts take the kit's via4 limit} -body {
+    lassign [density {"density strap cut via4 box 29.9 29.9 32.5 30.9 current_ma 4.0"}] status output
+    list $status [ratio $output strap] [regexp {2 cuts} $output]
+} -result {0 0.80 1}
+
 test density-cuts-none {a box with no cut of its layer fails} -body {
     lassign [density {"density empty cut via2 box 19.9 19.9 20.4 20.4 current_ma 0.1"}] status output
     list $status [regexp {no via2 cut inside its box} $output]
@@ -86,6 +92,12 @@ test density-metal {metal ratios follow the layer's limit} -body {
                       "density m3 metal metal3 width_um 1.6 current_ma 7.6"}] status output
     list $status [ratio $output m2] [ratio $output m3]
 } -result {0 0.68 0.70}
+
+# 12 mA on 1.6 um of metal5 against 10.17 mA/um
+test density-metal5 {metal5 takes its own limit} -body {
+    lassign [density {"density strap metal metal5 width_um 1.6 current_ma 12"}] status output
+    list $status [ratio $output strap]
+} -result {0 0.74}
 
 test density-metal-over {a narrow rail fails and names its path} -body {
     lassign [density {"density rail metal metal2 width_um 1.6 current_ma 7.6"}] status output
