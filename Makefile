@@ -16,23 +16,44 @@ setup:
 # ------------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS  := $(basename $(notdir $(wildcard layout/*.tcl)))
+MACRO   := hf_lna
+LEAVES  := $(filter-out $(MACRO),$(BLOCKS))
 
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(BLOCKS:%=build/gds/%.gds) build/lef/$(MACRO).lef
 
 # Magic keeps running after an error in a script, so the GDS is removed first
 # and its absence, or an error line in the log, fails the rule.
 build/gds/%.gds: layout/%.tcl $(wildcard layout/include/*.tcl)
 	@mkdir -p build/gds build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || true
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || true
 	@if [ ! -s $@ ] || grep -q '^layout error' build/layout/$*.log; then \
 	    grep -i 'error' build/layout/$*.log >&2; \
 	    echo "layout: $* failed, see build/layout/$*.log" >&2; exit 1; \
 	fi
 
-# Current density of every supply path that the layout logs print, cuts
-# counted from the GDS, against the kit's average limits
+# The macro reads the blocks' GDS and writes its LEF in the same run. A
+# failed run leaves neither file behind.
+build/gds/$(MACRO).gds: layout/$(MACRO).tcl $(LEAVES:%=build/gds/%.gds) $(wildcard layout/include/*.tcl)
+	@mkdir -p build/gds build/lef build/layout
+	@rm -f $@ build/lef/$(MACRO).lef
+	$(MAGIC) $< </dev/null >build/layout/$(MACRO).log 2>&1 || true
+	@if [ ! -s $@ ] || [ ! -s build/lef/$(MACRO).lef ] || grep -q '^layout error' build/layout/$(MACRO).log; then \
+	    grep -i 'error' build/layout/$(MACRO).log >&2; \
+	    rm -f $@ build/lef/$(MACRO).lef; \
+	    echo "layout: $(MACRO) failed, see build/layout/$(MACRO).log" >&2; exit 1; \
+	fi
+
+build/lef/$(MACRO).lef: build/gds/$(MACRO).gds
+	@if [ ! -s $@ ]; then \
+	    rm -f $<; echo "layout: no $@, run make layout again" >&2; exit 1; \
+	fi
+
+# Current density of every supply path that the layout logs print, the
+# macro's straps and vias included, cuts counted from the GDS, against the
+# kit's average limits
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 density: layout
