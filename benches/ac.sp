@@ -7,10 +7,14 @@ haulfront ac bench: gain, input match and Rollett K
 
 Vdd     vdd 0 {vdd}
 
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
+
 * main copy, mixer load only
 Vs      src 0 dc 0 ac 1
 Rs      src rfin 50
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 
@@ -23,7 +27,7 @@ Rl      rfout 0 1k
 * at the output; neither is read for gain.
 Va      srca 0 dc 0 ac 1
 Rsa     srca rfina 50
-xduta   rfina rfouta vdd 0 hf_lna
+xduta   rfina rfouta en vdd 0 0 hf_lna
 Cla     rfouta 0 0.5p
 Rla     rfouta 0 1k
 Cba     rfouta porta 10n
@@ -31,7 +35,7 @@ Rpa     porta 0 50
 
 Vb      srcb 0 dc 0 ac 1
 Rsb     rfinb 0 50
-xdutb   rfinb rfoutb vdd 0 hf_lna
+xdutb   rfinb rfoutb en vdd 0 0 hf_lna
 Clb     rfoutb 0 0.5p
 Rlb     rfoutb 0 1k
 Cbb     rfoutb portb 10n

@@ -11,6 +11,10 @@ haulfront blocker bench: desense of a weak tone under a strong one
 
 Vdd     vdd 0 {vdd}
 
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
+
 * ------------------------------------------------------------------------------
 * Three copies
 * ------------------------------------------------------------------------------
@@ -21,19 +25,19 @@ Vdd     vdd 0 {vdd}
 Vwa     wa 0 sin(0 {wanted_emf} 900e6)
 Vba     srca wa sin(0 {blocker_emf} 1.7e9)
 Rsa     srca rfina 50
-xduta   rfina rfouta vdd 0 hf_lna
+xduta   rfina rfouta en vdd 0 0 hf_lna
 Cla     rfouta 0 0.5p
 Rla     rfouta 0 1k
 
 Vbb     srcb 0 sin(0 {blocker_emf} 1.7e9)
 Rsb     srcb rfinb 50
-xdutb   rfinb rfoutb vdd 0 hf_lna
+xdutb   rfinb rfoutb en vdd 0 0 hf_lna
 Clb     rfoutb 0 0.5p
 Rlb     rfoutb 0 1k
 
 Vwc     srcc 0 sin(0 {wanted_emf} 900e6)
 Rsc     srcc rfinc 50
-xdutc   rfinc rfoutc vdd 0 hf_lna
+xdutc   rfinc rfoutc en vdd 0 0 hf_lna
 Clc     rfoutc 0 0.5p
 Rlc     rfoutc 0 1k
 

@@ -87,12 +87,14 @@ proc Bench {title} {
     return [join [list $title \
         ".include $header" \
         ".include $netlist" \
-        ".include $top" \
+        [Top] \
         "" \
         "Vdd     vdd 0 {vdd}" \
+        "Ven     drive 0 {vdd}" \
+        "Ren     drive en 1k" \
         "Vs      src 0 dc 0 ac 1" \
         "Rs      src rfin $source_ohm noisy=0" \
-        "xdut    rfin rfout vdd 0 hf_lna" \
+        "xdut    rfin rfout en vdd 0 0 hf_lna" \
         "Cl      rfout 0 0.5p" \
         "Rl      rfout 0 $load_ohm" \
         "" \

@@ -11,9 +11,13 @@ haulfront compression bench: one 900 MHz tone stepped in level
 
 * The control loop sets the tone's amplitude before each run.
 Vdd     vdd 0 {vdd}
+
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
 Vtone   src 0 sin(0 1m 900e6 0 0 0)
 Rs      src rfin 50
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 

@@ -73,7 +73,8 @@ set devices [dict get $amplifier devices]
 # The gates of M3, M4 and the bleed follow y, z and x through their coupling
 # capacitors.
 set bleed_gate [lindex [dict get $devices bleed_0 nodes] 1]
-set followers [list xdut.xcancel.g3 y xdut.xoutbuf.g4 z $bleed_gate x]
+set followers [list [hfmeas::amplifier::node $amplifier hf_cancel g3] y \
+    [hfmeas::amplifier::node $amplifier hf_outbuf g4] z $bleed_gate x]
 
 proc ModelNode {node} {
     global followers
@@ -120,36 +121,17 @@ dict for {block cell} [dict get $amplifier cells] {
         } elseif {[string match *cap_mim* $model]} {
             # ngspice passes an instance's m to the capacitor inside
             set vector mim_[llength $mims]
-            set path "xdut.[dict get $cell instance].$name.c1"
+            set path "[hfmeas::amplifier::path $amplifier $block $name].c1"
             lappend mims [list {*}[lmap net [lrange $nets 0 1] {
                 hfmeas::amplifier::node $amplifier $block $net}] $vector $path]
         } elseif {[string match *diode* $model]} {
             lappend diodes [list $block $element]
             set vector junction_[llength $junctions]
-            set path "xdut.[dict get $cell instance].$name.d$model"
+            set path "[hfmeas::amplifier::path $amplifier $block $name].d$model"
             lappend junctions [list {*}[lmap net [lrange $nets 0 1] {
                 hfmeas::amplifier::node $amplifier $block $net}] $vector $path]
         }
     }
-}
-
-# wires between the blocks, estimated in the top level
-if {[catch {hfmeas::amplifier::subcircuit $top hf_lna} lna]} {
-    Fail $lna
-}
-foreach element [dict get $lna elements] {
-    if {[string index [dict get $element name] 0] ne "c"} {
-        continue
-    }
-    set nodes {}
-    foreach net [lrange [dict get $element nets] 0 1] {
-        if {[dict exists $amplifier nets $net]} {
-            lappend nodes [dict get $amplifier nets $net]
-        } else {
-            lappend nodes xdut.$net
-        }
-    }
-    lappend plain [list {*}$nodes [Number [lindex [dict get $element params] 0] "hf_lna [dict get $element name]"]]
 }
 
 # ------------------------------------------------------------------------------
@@ -170,12 +152,14 @@ proc Transistors {title source control} {
     return [join [concat [list $title \
         ".include $header" \
         ".include $netlist" \
-        ".include $top" \
+        [Top] \
         "" \
         "Vdd     vdd 0 {vdd}" \
+        "Ven     drive 0 {vdd}" \
+        "Ren     drive en 1k" \
         "Vs      src 0 $source" \
         "Rs      src rfin $source_ohm noisy=0" \
-        "xdut    rfin rfout vdd 0 hf_lna" \
+        "xdut    rfin rfout en vdd 0 0 hf_lna" \
         "Cl      rfout 0 $load_farad" \
         "Rl      rfout 0 $load_ohm" \
         "" ".control"] $control {.endc .end}] \n]\n
@@ -265,7 +249,7 @@ foreach diode $diodes {
     lassign $diode block element
     set nets {}
     foreach net [lrange [dict get $element nets] 0 1] {
-        set rails {rfin pad vdd vdd vss 0}
+        set rails {rfin pad vdd vdd vss 0 vss_in 0}
         if {![dict exists $rails $net]} {
             Fail "[dict get $element name] of $block sits on $net, not between rfin and a rail"
         }

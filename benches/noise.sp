@@ -7,11 +7,15 @@ haulfront noise bench: noise figure and the matching device's share
 
 Vdd     vdd 0 {vdd}
 
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
+
 * The source resistor is noiseless, so every figure is referred to a 290 K
 * source in the post script whatever the corner temperature.
 Vs      src 0 dc 0 ac 1
 Rs      src rfin 50 noisy=0
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 

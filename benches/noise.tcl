@@ -31,15 +31,15 @@ hfmeas::emit nf_900_db [hfmeas::nf_db $input $source_ohm]
 
 # M1 is found by its nets, since extraction renames devices. Its share is
 # taken of the whole output noise with the source's own 290 K noise added back.
-set netlist   [file join $folder cells.spice]
-set schematic [file join [pwd] ip hf_match.spice]
-if {[catch {hfmeas::netlist::checked $netlist $schematic hf_match {d y g x s vss}} devices]} {
-    puts stderr "noise: M1: $devices"
+set netlist [file join $folder cells.spice]
+set top     [file join [pwd] ip hf_lna.spice]
+if {[catch {hfmeas::amplifier::read $netlist $top [file join [pwd] ip]} amplifier]} {
+    puts stderr "noise: M1: $amplifier"
     exit 1
 }
 set m1 0.0
-foreach device $devices {
-    set name [string tolower "onoise.m.xdut.xmatch.$device.msky130_fd_pr__nfet_01v8"]
+foreach key [hfmeas::amplifier::members $amplifier m1] {
+    set name [string tolower "onoise.m.[dict get $amplifier devices $key path]"]
     set m1 [expr {$m1 + [lindex [hfmeas::raw::vector $spot $name] 0] ** 2}]
 }
 set gain2  [expr {($output / $input) ** 2}]

@@ -10,12 +10,16 @@ haulfront pad bench: match and noise with a pad capacitance at rfin
 
 Vdd     vdd 0 {vdd}
 
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
+
 * Both sources are noiseless, so NF is referred to a 290 K source in the post
 * script, as in the noise bench.
 Vs      src 0 dc 0 ac 1
 Rs      src rfin 50 noisy=0
 Cpad    rfin 0 {cpad}
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 

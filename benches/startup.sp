@@ -4,14 +4,16 @@ haulfront bias start-up on a supply ramp
 * ------------------------------------------------------------------------------
 
 .param ramp_us = 10
+.param en_us   = 0
+.param en_time = {en_us}
 .param kick_ua = 0
-.param kick_us = {ramp_us + 5}
+.param kick_us = {max(ramp_us, en_time) + 5}
 
 * Steps scale with the ramp, so the 1 ms ramp takes no more points than the
 * 10 us one.
 .csparam step_time = {ramp_us*2n}
 .csparam max_time  = {ramp_us*5n}
-.csparam stop_time = {(ramp_us + 40)*1u}
+.csparam stop_time = {(max(ramp_us, en_time) + 40)*1u}
 
 .include ip/hf_lna.spice
 
@@ -19,12 +21,17 @@ haulfront bias start-up on a supply ramp
 * Amplifier and loads
 * ------------------------------------------------------------------------------
 
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 vport   port 0 0
 rport   port rfin 50
 cload   rfout 0 0.5p
 rload   rfout 0 1k
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+
+* en through 1 kohm. With en_us at 0 it rides up with the supply; otherwise
+* it rises in 1 ns at en_us, with the supply long settled.
+ben     drive 0 v = v(vdd) * min(max((time - en_time*1u) / 1n, 0), 1)
+ren     drive en 1k
 
 * ------------------------------------------------------------------------------
 * Start pulse

@@ -18,11 +18,15 @@ haulfront tone bench: start-up, quiet output and 900 MHz gain
 
 Vdd     vdd 0 pwl(0 0 {ramp} {vdd})
 
+* en rides up with the supply through 1 kohm
+Ven     drive 0 pwl(0 0 {ramp} {vdd})
+Ren     drive en 1k
+
 * step and tone share one source through 50 ohm, with 50 ps edges
 Vstep   src mid pwl(0 0 {tstep} 0 {tstep + 50p} 10m)
 Vtone   mid 0 sin(0 20m 900e6 {ttone} 0 0)
 Rs      src rfin 50
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 

@@ -17,10 +17,14 @@ haulfront two-tone bench: third-order intermodulation at 900 and 910 MHz
 * The run starts from the operating point and both tones start at zero phase,
 * so no step reaches the coupling capacitors.
 Vdd     vdd 0 {vdd}
+
+* en high through 1 kohm, as a logic driver holds it
+Ven     drive 0 {vdd}
+Ren     drive en 1k
 Vtone1  src mid sin(0 {emf} 900e6 0 0 0)
 Vtone2  mid 0 sin(0 {emf} 910e6 0 0 0)
 Rs      src rfin 50
-xdut    rfin rfout vdd 0 hf_lna
+xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 

@@ -3,15 +3,15 @@
 # ------------------------------------------------------------------------------
 
 namespace eval hfmeas::amplifier {
-    # hf_lna as placed in the testbench
+    # hf_lna as placed in the testbench, both returns on ground
     variable top       hf_lna
     variable instance  xdut
-    variable placement {rfin rfout vdd 0}
+    variable placement {rfin rfout en vdd 0 0}
     variable blocks    {hf_match hf_cancel hf_outbuf hf_bias}
 
     # Extraction renames devices, so every device is found by the nets of its
-    # pins. M3 and the bleed both sit between vdd and z, and their bodies tell
-    # them apart.
+    # pins, given as the block's own nets. M3 and the bleed both sit between a
+    # supply and z, and their bodies tell them apart.
     variable classes {
         m1     hf_match   {d y g x s vss}
         mp     hf_match   {d y s vdd}
@@ -89,6 +89,9 @@ proc hfmeas::amplifier::Element {cell name} {
 # Amplifier
 # ------------------------------------------------------------------------------
 
+# The netlist holds either the blocks, under the top level of TOP_PATH, or
+# the macro hf_lna extracted flat, where an inner net n of block instance
+# xblock is named xblock_n.
 proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
     variable top
     variable instance
@@ -99,11 +102,20 @@ proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
     # hierarchy
     set lna [subcircuit $top_path $top]
     if {[llength [dict get $lna ports]] != [llength $placement]} {
-        error "$top has ports [dict get $lna ports], expected rfin rfout vdd vss"
+        error "$top has ports [dict get $lna ports], expected [llength $placement]"
     }
-    set amplifier [dict create nets {} cells {} classes {} devices {} feedback {}]
+    set amplifier [dict create nets {} cells {} blocks {} classes {} devices {} feedback {} flat 0]
     foreach port [dict get $lna ports] net $placement {
         dict set amplifier nets $port $net
+    }
+    if {![catch {subcircuit $netlist $top} flat] && ![Placed $flat $blocks]} {
+        dict set amplifier flat 1
+        dict set flat instance ""
+        dict set flat parent_nets [dict get $flat ports]
+        if {[dict get $flat ports] ne [dict get $lna ports]} {
+            error "$netlist: $top has ports [dict get $flat ports], against [dict get $lna ports] in the schematic"
+        }
+        dict set amplifier cells $top $flat
     }
 
     foreach block $blocks {
@@ -116,26 +128,35 @@ proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
         if {[llength $found] != 1} {
             error "$top holds [llength $found] instances of $block, expected one"
         }
-        set cell [subcircuit $netlist $block]
-        dict set cell instance [dict get [lindex $found 0] name]
-        dict set cell parent_nets [dict get [lindex $found 0] nets]
-        if {[llength [dict get $cell parent_nets]] != [llength [dict get $cell ports]]} {
+        set schematic [subcircuit [file join $schematic_dir $block.spice] $block]
+        set place [dict create ports [dict get $schematic ports] \
+            instance [dict get [lindex $found 0] name] parent_nets [dict get [lindex $found 0] nets]]
+        if {[llength [dict get $place parent_nets]] != [llength [dict get $place ports]]} {
             error "instance of $block does not match its port list"
         }
-        dict set amplifier cells $block $cell
+        dict set amplifier blocks $block $place
+        if {![dict get $amplifier flat]} {
+            set cell [subcircuit $netlist $block]
+            if {[dict get $cell ports] ne [dict get $place ports]} {
+                error "$netlist: $block has ports [dict get $cell ports], against [dict get $place ports] in the schematic"
+            }
+            dict set amplifier cells $block [dict merge $cell $place]
+        }
     }
 
     # devices by their nets
     foreach {class block pins} $classes {
         dict set amplifier classes $class [dict create block $block pins $pins]
         set schematic [file join $schematic_dir $block.spice]
-        if {[catch {hfmeas::netlist::checked $netlist $schematic $block $pins} names]} {
+        set cell_name [expr {[dict get $amplifier flat] ? $top : $block}]
+        set wanted [dict map {pin net} $pins {Local $amplifier $block $net}]
+        if {[catch {hfmeas::netlist::checked $netlist $schematic $cell_name $wanted 0.01 $block $pins} names]} {
             error "$class: $names"
         }
         if {[llength $names] == 0} {
             error "$class: no device of $block has the nets $pins"
         }
-        set cell [dict get $amplifier cells $block]
+        set cell [dict get $amplifier cells $cell_name]
         set index 0
         foreach name $names {
             set element [Element $cell $name]
@@ -144,13 +165,13 @@ proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
                 error "$class: $name has [llength $nets] nets"
             }
             set model [dict get $element model]
-            set path "$instance.[dict get $cell instance].[dict get $element name]"
+            set path [path $amplifier $cell_name [dict get $element name]]
             if {[string index [dict get $element name] 0] eq "x"} {
                 append path ".m$model"
             }
             # Extraction writes the diffusions in either order, so each device
             # is turned to put its class's drain net first.
-            if {[lindex $nets 0] ne [dict get $pins d]} {
+            if {[lindex $nets 0] ne [dict get $wanted d]} {
                 set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
             }
             dict set amplifier devices ${class}_$index [dict create \
@@ -159,7 +180,7 @@ proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
                 path   $path \
                 model  $model \
                 params [dict get $element params] \
-                nodes  [lmap net $nets {node $amplifier $block $net}]]
+                nodes  [lmap net $nets {node $amplifier $cell_name $net}]]
             incr index
         }
     }
@@ -168,20 +189,63 @@ proc hfmeas::amplifier::read {netlist top_path schematic_dir} {
     return $amplifier
 }
 
+# Whether a cell places any of the blocks, as a top level does and the flat
+# macro doesn't
+proc hfmeas::amplifier::Placed {cell blocks} {
+    foreach element [dict get $cell elements] {
+        if {[dict get $element model] in $blocks} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Name that a net of a block carries in the netlist read: its own inside a
+# block's subcircuit, the top level's for a port of the flat macro, and
+# xblock_n for an inner net of the flat macro.
+proc hfmeas::amplifier::Local {amplifier block net} {
+    set net [string tolower $net]
+    if {![dict get $amplifier flat]} {
+        return $net
+    }
+    set place [dict get $amplifier blocks $block]
+    set index [lsearch -exact [dict get $place ports] $net]
+    if {$index >= 0} {
+        return [lindex [dict get $place parent_nets] $index]
+    }
+    return "[dict get $place instance]_$net"
+}
+
+# ngspice path of an element of a cell of the netlist read
+proc hfmeas::amplifier::path {amplifier cell_name name} {
+    variable instance
+    set name [string tolower $name]
+    if {![dict exists $amplifier cells $cell_name]} {
+        error "amplifier: no cell '$cell_name' in the netlist"
+    }
+    set inside [dict get $amplifier cells $cell_name instance]
+    if {$inside eq ""} {
+        return "$instance.$name"
+    }
+    return "$instance.$inside.$name"
+}
+
 # The kit's res_high_po is a head and a body resistor in series, so both are
 # read. Every resistor between x and y is taken in parallel.
 proc hfmeas::amplifier::Feedback {amplifier} {
-    variable instance
-    set cell [dict get $amplifier cells hf_match]
+    variable top
+    set cell_name [expr {[dict get $amplifier flat] ? $top : "hf_match"}]
+    set cell [dict get $amplifier cells $cell_name]
+    set ends [lsort [list [Local $amplifier hf_match x] [Local $amplifier hf_match y]]]
     set feedback {}
     foreach element [dict get $cell elements] {
         set nets [lrange [dict get $element nets] 0 1]
-        if {[lsort $nets] ne {x y}} {
+        if {[lsort $nets] ne $ends} {
             continue
         }
         set name  [dict get $element name]
         set model [dict get $element model]
-        set path  "$instance.[dict get $cell instance].$name"
+        set path  [path $amplifier $cell_name $name]
         if {[string match r* $name]} {
             lappend feedback [list "@r.$path\[resistance\]"]
         } elseif {[regexp {res_high_po_[0-9]p[0-9]+$} $model]} {
@@ -203,17 +267,25 @@ proc hfmeas::amplifier::Feedback {amplifier} {
 # Nodes and devices
 # ------------------------------------------------------------------------------
 
-# ngspice node of a net seen inside a block
+# ngspice node of a net seen inside a block, or inside the flat macro
 proc hfmeas::amplifier::node {amplifier block net} {
     variable instance
+    variable top
+    set net [string tolower $net]
+    if {[dict get $amplifier flat] && $block ne $top} {
+        if {![dict exists $amplifier blocks $block]} {
+            error "amplifier: no block '$block'"
+        }
+        set net   [Local $amplifier $block $net]
+        set block $top
+    }
     if {![dict exists $amplifier cells $block]} {
         error "amplifier: no block '$block'"
     }
     set cell  [dict get $amplifier cells $block]
-    set net   [string tolower $net]
     set index [lsearch -exact [dict get $cell ports] $net]
     if {$index < 0} {
-        return "$instance.[dict get $cell instance].$net"
+        return [path $amplifier $block $net]
     }
     set parent [lindex [dict get $cell parent_nets] $index]
     if {[dict exists $amplifier nets $parent]} {

@@ -226,13 +226,20 @@ proc hfmeas::netlist::width {path subckt pins} {
 
 # Devices found in a netlist, failing unless their total width is that of the
 # same lookup in the schematic within the tolerance. A finger lost by the
-# lookup, or one too many, shows here.
-proc hfmeas::netlist::checked {path schematic subckt pins {tolerance 0.01}} {
+# lookup, or one too many, shows here. A flat netlist is looked up under its
+# own cell and nets and set against the block that the schematic draws.
+proc hfmeas::netlist::checked {path schematic subckt pins {tolerance 0.01} {schematic_subckt ""} {schematic_pins ""}} {
+    if {$schematic_subckt eq ""} {
+        set schematic_subckt $subckt
+    }
+    if {$schematic_pins eq ""} {
+        set schematic_pins $pins
+    }
     set names [devices $path $subckt $pins]
     set found [width $path $subckt $pins]
-    set drawn [width $schematic $subckt $pins]
+    set drawn [width $schematic $schematic_subckt $schematic_pins]
     if {$drawn <= 0.0} {
-        error "netlist $schematic: no device of '$subckt' matches $pins"
+        error "netlist $schematic: no device of '$schematic_subckt' matches $schematic_pins"
     }
     if {abs($found - $drawn) > $tolerance * $drawn} {
         error [format "netlist %s: devices of '%s' on %s add up to %.4g um, against %.4g um in the schematic" \

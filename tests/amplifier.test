@@ -114,11 +114,59 @@ test amplifier-two-instances {a block placed twice fails} -setup {
 
 test amplifier-no-schematic {a schematic folder without the blocks fails} -body {
     hfmeas::amplifier::read $extracted $top [hftest::folder empty]
-} -returnCodes error -match glob -result {m1: netlist */hf_match.spice: no such file}
+} -returnCodes error -match glob -result {*netlist */hf_match.spice: no such file}
 
 test amplifier-no-block {a netlist without a block fails} -body {
     hfmeas::amplifier::read $top $top [schematic_dir]
 } -returnCodes error -match glob -result {*no subcircuit 'hf_match'*}
+
+# ------------------------------------------------------------------------------
+# Macro extracted flat
+# ------------------------------------------------------------------------------
+
+set flat_netlist [file join $hftest::cases amp_flat.spice]
+set flat [hfmeas::amplifier::read $flat_netlist $top [schematic_dir]]
+
+test amplifier-flat-devices {every class is found in the flat macro} -body {
+    list [dict get $flat flat] [dict keys [dict get $flat devices]]
+} -result {1 {m1_0 m1_1 mp_0 m2_0 m2_1 m3_0 bleed_0 m4_0 m5_0}}
+
+test amplifier-flat-nodes {top nets, inner nets and both returns} -body {
+    list [device_field $flat m1_0 nodes] [device_field $flat m2_1 nodes] \
+        [device_field $flat bleed_0 nodes] [device_field $flat m5_0 nodes]
+} -result {{xdut.y xdut.x 0 0} {xdut.z xdut.x 0 0} {xdut.z xdut.xcancel_gb xdut.xcancel_sb vdd} {rfout xdut.xoutbuf_g5 0 0}}
+
+test amplifier-flat-path {a flat device is reached through the macro alone} -body {
+    device_field $flat m1_0 path
+} -result {xdut.x0.msky130_fd_pr__nfet_01v8}
+
+test amplifier-flat-node {block nets of the flat macro} -body {
+    list [hfmeas::amplifier::node $flat hf_cancel g3] [hfmeas::amplifier::node $flat hf_cancel vddb] \
+        [hfmeas::amplifier::node $flat hf_match vss] [hfmeas::amplifier::node $flat hf_lna z] \
+        [hfmeas::amplifier::node $flat hf_bias en]
+} -result {xdut.xcancel_g3 xdut.vddb 0 xdut.z en}
+
+test amplifier-flat-feedback {both resistors between x and y are read in the macro} -body {
+    dict get $flat feedback
+} -result [list \
+    [list {@r.xdut.x3.x0.rhead[resistance]} {@r.xdut.x3.x0.rbody[resistance]}] \
+    [list {@r.xdut.r0[resistance]}]]
+
+test amplifier-flat-lost-finger {a finger missing from the flat macro fails the width check} -setup {
+    set path [file join [hftest::folder flatlost] flat.spice]
+    set text [hftest::read_file $flat_netlist]
+    hftest::write_file $path [regsub -line {^X5 z x .*$} $text ""]
+} -body {
+    hfmeas::amplifier::read $path $top [schematic_dir]
+} -returnCodes error -match glob -result {m2: *add up to 6 um, against 12 um*}
+
+test amplifier-flat-ports {a flat macro with other ports than the schematic fails} -setup {
+    set path [file join [hftest::folder flatports] flat.spice]
+    set text [hftest::read_file $flat_netlist]
+    hftest::write_file $path [string map {"rfout en vdd vss vss_in" "rfout vdd vss"} $text]
+} -body {
+    hfmeas::amplifier::read $path $top [schematic_dir]
+} -returnCodes error -match glob -result {*hf_lna has ports rfin rfout vdd vss, against*}
 
 # ------------------------------------------------------------------------------
 # Control lines

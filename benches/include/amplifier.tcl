@@ -11,6 +11,15 @@ proc Spiceinit {} {
     close $channel
 }
 
+# The top level's own file, unless the netlist holds the macro extracted whole
+proc Top {} {
+    global amplifier top
+    if {[dict get $amplifier flat]} {
+        return ""
+    }
+    return ".include $top"
+}
+
 proc Run {name text} {
     global folder
     if {[catch {hfmeas::amplifier::simulate $folder $name $text} message]} {
