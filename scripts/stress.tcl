@@ -130,8 +130,12 @@ proc Run {tag source} {
     foreach block {hf_match hf_cancel hf_outbuf hf_bias} {
         append text ".include [file join $source $block.spice]\n"
     }
+    foreach block {hf_rail hf_decap} {
+        append text ".include [file join [pwd] ip $block.spice]\n"
+    }
     append text ".include [file join [pwd] ip hf_lna.spice]\n"
-    append text "Vdd vdd 0 1.8\nVs src 0 0\nRs src rfin 50\nxdut rfin rfout vdd 0 hf_lna\n"
+    append text "Vdd vdd 0 1.8\nVen drive 0 1.8\nRen drive en 1k\nVs src 0 0\nRs src rfin 50\n"
+    append text "xdut rfin rfout en vdd 0 0 hf_lna\n"
     append text "Cl rfout 0 0.5p\nRl rfout 0 1k\n.control\nset num_threads=1\nop\n"
     foreach {figure block stem} $probes {
         set terms {}
