@@ -2,7 +2,7 @@
 * hf_cancel.spice   Noise-cancelling common-source and follower pair
 * ------------------------------------------------------------------------------
 
-.subckt hf_cancel x y z vbb vdd vss
+.subckt hf_cancel x y z vbb vddb vdd vss
 
 * ------------------------------------------------------------------------------
 * M2, common source from x
@@ -103,9 +103,13 @@ XRb3  vdd g3 vss        sky130_fd_pr__res_high_po w=0.69 l=40
 
 * 24 fingers of the vbb unit (2.4 mA). Its gate follows x through XCcb, so its gm
 * adds to M2's at no extra current while its noise lands at z as M2's does. No
-* degeneration, since its noise now shares the signal's path. 120 um rather
-* than 240 um, because the wider device took S11 at ff_cold to -9.6 dB.
-XMb   z gb vdd vdd      sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* degeneration in band, since its noise now shares the signal's path. 120 um
+* rather than 240 um, because the wider device took S11 at ff_cold to -9.6 dB.
+* The source sits on vddb, the RC-filtered rail of hf_rail, because on vdd the
+* gm turned supply ripple into current at z. Its 40 ohm matches the one unit
+* that degenerates the vbb reference, so the ratio of 24 holds. The body stays
+* on vdd with the n-well.
+XMb   z gb vddb vdd     sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * gate coupling, 5 pF against the 0.2 pF gate. The bottom plate faces gb, so
 * its substrate capacitance stays off x.

@@ -26,6 +26,12 @@ set vdd_leg       {29.5 32.5}
 set z_line        {3.6 5.4}
 set vss_line      {0.3 3.0}
 
+# The vddb riser (m4) takes the bleed's sources up the right edge to the top,
+# where hf_rail abuts. The bleed's n-well leg (m4) ties its ring down to the
+# vdd rail.
+set vddb_riser    {92.6 95.6}
+set well_leg      {79.4 81.0}
+
 # device centres
 set cc3_centre    {17.2 53.0}
 set y_port        {49.4 53.4}
@@ -53,7 +59,7 @@ set m2_finger_ma    [expr {$m2_ma / 64}]
 set bleed_finger_ma [expr {$bleed_ma / 24}]
 set row_ma          [expr {$m2_ma / 2}]
 set band_ma         [expr {$row_ma / 2}]
-set vdd_ma          [expr {$m3_ma + $bleed_ma}]
+set vdd_ma          $m3_ma
 
 proc density_metal {name layer width current} {
     puts [format "density %s metal %s width_um %.3f current_ma %.3f" $name $layer $width $current]
@@ -474,10 +480,11 @@ proc m3_pocket {cx cy} {
 # Second common source
 # ------------------------------------------------------------------------------
 
-# Drains (z) in the lower band, over the z line, and sources (vdd) in the
-# upper band, taken down to the vdd rail on m4 from the middle of the strip.
+# Drains (z) in the lower band, over the z line, and sources (vddb) in the
+# upper band, taken up to m4 at the middle of the strip and over to the vddb
+# riser. The n-well ring is the body, on vdd.
 proc bleed {cx cy} {
-    global z_line vdd_rail bleed_ma bleed_finger_ma
+    global z_line vdd_rail vddb_riser well_leg bleed_ma bleed_finger_ma
     set nf 24
     device sky130_fd_pr__pfet_01v8 XMb $cx $cy w 5 l 0.18 nf $nf
     set pitch [pitch_of pfet $cx $cy $nf 0.18]
@@ -500,13 +507,13 @@ proc bleed {cx cy} {
 
     # drain band over the z line, source band above it
     set z_band   [list [expr {$cy - 2.3}] [expr {$cy - 0.2}]]
-    set vdd_band [list [expr {$cy + 0.2}] [expr {$cy + 2.3}]]
+    set vddb_band [list [expr {$cy + 0.2}] [expr {$cy + 2.3}]]
     set ring_x [expr {$cx - $ring_half + 0.085}]
     rect m2 [expr {$cx + [strip_x 1 $nf $pitch] - 0.2}] [lindex $z_band 0] [expr {$cx + [strip_x 23 $nf $pitch] + 0.2}] [lindex $z_band 1]
-    rect m2 [expr {$ring_x - 0.3}] [lindex $vdd_band 0] [expr {$cx + [strip_x 24 $nf $pitch] + 0.2}] [lindex $vdd_band 1]
+    rect m2 [expr {$cx + [strip_x 0 $nf $pitch] - 0.2}] [lindex $vddb_band 0] [expr {$cx + [strip_x 24 $nf $pitch] + 0.2}] [lindex $vddb_band 1]
     for {set j 0} {$j <= $nf} {incr j} {
         set x [expr {$cx + [strip_x $j $nf $pitch]}]
-        strip_via $x {*}[expr {$j % 2 == 1 ? $z_band : $vdd_band}]
+        strip_via $x {*}[expr {$j % 2 == 1 ? $z_band : $vddb_band}]
     }
     set via [list [expr {$cx + [strip_x 1 $nf $pitch]}] [expr {max([lindex $z_band 0], [lindex $z_line 0]) + 0.1}] \
         [expr {$cx + [strip_x 23 $nf $pitch]}] [expr {min([lindex $z_band 1], [lindex $z_line 1]) - 0.1}]]
@@ -514,23 +521,31 @@ proc bleed {cx cy} {
     density_metal bleed_drain_band metal2 [expr {[lindex $z_band 1] - [lindex $z_band 0]}] $bleed_ma
     density_cut bleed_drain_via2 via2 {*}$via $bleed_ma
 
-    # source band to the vdd rail through m3 and m4 at the middle of the strip
+    # Source band up through m3 to m4 at the middle of the strip, then over
+    # the strip on an m4 jog to the vddb riser. The jog and the riser carry
+    # the whole bleed.
     set strap [list [expr {$cx - 2.0}] [expr {$cx + 2.0}]]
-    rect m3 [lindex $strap 0] [lindex $vdd_band 0] [lindex $strap 1] [lindex $vdd_band 1]
-    rect m4 [lindex $strap 0] [lindex $vdd_rail 0] [lindex $strap 1] [lindex $vdd_band 1]
-    set via [list [expr {[lindex $strap 0] + 0.06}] [expr {[lindex $vdd_band 0] + 0.06}] \
-        [expr {[lindex $strap 1] - 0.06}] [expr {[lindex $vdd_band 1] - 0.06}]]
+    set jog [list [lindex $vddb_band 0] [expr {[lindex $vddb_band 1] + 3.0}]]
+    rect m3 [lindex $strap 0] [lindex $vddb_band 0] [lindex $strap 1] [lindex $vddb_band 1]
+    rect m4 [lindex $strap 0] [lindex $jog 0] [lindex $vddb_riser 1] [lindex $jog 1]
+    set via [list [expr {[lindex $strap 0] + 0.06}] [expr {[lindex $vddb_band 0] + 0.06}] \
+        [expr {[lindex $strap 1] - 0.06}] [expr {[lindex $vddb_band 1] - 0.06}]]
     rect via2 {*}$via
     rect via3 {*}$via
-    density_metal bleed_source_band metal2 [expr {[lindex $vdd_band 1] - [lindex $vdd_band 0]}] $bleed_ma
+    density_metal bleed_source_band metal2 [expr {[lindex $vddb_band 1] - [lindex $vddb_band 0]}] $bleed_ma
     density_cut bleed_source_via2 via2 {*}$via $bleed_ma
     density_cut bleed_source_via3 via3 {*}$via $bleed_ma
-    density_metal bleed_source_strap metal4 [expr {[lindex $strap 1] - [lindex $strap 0]}] $bleed_ma
+    density_metal bleed_source_jog metal4 [expr {[lindex $jog 1] - [lindex $jog 0]}] $bleed_ma
 
-    # n-well ring to the source band on its left side
-    rect viali [expr {$ring_x - 0.085}] [expr {[lindex $vdd_band 0] + 0.1}] [expr {$ring_x + 0.085}] [expr {[lindex $vdd_band 1] - 0.1}]
-    rect m1    [expr {$ring_x - 0.145}] [expr {[lindex $vdd_band 0] + 0.05}] [expr {$ring_x + 0.145}] [expr {[lindex $vdd_band 1] - 0.05}]
-    rect via1  [expr {$ring_x - 0.13}]  [expr {[lindex $vdd_band 0] + 0.1}] [expr {$ring_x + 0.13}] [expr {[lindex $vdd_band 1] - 0.1}]
+    # The n-well ring leaves on its left side through an m2 tab to the well
+    # leg, which drops over the z line to the vdd rail.
+    set tab [list [expr {[lindex $vddb_band 0] + 0.2}] [expr {[lindex $vddb_band 1] - 0.2}]]
+    rect viali [expr {$ring_x - 0.085}] [expr {[lindex $tab 0] + 0.1}] [expr {$ring_x + 0.085}] [expr {[lindex $tab 1] - 0.1}]
+    rect m1    [expr {$ring_x - 0.145}] [expr {[lindex $tab 0] + 0.05}] [expr {$ring_x + 0.145}] [expr {[lindex $tab 1] - 0.05}]
+    rect via1  [expr {$ring_x - 0.13}]  [expr {[lindex $tab 0] + 0.1}] [expr {$ring_x + 0.13}] [expr {[lindex $tab 1] - 0.1}]
+    rect m2    [lindex $well_leg 0] [lindex $tab 0] [expr {$ring_x + 0.15}] [lindex $tab 1]
+    stack m2 m4 [lindex $well_leg 0] [lindex $tab 0] [lindex $well_leg 1] [lindex $tab 1]
+    rect m4    [lindex $well_leg 0] [lindex $vdd_rail 0] [lindex $well_leg 1] [lindex $tab 1]
 
     # one inner strip, two fingers, for every strip of either net
     set strip_ma [expr {2 * $bleed_finger_ma}]
@@ -564,7 +579,7 @@ proc centroid {centres} {
 
 proc draw_block {} {
     global core_x pocket_y row_offset block_width
-    global x_trunk vss_trunk vss_foot z_trunk vdd_rail vdd_leg z_line vss_line
+    global x_trunk vss_trunk vss_foot z_trunk vdd_rail vdd_leg z_line vss_line vddb_riser
     global cc3_centre y_port rb3_centre ccb_centre mb_centre rgb_centre cz_centre
     global m2_ma row_ma vdd_ma m3_ma bleed_ma
 
@@ -600,8 +615,8 @@ proc draw_block {} {
     density_metal z_trunk metal3 [expr {[lindex $z_trunk 1] - [lindex $z_trunk 0]}] [expr {$m3_ma + $bleed_ma}]
     density_metal z_line metal3 [expr {[lindex $z_line 1] - [lindex $z_line 0]}] $bleed_ma
 
-    # The vdd rail is sized for M3 and the bleed together, so it may be fed
-    # from either end.
+    # The vdd rail carries M3 and holds the bleed's n-well. It runs to the
+    # right edge, so it may be fed from either end.
     rect m4 [lindex $vdd_leg 0] [lindex $vdd_rail 0] $block_width [lindex $vdd_rail 1]
     density_metal vdd_rail metal4 [expr {[lindex $vdd_rail 1] - [lindex $vdd_rail 0]}] $vdd_ma
 
@@ -635,6 +650,14 @@ proc draw_block {} {
     set ccb_y [lindex $ccb_centre 1]
     lassign [feature m3 36 [expr {$ccb_y - 25.6}] 92 [expr {$ccb_y + 25.6}]] b1 b2 b3 b4
     lassign [feature m4 [expr {$b1 - 0.1}] [expr {$b2 + 0.1}] [expr {$b1 + 45}] [expr {$b4 - 0.1}]] t1 t2 t3 t4
+
+    # vddb riser from the bleed's jog to the top edge, which is XCcb's top,
+    # clear of XCcb's bottom-plate strip
+    set top_edge $b4
+    set riser_foot [expr {[lindex $mb_centre 1] + 0.2}]
+    rect m4 [lindex $vddb_riser 0] $riser_foot [lindex $vddb_riser 1] $top_edge
+    density_metal vddb_riser metal4 [expr {[lindex $vddb_riser 1] - [lindex $vddb_riser 0]}] $bleed_ma
+
     set x_band [list [expr {$y_top + 3.10}] [expr {$y_top + 4.25}]]
     set x_stack [list [expr {[lindex $z_trunk 0] - 2.1}] [expr {[lindex $z_trunk 0] - 0.6}]]
     set x_mid [expr {([lindex $x_band 0] + [lindex $x_band 1]) / 2.0}]
@@ -686,6 +709,7 @@ proc draw_block {} {
     label_at y   m3 0 [lindex $y_port 0] 1.0 [lindex $y_port 1]
     label_at z   m3 [expr {$block_width - 1.0}] [lindex $z_line 0] $block_width [lindex $z_line 1]
     label_at vbb m2 [expr {$block_width - 1.0}] [lindex $vbb_y 0] $block_width [lindex $vbb_y 1]
+    label_at vddb m4 [lindex $vddb_riser 0] [expr {$top_edge - 1.0}] [lindex $vddb_riser 1] $top_edge
     label_at vdd m4 [lindex $vdd_leg 0] [lindex $vdd_rail 0] [lindex $vdd_leg 1] [lindex $vdd_rail 1]
     label_at vss m3 [lindex $vss_foot 0] 0 [lindex $vss_foot 1] 1.0
     label_at g3  m4 [lindex $g3_x 0] [expr {$y_top + 4.5}] [lindex $g3_x 1] [expr {$y_top + 5.5}]
