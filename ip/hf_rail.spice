@@ -1,0 +1,59 @@
+* ------------------------------------------------------------------------------
+* hf_rail.spice   RC-filtered supply rail of the bleed
+* ------------------------------------------------------------------------------
+
+* vss is the macro's vss_in, the input stage's own return.
+.subckt hf_rail vdd vddb vss
+
+* ------------------------------------------------------------------------------
+* R_rail, vdd to vddb
+* ------------------------------------------------------------------------------
+
+* 24 units of 1.41 x 3 um, 969 ohm each at tt, 40.4 ohm in all. Each unit is
+* the one that degenerates the vbb reference in hf_bias, so the bleed repeats
+* its reference 24 times with its drop. The geometry is fixed by that ratio.
+XR1    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR2    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR3    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR4    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR5    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR6    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR7    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR8    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR9    vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR10   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR11   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR12   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR13   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR14   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR15   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR16   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR17   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR18   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR19   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR20   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR21   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR22   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR23   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+XR24   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
+
+* ------------------------------------------------------------------------------
+* C_rail, vddb to vss
+* ------------------------------------------------------------------------------
+
+* 133 pF of inversion capacitance, ten rows of 21 fingers of 20 x 4 um. Ten
+* rows hold the filter at -21 dB at 0.4 GHz with the rail's 34 ohm at ff_cold,
+* where nine would leave 0.4 dB. 4 um keeps the channel's own series
+* resistance near 0.4 ohm in all, against 40 ohm of R_rail.
+XC1    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC2    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC3    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC4    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC5    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC6    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC7    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC8    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC9    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC10   vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+
+.ends hf_rail
