@@ -18,8 +18,8 @@ source [file join [file dirname [info script]] include drawing.tcl]
 set block_width   96.0
 set vss_riser     {0.0 2.2}
 set vddb_pin      {92.6 95.6}
-set vddb_riser    {85.6 95.6}
 set bar_start     2.5
+set bar_end       95.6
 
 # XCcb's plates in hf_cancel reach its top edge, so no metal 3 or metal 4 of
 # this block but the two pins comes closer than this to the bottom edge
@@ -115,10 +115,10 @@ proc cap_sheets {cx cy} {
 
 # Gate bars on metal 1 over the poly heads at both ends of every row, one bar
 # over both heads and the shared ring between two rows. Each is doubled on
-# metal 2 and metal 3 and runs right under the vddb riser, where via 3 takes
-# it up.
+# metal 2 and metal 3, and via 3 along its whole length takes it up to the
+# vddb plate.
 proc cap_bars {cx cy} {
-    global cap_rows cap_fingers cap_w cap_head vddb_riser bar_start
+    global cap_rows cap_fingers cap_w cap_head bar_start bar_end
     set half [expr {$cap_w / 2.0}]
     set bars {}
     lappend bars [list [expr {[cap_row $cy 0] - $half - $cap_head - 0.255}] \
@@ -138,12 +138,11 @@ proc cap_bars {cx cy} {
         set middle [expr {($y1 + $y2) / 2.0}]
         rect metal1 $left $y1 $right $y2
         rect via1   [expr {$left + 0.06}] [expr {$middle - 0.13}] [expr {$right - 0.06}] [expr {$middle + 0.13}]
-        rect metal2 $left $y1 [lindex $vddb_riser 1] $y2
+        rect metal2 $left $y1 $bar_end $y2
         set m3 [list [expr {min($y1, $middle - 0.3)}] [expr {max($y2, $middle + 0.3)}]]
-        rect metal3 $bar_start [lindex $m3 0] [lindex $vddb_riser 1] [lindex $m3 1]
+        rect metal3 $bar_start [lindex $m3 0] $bar_end [lindex $m3 1]
         rect via2   [expr {$bar_start + 0.1}] [expr {$middle - 0.14}] [expr {$right - 0.1}] [expr {$middle + 0.14}]
-        rect via3   [expr {[lindex $vddb_riser 0] + 0.06}] [expr {$middle - 0.16}] \
-            [expr {[lindex $vddb_riser 1] - 0.06}] [expr {$middle + 0.16}]
+        rect via3   [expr {$bar_start + 0.06}] [expr {$middle - 0.16}] [expr {$bar_end - 0.06}] [expr {$middle + 0.16}]
     }
 }
 
@@ -182,7 +181,7 @@ proc res_bar {rx ry side x_end} {
 # ------------------------------------------------------------------------------
 
 proc draw {} {
-    global block_width vss_riser vddb_pin vddb_riser bar_start bottom_margin top_margin
+    global block_width vss_riser vddb_pin bar_start bar_end bottom_margin top_margin
     global cap_rows cap_fingers cap_w cap_l cap_left cap_pitch cap_row_pitch cap_ring
     global res_units res_l res_right res_gap res_ring res_half res_head_half
     global bleed_ma unit_ma
@@ -214,7 +213,7 @@ proc draw {} {
     set rx [expr {$res_right - $res_half_w}]
     set ry [expr {$cap_top + $res_gap + $res_half_h}]
     place xr sky130_fd_pr__res_high_po_1p41 $rx $ry l $res_l nx $res_units
-    set vddb_bar [res_bar $rx $ry -1 [lindex $vddb_riser 1]]
+    set vddb_bar [res_bar $rx $ry -1 [expr {[res_head $rx [expr {$res_units - 1}]] + $res_head_half}]]
     set vdd_bar  [res_bar $rx $ry  1 [expr {[res_head $rx [expr {$res_units - 1}]] + $res_head_half}]]
 
     # vdd: the top bar up to a metal 4 bus along the top edge
@@ -225,16 +224,14 @@ proc draw {} {
     rect via3 {*}$vdd_via
     rect metal4 0 $v2 $block_width $top
 
-    # vddb: the bottom bar to the riser, which runs down the right side over
-    # the capacitor on metal 4, joins every gate bar and narrows to the pin
-    # at the bottom edge
+    # vddb: the bottom bar down to a metal 4 plate over the whole capacitor,
+    # which joins every gate bar along its length and narrows to the pin at
+    # the bottom edge
     lassign $vddb_bar b1 b2 b3 b4
-    set vddb_via2 [list [expr {$b1 + 0.1}] [expr {$b2 + 0.1}] [expr {$b3 - 0.1}] [expr {$b4 - 0.1}]]
-    set vddb_via3 [list [expr {[lindex $vddb_riser 0] + 0.06}] [expr {$b2 + 0.06}] \
-        [expr {[lindex $vddb_riser 1] - 0.06}] [expr {$b4 - 0.06}]]
-    rect via2 {*}$vddb_via2
-    rect via3 {*}$vddb_via3
-    rect metal4 [lindex $vddb_riser 0] $bottom_margin [lindex $vddb_riser 1] $b4
+    set vddb_via [list [expr {$b1 + 0.1}] [expr {$b2 + 0.1}] [expr {$b3 - 0.1}] [expr {$b4 - 0.1}]]
+    rect via2 {*}$vddb_via
+    rect via3 {*}$vddb_via
+    rect metal4 $bar_start $bottom_margin $bar_end $b4
     rect metal4 [lindex $vddb_pin 0] 0 [lindex $vddb_pin 1] $bottom_margin
 
     # vss: the riser up the left edge, and the resistor's guard ring joined to
@@ -273,7 +270,7 @@ proc draw {} {
     }
 
     # The bars and their via arrays are taken at the whole current, which
-    # each carries at its feed end. The riser's narrowest part is the pin.
+    # each carries at its feed end. The plate's narrowest part is the pin.
     density_metal vdd_bar       metal2 [expr {$v4 - $v2}] $bleed_ma
     density_metal vdd_bar_top   metal3 [expr {$v4 - $v2}] $bleed_ma
     density_cut   vdd_bar_via2  via2 {*}$vdd_via $bleed_ma
@@ -281,9 +278,8 @@ proc draw {} {
     density_metal vdd_bus       metal4 [expr {$top - $v2}] $bleed_ma
     density_metal vddb_bar      metal2 [expr {$b4 - $b2}] $bleed_ma
     density_metal vddb_bar_top  metal3 [expr {$b4 - $b2}] $bleed_ma
-    density_cut   vddb_bar_via2 via2 {*}$vddb_via2 $bleed_ma
-    density_cut   vddb_riser_via3 via3 {*}$vddb_via3 $bleed_ma
-    density_metal vddb_riser    metal4 [expr {[lindex $vddb_riser 1] - [lindex $vddb_riser 0]}] $bleed_ma
+    density_cut   vddb_bar_via2 via2 {*}$vddb_via $bleed_ma
+    density_cut   vddb_bar_via3 via3 {*}$vddb_via $bleed_ma
     density_metal vddb_pin      metal4 [expr {[lindex $vddb_pin 1] - [lindex $vddb_pin 0]}] $bleed_ma
 
     # --------------------------------------------------------------------------
