@@ -43,8 +43,11 @@ XR24   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
 
 * 133 pF of inversion capacitance, ten rows of 21 fingers of 20 x 4 um. Ten
 * rows hold the filter at -21 dB at 0.4 GHz with the rail's 34 ohm at ff_cold,
-* where nine would leave 0.4 dB. 4 um keeps the channel's own series
-* resistance near 0.4 ohm in all, against 40 ohm of R_rail.
+* where nine would leave 0.4 dB by calculation.
+* The kit's model has no non-quasi-static channel, so no AC run shows the
+* channel's series resistance. A twelfth of each finger's resistance at zero
+* drain voltage puts it at 0.2 to 0.45 ohm in all over the corners, against
+* 34 to 47 ohm of R_rail. Longer fingers would raise it with the square of L.
 XC1    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 XC2    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 XC3    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38

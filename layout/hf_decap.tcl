@@ -61,6 +61,22 @@ set ripple_ma [expr {0.1 / 6.5 / sqrt(2.0) * 1e3}]
 set unit_ma   [expr {$ripple_ma / $res_units}]
 
 # ------------------------------------------------------------------------------
+# Generator check
+# ------------------------------------------------------------------------------
+
+# The wiring takes the generators' geometry from the constants above, so a
+# cell of another size stops the script.
+proc expect_size {name width height} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set drawn [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    if {abs([lindex $drawn 0] - $width) > 0.006 || abs([lindex $drawn 1] - $height) > 0.006} {
+        error "generator cell $name is $drawn um, not $width x $height"
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
 
@@ -218,6 +234,7 @@ proc draw {} {
     for {set r 0} {$r < $cap_rows} {incr r} {
         place xc[expr {$r + 1}] sky130_fd_pr__nfet_01v8 $cx [cap_row $cy $r] w $cap_w l $cap_l nf $cap_fingers guard 1
     }
+    expect_size xc1 [expr {2.0 * $cap_half_w}] [expr {$cap_w + 2.0 * ($cap_ring + 0.265)}]
     set sheet_vias [cap_sheets $cx $cy $left_riser $right_riser]
     lassign [cap_bars $cx $cy $left_riser $right_riser] plate_left plate_right
     set cap_top [expr {$cy + $cap_half_h}]
@@ -230,6 +247,7 @@ proc draw {} {
     set rx [expr {$plate_right - 0.5 - $res_half_w}]
     set ry [expr {$cap_top + $res_gap + $res_half_h}]
     place xr sky130_fd_pr__res_high_po_5p73 $rx $ry l $res_l nx $res_units
+    expect_size xr [expr {2.0 * $res_half_w}] [expr {2.0 * $res_half_h}]
     set damp_bar [res_bar $rx $ry -1]
     set vdd_bar  [res_bar $rx $ry  1]
 

@@ -21,9 +21,10 @@ set vddb_pin      {92.6 95.6}
 set bar_start     2.5
 set bar_end       95.6
 
-# XCcb's plates in hf_cancel reach its top edge, so no metal 3 or metal 4 of
-# this block but the two pins comes closer than this to the bottom edge
-# (capm.11 keeps unrelated metal 3 1.34 um from a MIM dielectric).
+# XCcb's plates in hf_cancel reach its top edge. The capacitor therefore
+# starts this far above the bottom edge, which keeps its metal 4 1.0 um and
+# its metal 3 1.4 um from XCcb, beyond capm.11's 1.34 um from the dielectric.
+# Only the two pins reach the edge.
 set bottom_margin 1.0
 
 # Capacitor array: ten generator cells of one row each, stacked so that their
@@ -36,7 +37,7 @@ set cap_l         4.0
 set cap_left      0.4
 
 # resistor array, one generator cell of 24 units, right-aligned over the
-# capacitor so that its vddb bar runs short to the riser
+# capacitor
 set res_units     24
 set res_l         3.0
 set res_right     92.0
@@ -54,7 +55,7 @@ set res_pitch     1.89
 set res_head      {1.445 3.55}
 set res_head_half 0.655
 set res_ring      {23.005 4.145}
-set res_half      {23.215 4.355}
+set res_half      {23.27 4.41}
 
 # ------------------------------------------------------------------------------
 # Currents
@@ -64,6 +65,22 @@ set res_half      {23.215 4.355}
 # resistors), as in hf_cancel. The capacitor carries no DC current.
 set bleed_ma 3.61
 set unit_ma  [expr {$bleed_ma / $res_units}]
+
+# ------------------------------------------------------------------------------
+# Generator check
+# ------------------------------------------------------------------------------
+
+# The wiring takes the generators' geometry from the constants above, so a
+# cell of another size stops the script.
+proc expect_size {name width height} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set drawn [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    if {abs([lindex $drawn 0] - $width) > 0.006 || abs([lindex $drawn 1] - $height) > 0.006} {
+        error "generator cell $name is $drawn um, not $width x $height"
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -201,6 +218,7 @@ proc draw {} {
     for {set r 0} {$r < $cap_rows} {incr r} {
         place xc[expr {$r + 1}] sky130_fd_pr__nfet_01v8 $cx [cap_row $cy $r] w $cap_w l $cap_l nf $cap_fingers guard 1
     }
+    expect_size xc1 [expr {2.0 * $cap_half_w}] [expr {$cap_w + 2.0 * ($cap_ring + 0.265)}]
     cap_sheets $cx $cy
     cap_bars $cx $cy
     set cap_top [expr {$cy + $cap_half_h}]
@@ -213,6 +231,7 @@ proc draw {} {
     set rx [expr {$res_right - $res_half_w}]
     set ry [expr {$cap_top + $res_gap + $res_half_h}]
     place xr sky130_fd_pr__res_high_po_1p41 $rx $ry l $res_l nx $res_units
+    expect_size xr [expr {2.0 * $res_half_w}] [expr {2.0 * $res_half_h}]
     set vddb_bar [res_bar $rx $ry -1 [expr {[res_head $rx [expr {$res_units - 1}]] + $res_head_half}]]
     set vdd_bar  [res_bar $rx $ry  1 [expr {[res_head $rx [expr {$res_units - 1}]] + $res_head_half}]]
 
