@@ -105,7 +105,6 @@ proc cap_sheets {cx cy left_riser right_riser} {
     set half [expr {$cap_w / 2.0 - 0.12}]
     set ring_left  [expr {[cap_column $cx 0] - $cap_ring_side}]
     set ring_right [expr {[cap_column $cx $cap_fingers] + $cap_ring_side}]
-    set boxes {}
     for {set r 0} {$r < $cap_rows} {incr r} {
         set yr [cap_row $cy $r]
         set y1 [expr {$yr - $half}]
