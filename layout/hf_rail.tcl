@@ -24,7 +24,7 @@ set bar_end       95.6
 # XCcb's plates in hf_cancel reach its top edge. The capacitor therefore
 # starts this far above the bottom edge, which keeps its metal 4 1.0 um and
 # its metal 3 1.4 um from XCcb, beyond capm.11's 1.34 um from the dielectric.
-# Only the two pins reach the edge.
+# Only the vddb pin and the vss riser reach the edge.
 set bottom_margin 1.0
 
 # Capacitor array: ten generator cells of one row each, stacked so that their
@@ -253,8 +253,9 @@ proc draw {} {
     rect metal4 $bar_start $bottom_margin $bar_end $b4
     rect metal4 [lindex $vddb_pin 0] 0 [lindex $vddb_pin 1] $bottom_margin
 
-    # vss: the riser up the left edge, and the resistor's guard ring joined to
-    # it on metal 2 at the ring's left side
+    # vss: the riser along the whole left edge, which the macro can reach at
+    # the top edge, and the resistor's guard ring joined to it on metal 2 at
+    # the ring's left side
     lassign $res_ring ring_dx ring_dy
     set ring_x [expr {$rx - $ring_dx}]
     set tie [list [expr {$ry - 1.0}] [expr {$ry + 1.0}]]
@@ -264,7 +265,7 @@ proc draw {} {
     rect metal2 [lindex $vss_riser 0] [lindex $tie 0] [expr {$ring_x + 0.2}] [lindex $tie 1]
     rect via2   [expr {[lindex $vss_riser 0] + 0.16}] [expr {[lindex $tie 0] + 0.1}] \
         [expr {[lindex $vss_riser 1] - 0.1}] [expr {[lindex $tie 1] - 0.1}]
-    rect metal3 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] [lindex $tie 1]
+    rect metal3 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] $top
 
     # --------------------------------------------------------------------------
     # Labels
@@ -272,7 +273,7 @@ proc draw {} {
 
     pin vdd  metal4 0 [expr {$top - 1.0}] $block_width $top
     pin vddb metal4 [lindex $vddb_pin 0] 0 [lindex $vddb_pin 1] $bottom_margin
-    pin vss  metal3 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] 1.0
+    pin vss  metal3 [lindex $vss_riser 0] [expr {$top - 1.0}] [lindex $vss_riser 1] $top
 
     # --------------------------------------------------------------------------
     # Current density
