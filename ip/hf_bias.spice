@@ -2,7 +2,7 @@
 * hf_bias.spice   Constant-gm bias generator and mirror references
 * ------------------------------------------------------------------------------
 
-.subckt hf_bias vbp vbb vb4 vbn vdd vss
+.subckt hf_bias vbp vbb vb4 vbn en vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -24,7 +24,7 @@ XM4  ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=40    l=1    nf=8  ad=5.8   
 * multiplier runs.
 XS1  sense pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 3 uA copy of the core current
 XS2  sense sense vss  vss sky130_fd_pr__nfet_01v8 w=0.5   l=8    nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ long, so a running core lifts sense and shuts XS3
-XS3  kick  sense vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ up to a few uA while sense is low
+XS3  kick  sense feed vdd sky130_fd_pr__pfet_01v8 w=1     l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ up to a few uA while sense is low
 XRS  kick  ngate vss      sky130_fd_pr__res_high_po w=1.41 l=6.545                                          $ same as Rb, so one testbench copy reads both
 
 * sense is held low through the supply ramp, because XS3's gate capacitance
@@ -51,7 +51,12 @@ XM6  vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10    l=0.5  nf=2  ad=1.45  
 * ------------------------------------------------------------------------------
 
 XM7  vbb   sink  vss  vss sky130_fd_pr__nfet_01v8 w=163.2 l=4    nf=32 ad=23.66 as=25.14 pd=172.5 ps=183.3  $ as XM5
-XM8  vbb   vbb   vdd  vdd sky130_fd_pr__pfet_01v8 w=5     l=0.18 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one finger of the bleed
+XM8  vbb   vbb   vddb vdd sky130_fd_pr__pfet_01v8 w=5     l=0.18 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one finger of the bleed
+
+* The bleed's source sits on a rail fed through 24 of these units in parallel,
+* so XM8 takes one unit at 1/24 of the bleed's current and its source drops as
+* far below vdd. The ratio rests on identical units, so keep the geometry.
+XRD  vddb  vdd   vss      sky130_fd_pr__res_high_po w=1.41 l=3.0                                            $ one unit of the bleed's rail, 969 ohm at tt
 
 * ------------------------------------------------------------------------------
 * vbn reference
@@ -71,5 +76,23 @@ XM12 vb4   vb4   level level sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2  ad=1.45 
 * level fell to 0.31 V at ss_cold. A wide low-threshold diode holds it at 0.55
 * to 0.60 V over the corners, which leaves vb4 below XM11's saturation at 1.62 V.
 XD4  level level vss  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+
+* en low holds the core at zero current, starves the injector and pulls each
+* reference to the rail that cuts its consumer off. The switches carry only
+* leakage, so each is two fingers of 1 by 0.5 um around its own drain.
+XE1  enb   en    vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ inverter for the complement
+XE2  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ inverter, drives five small gates
+XE3  ngate enb   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ core held off
+XE4  pgate en    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ core held off
+XE5  feed  enb   vdd  vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ about 1 kohm on, so XS3 keeps its drive at ss and -40 C
+XE6  sense enb   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ sense cleared, so the injector fires after any low pulse
+XE7  vbp   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ Mp off
+XE8  vbb   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ bleed off
+XE9  vbn   enb   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ sink M5 off
+XE10 vb4   enb   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16   $ follower M4 off
 
 .ends hf_bias
