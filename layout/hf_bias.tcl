@@ -166,16 +166,19 @@ proc recorded {owner net kind} {
 # Every net runs as a metal 4 bus through the channel between the two rows.
 # Devices reach it by metal 3 stubs, top-row stubs from above and bottom-row
 # stubs from below, so a stub crosses other buses and other nets' metal 2
-# without a contact.
+# without a contact. A track may hold several short buses side by side.
 set stubs {}
 
 proc bus_y {net} {
     global buses channel_y
-    set index [lsearch -exact $buses $net]
-    if {$index < 0} {
-        error "no bus for net $net"
+    set index 0
+    foreach track $buses {
+        if {$net in $track} {
+            return [expr {$channel_y + $index * 1.0}]
+        }
+        incr index
     }
-    return [expr {$channel_y + $index * 1.0}]
+    error "no bus for net $net"
 }
 
 # Metal 3 from the far end to the bus, via 3 at the bus.
@@ -211,6 +214,41 @@ proc stub {net x bands side {owner ""}} {
         }
         rect via2 [expr {$x - 0.14}] [expr {$b1 + 0.05}] [expr {$x + 0.14}] [expr {$b2 - 0.05}]
     }
+}
+
+# Whether a stub of net at x, from low up to its bus, keeps clear of every
+# stub drawn so far. A stub of the same net is kept as far, because two via 3
+# cuts closer than their spacing would not merge.
+proc clear_of_stubs {net x low} {
+    global stubs
+    set high [expr {[bus_y $net] + 0.25}]
+    foreach item $stubs {
+        lassign $item other xo y1 y2
+        set apart [expr {abs($x - $xo)}]
+        if {$apart < 0.8 && $low < $y2 + 0.3 && $y1 < $high + 0.3} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# First centre from start on, in steps of 0.05 um, at which every stub
+# {net offset ...} of a lower-tier device keeps clear.
+proc clear_centre {start low wanted} {
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$start + $step * 0.05}]
+        set clear 1
+        foreach {net offset} $wanted {
+            if {![clear_of_stubs $net [expr {$x + $offset}] $low]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $x
+        }
+    }
+    error "no clear place for stubs $wanted right of $start"
 }
 
 # Stubs must keep 0.3 um of metal 3 between them unless they are of one net
@@ -379,10 +417,45 @@ proc resistor {name x y l side top_net top_offset bottom_net bottom_offset} {
     foreach sign {1 -1} net [list $top_net $bottom_net] offset [list $top_offset $bottom_offset] {
         set yc [expr {$y + $sign * ($l / 2.0 + 1.0)}]
         set sx [expr {$x + $offset}]
-        rect via1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] [expr {$yc + 0.3}]
+        set cut [list [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] [expr {$yc + 0.3}]]
+        rect via1 {*}$cut
+        record $name $net via1 {*}$cut
         rect metal2 [expr {min($x - 0.2, $sx - 0.3)}] [expr {$yc - 0.4}] [expr {max($x + 0.2, $sx + 0.3)}] [expr {$yc + 0.4}]
         stub $net $sx [list [expr {$yc - 0.4}] [expr {$yc + 0.4}]] $side $name
     }
+}
+
+# A strip of two-finger switches with one source net and one gate net. Each
+# drain column is one switch, strapped on its own over the lower half of the
+# strip to a stub above it. Source and gate stubs sit beyond the end columns.
+proc switch_strip {dev source gate drains} {
+    dict with dev {}
+    set sources {}
+    for {set k 0} {$k <= $fingers} {incr k 2} {
+        lappend sources $k
+    }
+    set end [expr {$fingers / 2.0 * $pitch + 0.14}]
+    wire $dev bottom -a [list $source $sources] -gate [list $gate [range 0 [expr {$fingers - 1}]]] \
+        -ring [list 0 $fingers] -stubs [list $source -$end $gate $end]
+    set b1 [expr {$y - $w / 2.0}]
+    set b2 [expr {$y - 0.07}]
+    foreach net $drains k [range 0 [expr {[llength $drains] - 1}]] {
+        set cx [column $dev [expr {2 * $k + 1}]]
+        rect metal1 [expr {$cx - 0.13}] [expr {$b1 + 0.025}] [expr {$cx + 0.13}] [expr {$b2 - 0.025}]
+        rect via1   [expr {$cx - 0.13}] [expr {$b1 + 0.085}] [expr {$cx + 0.13}] [expr {$b2 - 0.085}]
+        rect metal2 [expr {$cx - 0.3}] $b1 [expr {$cx + 0.3}] $b2
+        stub $net $cx [list $b1 $b2] bottom $name
+    }
+}
+
+# Stub offsets of a switch strip, for the search of its place.
+proc strip_stubs {source gate drains fingers pitch} {
+    set end [expr {$fingers / 2.0 * $pitch + 0.14}]
+    set wanted [list $source -$end $gate $end]
+    foreach net $drains k [range 0 [expr {[llength $drains] - 1}]] {
+        lappend wanted $net [expr {(2 * $k + 1 - $fingers / 2.0) * $pitch}]
+    }
+    return $wanted
 }
 
 # MIM capacitor below the channel. The generator centres the dielectric
@@ -441,6 +514,25 @@ proc report_tap {owner net current} {
     density_cut ${owner}_${net}_via3 via3 {*}[lindex $cuts 0] $current
 }
 
+# Diffusion lengths of each switch of a strip, by the schematic's names in
+# the order of the drain columns.
+proc report_strip {dev names} {
+    dict with dev {}
+    foreach device $names k [range 0 [expr {[llength $names] - 1}]] {
+        puts [format "diffusion %s sa %.3f sb %.3f sd %.3f" $device [expr {0.29 + 2 * $k * $pitch}] \
+            [expr {0.29 + ($fingers - 2 * $k - 2) * $pitch}] [expr {$pitch - $l}]]
+    }
+}
+
+# A resistor's via 1 at one end.
+proc report_resistor_end {owner net current} {
+    set cuts [recorded $owner $net via1]
+    if {[llength $cuts] != 1} {
+        error "$owner has [llength $cuts] ends on $net"
+    }
+    density_cut ${owner}_${net}_via1 via1 {*}[lindex $cuts 0] $current
+}
+
 # The generator's mcon column on one diffusion column and the strap's via 1
 # over it.
 proc report_column {label dev net k current} {
@@ -485,7 +577,7 @@ proc draw {} {
     snap internal
 
     # channel, bottom to top
-    set buses {vss level vb4 vbn vbb vbp sink tail kick ngate sense pgate vdd}
+    set buses {vss en enb level vb4 vbn vbb vbp sink {feed vddb} tail kick ngate sense pgate vdd}
     set bottom_edge 27.0
     set channel_y   [expr {$bottom_edge + 1.5}]
     set top_edge    [expr {$channel_y + [llength $buses] + 0.5}]
@@ -519,9 +611,11 @@ proc draw {} {
     set well_top [expr {$top_edge + [lindex [mos_size p 5 1 1] 1] * 2.0}]
     rect nwell 0.5 $top_edge $cursor $well_top
 
-    # start-up: injector gated by sense, and the 3 uA copy that lifts sense
-    wire [dict get $pfets xs3] top -a {kick {0}} -b {vdd {1}} -gate {sense {0}} \
-        -ring {1} -stubs {kick -1.0 sense 0 vdd 1.0}
+    # Start-up: injector gated by sense, and the 3 uA copy that lifts sense. The
+    # injector's source is its feed from the enable switch, and its body the
+    # shared n-well.
+    wire [dict get $pfets xs3] top -a {kick {0}} -b {feed {1}} -gate {sense {0}} \
+        -stubs {kick -1.0 sense 0 feed 1.0}
     # The copy's dummies on the drain side sit on sense.
     set xs1 [dict get $pfets xs1]
     wire $xs1 top -a [list sense [range 0 5]] -b [list vdd [range 6 11]] -gate {pgate {5}} \
@@ -545,11 +639,11 @@ proc draw {} {
     wire $xm6 top -a [list vdd $sources] -b [list vbp $drains] -gate [list vbp $gates] \
         -ring {0 18} -dummy [dummies $xm6] -stubs {vbp -0.8 vdd 0.8}
 
-    # vbb unit: the dummies on its drain side sit on vbb, and its body is the
-    # shared n-well
+    # vbb unit: its source is vddb, above XRD, and the dummies on its drain
+    # side sit on vbb. Its body is the shared n-well.
     set xm8 [dict get $pfets xm8]
-    wire $xm8 top -a [list vdd [range 0 5]] -b [list vbb [range 6 11]] -gate {vbb {5}} \
-        -ring {0} -dummy [dummies $xm8] -stubs {vbb -0.8 vdd 0.8}
+    wire $xm8 top -a [list vddb [range 0 5]] -b [list vbb [range 6 11]] -gate {vbb {5}} \
+        -dummy [dummies $xm8] -stubs {vbb -0.8 vddb 0.8}
 
     # resistors, 1.79 kohm Rb and Rs
     set cursor [expr {$cursor + 2.0}]
@@ -678,18 +772,104 @@ proc draw {} {
     set bottom_right $cursor
 
     # --------------------------------------------------------------------------
+    # Lower tier: enable switches, inverter and XRD
+    # --------------------------------------------------------------------------
+
+    # The tier lies under the short devices at the left of the bottom row.
+    # Its stubs rise past that row, so each device is slid right until its
+    # stubs clear those drawn before.
+    set tier_top [expr {$bottom_edge - 2.0 * [lindex [mos_size n 5 1 1] 1] - 1.2}]
+    set cursor 0.5
+
+    # injector feed, one finger
+    set wanted {feed -0.85 enb 0 vdd 0.85}
+    lassign [mos_size p 4 0.15 1] half_w half_h
+    set y [expr {$tier_top - $half_h}]
+    set x [clear_centre [expr {$cursor + $half_w}] [expr {$y - $half_h}] $wanted]
+    set xe5 [mos xe5 p $x $y 4 0.15 1]
+    wire $xe5 bottom -a {feed {0}} -b {vdd {1}} -gate {enb {0}} -ring {1} -stubs $wanted
+    set well_left [expr {$x - $half_w}]
+    set well_bottom [expr {$y - $half_h}]
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # pull-ups gated by en, with the inverter's pfet
+    set drains {enb pgate vbp vbb}
+    lassign [mos_size p 1 0.5 8] half_w half_h
+    set y [expr {$tier_top - $half_h}]
+    set wanted [strip_stubs vdd en $drains 8 0.79]
+    set x [clear_centre [expr {$cursor + $half_w}] [expr {$y - $half_h}] $wanted]
+    set pulls_up [mos xpull_up p $x $y 1 0.5 8]
+    switch_strip $pulls_up vdd en $drains
+    rect nwell $well_left $well_bottom [expr {$x + $half_w}] $tier_top
+    set cursor [expr {$x + $half_w + 1.0}]
+
+    # pull-downs gated by enb
+    set drains {ngate sense vbn vb4}
+    lassign [mos_size n 1 0.5 8] half_w half_h
+    set y [expr {$tier_top - $half_h}]
+    set wanted [strip_stubs vss enb $drains 8 0.79]
+    set x [clear_centre [expr {$cursor + $half_w}] [expr {$y - $half_h}] $wanted]
+    set pulls_down [mos xpull_down n $x $y 1 0.5 8]
+    switch_strip $pulls_down vss enb $drains
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # inverter's nfet
+    set wanted {vss -0.85 enb 0 en 0.85}
+    lassign [mos_size n 1 0.5 2] half_w half_h
+    set y [expr {$tier_top - $half_h}]
+    set x [clear_centre [expr {$cursor + $half_w}] [expr {$y - $half_h}] $wanted]
+    set xe1 [mos xe1 n $x $y 1 0.5 2]
+    wire $xe1 bottom -a {vss {0 2}} -b {enb {1}} -gate {en {0 1}} -ring {0 2} -stubs $wanted
+    set cursor [expr {$x + $half_w + $gap}]
+
+    # source resistor of the vbb unit
+    set wanted {vddb -0.8 vdd 0.8}
+    lassign [res_size 3.0] half_w half_h
+    set y [expr {$tier_top - $half_h}]
+    set x [clear_centre [expr {$cursor + $half_w}] [expr {$y - $half_h}] $wanted]
+    resistor xrd $x $y 3.0 bottom vddb -0.8 vdd 0.8
+    if {$x + $half_w > [dict get $xm12 x] - $pocket_half - 1.5} {
+        error "the lower tier runs under the pocket of XM12"
+    }
+
+    # --------------------------------------------------------------------------
     # Buses and labels
     # --------------------------------------------------------------------------
 
+    # Ports but en leave at the right edge, en and the probed nets at the left.
+    # A bus that shares its track runs only between its own stubs.
     check_stubs
     set right [expr {max($top_right, $bottom_right) + 0.5}]
-    foreach net $buses {
-        set yb [bus_y $net]
-        rect metal4 0 [expr {$yb - 0.25}] $right [expr {$yb + 0.25}]
-        if {$net in {vbp vbb vb4 vbn vdd vss}} {
-            pin $net metal4 [expr {$right - 1.0}] [expr {$yb - 0.25}] $right [expr {$yb + 0.25}]
-        } else {
-            pin $net metal4 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]
+    foreach track $buses {
+        set spans {}
+        foreach net $track {
+            set yb [bus_y $net]
+            if {[llength $track] == 1} {
+                set x1 0
+                set x2 $right
+            } else {
+                set xs {}
+                foreach item $::stubs {
+                    if {[lindex $item 0] eq $net} {
+                        lappend xs [lindex $item 1]
+                    }
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+                set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+                lappend spans [list $x1 $x2]
+            }
+            rect metal4 $x1 [expr {$yb - 0.25}] $x2 [expr {$yb + 0.25}]
+            if {$net in {vbp vbb vb4 vbn vdd vss}} {
+                pin $net metal4 [expr {$x2 - 1.0}] [expr {$yb - 0.25}] $x2 [expr {$yb + 0.25}]
+            } else {
+                pin $net metal4 $x1 [expr {$yb - 0.25}] [expr {$x1 + 1.0}] [expr {$yb + 0.25}]
+            }
+        }
+        set spans [lsort -real -index 0 $spans]
+        foreach before [lrange $spans 0 end-1] after [lrange $spans 1 end] {
+            if {[lindex $after 0] - [lindex $before 1] < 0.3} {
+                error "buses on the track of $track overlap"
+            }
         }
     }
 
@@ -721,6 +901,11 @@ proc draw {} {
                              XM12 $xm12 XM10 $xm10 XM6 $xm6 XM8 $xm8] {
         report_diffusion $name $dev
     }
+    foreach {name dev} [list XE1 $xe1 XE5 $xe5] {
+        report_diffusion $name $dev
+    }
+    report_strip $pulls_up   {XE2 XE4 XE7 XE8}
+    report_strip $pulls_down {XE3 XE6 XE9 XE10}
     foreach name {XM5 XM7} {
         puts "diffusion $name sa 0.29 sb 0.29 sd 0.29"
     }
@@ -734,13 +919,21 @@ proc draw {} {
     # mcon) has at least that cut's limit, except in the 5 uA sense branch,
     # where the source of XS2 has one mcon and one via 1 cut. No other bus
     # carries more than one branch, on the rails' 0.5 um of metal 4. The
-    # injector and XRS carry nanoamperes once the core runs.
+    # injector and XRS carry nanoamperes once the core runs, and the enable
+    # switches leakage. The vbb branch reaches vdd through XRD and vddb.
     dict with branch_ma {}
     density_metal vdd_rail metal4 0.5 $block
     density_metal vss_rail metal4 0.5 $block
-    foreach {owner current} [list xm3 $core xm4 $core xm13 $sink xm6 $vbp xm8 $vbb \
+    density_metal vddb_bus metal4 0.5 $vbb
+    foreach {owner current} [list xm3 $core xm4 $core xm13 $sink xm6 $vbp xrd $vbb \
                                  xm9 $vbn xm11 $vb4 xs1 $sense] {
         report_tap $owner vdd $current
+    }
+    foreach owner {xm8 xrd} {
+        report_tap $owner vddb $vbb
+    }
+    foreach net {vdd vddb} {
+        report_resistor_end xrd $net $vbb
     }
     foreach {owner current} [list xm1 $core xrb $core xm14 $sink xm5 $vbp xm7 $vbb \
                                  xm10 $vbn xd4 $vb4 xs2 $sense] {
@@ -750,7 +943,7 @@ proc draw {} {
     # The one finger of the vbb and vbn units carries its whole branch, and
     # the vb4 replica's drain column carries both of its fingers.
     report_column xm8_drain   $xm8  vbb 6  $vbb
-    report_column xm8_source  $xm8  vdd 5  $vbb
+    report_column xm8_source  $xm8  vddb 5 $vbb
     report_column xm10_drain  $xm10 vbn 10 $vbn
     report_column xm10_source $xm10 vss 9  $vbn
     report_column xm12_drain  $xm12 vb4 13 $vb4
