@@ -1,14 +1,26 @@
-hf_bias start-up injector release on a supply ramp
+hf_bias start-up on a supply ramp and after an enable edge
 * ------------------------------------------------------------------------------
-* hf_bias.sp   Start-up injector current after a supply ramp
+* hf_bias.sp   Start-up, enable restart and off current of the bias
 * ------------------------------------------------------------------------------
 
 .include ip/hf_bias.spice
 
-.param ramp_us = 10
+.param ramp_us    = 10
+.param en_us      = 40
+.param en_follows = 1
 
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-xdut    vbp vbb vb4 vbn vdd 0 hf_bias
+xdut    vbp vbb vb4 vbn en vdd 0 hf_bias
+
+* ------------------------------------------------------------------------------
+* Enable drive
+* ------------------------------------------------------------------------------
+
+* en through 1 kohm with 1 ns edges. It follows the supply in the first run,
+* and is held low until en_us in the second.
+ven     enable 0 pwl(0 0 {ramp_us*1u} {vdd*en_follows} {en_us*1u} {vdd*en_follows}
++                    {en_us*1u + 1n} {vdd})
+ren     enable en 1k
 
 * ------------------------------------------------------------------------------
 * Reference loads, as the blocks filter them
@@ -40,13 +52,28 @@ xcopy   copy 0 0        sky130_fd_pr__res_high_po w=1.41 l=6.545
 icopy   0 copy 50u
 
 * ------------------------------------------------------------------------------
-* Run
+* Runs
 * ------------------------------------------------------------------------------
+
+* The released injector passes picoamperes to nanoamperes. After the en edge
+* the trapezoidal rule leaves kick ringing by about 1 mV from step to step, and
+* the default reltol leaves about 0.3 mV across XRS, so Gear and a tight
+* reltol are used.
+.options method=gear reltol=1e-5
 
 .control
 set filetype = ascii
-save v(vdd) v(copy) v(xdut.tail) v(xdut.kick) v(xdut.ngate) v(xdut.sense)
+
+* en high through the ramp
+save v(vdd) i(vsupply) v(en) v(copy) v(xdut.tail) v(xdut.kick) v(xdut.ngate) v(xdut.sense)
 tran 20n 50u 0 50n
 write hf_bias_ramp.raw
+
+* en rising after the ramp, with the saves given again because reset drops them
+alterparam en_follows = 0
+reset
+save v(vdd) i(vsupply) v(en) v(copy) v(xdut.tail) v(xdut.kick) v(xdut.ngate) v(xdut.sense)
+tran 20n 80u 0 50n
+write hf_bias_enable.raw
 .endc
 .end
