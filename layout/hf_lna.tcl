@@ -10,13 +10,14 @@ source [file join [file dirname [info script]] include drawing.tcl]
 
 # Positions come from the blocks' bounding boxes and port labels as read
 # from build/gds. The numbers here are gaps and widths, in um.
-set blocks {hf_match hf_cancel hf_outbuf hf_bias}
+set blocks {hf_match hf_cancel hf_rail hf_outbuf hf_bias hf_decap}
 
-# The blocks do not abut. Abutted, M2's gate bands in hf_cancel would touch
-# M1's drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and z
-# line would touch Cc4's plates in hf_outbuf (vdd to z on metal4, z to g4 on
-# metal3), and rfout would run 0.06 um under the plate of hf_bias's sense
-# capacitor. Each seam holds the wires that cross it.
+# Only hf_rail abuts, on hf_cancel's vddb pin. Abutted, M2's gate bands in
+# hf_cancel would touch M1's drain bar in hf_match (x to y on metal2),
+# hf_cancel's vdd rail and z line would touch Cc4's plates in hf_outbuf (vdd
+# to z on metal4, z to g4 on metal3), and rfout would run 0.06 um under the
+# plate of hf_bias's sense capacitor. Each seam holds the wires that cross
+# it.
 set seam_input   3.0
 set seam_output  6.0
 set seam_bias    2.0
@@ -35,14 +36,19 @@ set column_width 0.5
 # ------------------------------------------------------------------------------
 
 # Branch currents in mA at ff, 1.98 V, 85 C, low resistors, as in the block
-# scripts. A transient of the schematic at that crossing reads 20.34 mA at vdd,
-# 5.49 mA at vss and 14.28 mA at vss_in, with 0.58 mA into the load.
+# scripts. The bleed's share of M2's current comes from vdd through hf_rail.
 set match_ma  3.57
 set cancel_ma 10.71
+set m3_ma     7.10
+set bleed_ma  3.61
 set follow_ma 5.24
 set sink_ma   4.66
 set bias_ma   0.80
 set load_ma   0.58
+
+# The decoupling carries no DC current. As in hf_decap's own lines, its vias
+# take the RMS current of 100 mV of ripple through its 6.5 ohm of damping.
+set ripple_ma [expr {0.1 / 6.5 / sqrt(2.0) * 1e3}]
 
 set vdd_ma    [expr {$match_ma + $cancel_ma + $follow_ma + $bias_ma}]
 set vss_ma    [expr {$sink_ma + $bias_ma}]
@@ -63,8 +69,9 @@ proc read_block {name} {
     }
 }
 
-# Bounding box, port labels and deep n-well of a block, in its own um. A
-# label drawn as a point takes the rectangle of its layer's paint there.
+# Bounding box, port labels and deep n-well of a block, in its own um. Each
+# label keeps its box and its centre. A label drawn as a point takes the
+# rectangle of its layer's paint there as its box.
 proc block_info {name} {
     load $name
     select top cell
@@ -131,6 +138,26 @@ proc pin_reach {instance name layer reach} {
     load hf_lna
     if {$f3 <= $f1 || $f2 > $y1 || $f4 < $y2} {
         error "no $layer under $cell's label $name"
+    }
+    return [moved_box $instance $f1 $f2 $f3 $f4]
+}
+
+# The rectangle of one layer's paint in a block's own cell at a point of the
+# macro
+proc paint_at {instance layer x y} {
+    global placed info
+    lassign $placed($instance) cell px py flip
+    lassign [dict get $info($cell) bounds] bx1 by1 bx2
+    set u [expr {$flip ? $bx2 - ($x - $px) : $bx1 + ($x - $px)}]
+    set v [expr {$by1 + ($y - $py)}]
+    load $cell
+    box values [grid $u] [grid $v] [grid $u] [grid $v]
+    select chunk $layer
+    lassign [lmap value [select bbox] {expr {$value / 200.0}}] f1 f2 f3 f4
+    select clear
+    load hf_lna
+    if {$f3 <= $f1 || $f4 <= $f2} {
+        error "no $layer in $cell at $x $y"
     }
     return [moved_box $instance $f1 $f2 $f3 $f4]
 }
@@ -274,7 +301,8 @@ proc port_pin {name layer x1 y1 x2 y2 direction use} {
 proc draw {} {
     global blocks info seam_input seam_output seam_bias strap_width ground_width edge_gap
     global column_pitch column_width
-    global match_ma cancel_ma follow_ma sink_ma bias_ma load_ma vdd_ma vss_ma input_ma
+    global match_ma cancel_ma m3_ma bleed_ma follow_ma sink_ma bias_ma load_ma ripple_ma
+    global vdd_ma vss_ma input_ma
 
     # Read-only cells are copied from the blocks' GDS as they are when the
     # macro is written.
@@ -319,12 +347,24 @@ proc draw {} {
     place_block hf_bias xbias $outbuf_left [expr {$outbuf_top + $seam_bias}] 1
     lassign [bounds xbias] bias_left bias_bottom bias_right bias_top
 
+    # hf_rail on hf_cancel, the two vddb pins abutted
+    lassign [pin_at xcancel vddb metal4] e1 - e3 e4
+    lassign [dict get $info(hf_rail) bounds] bx1 by1
+    lassign [label_entry hf_rail vddb metal4] - r1 r2 r3
+    place_block hf_rail xrail [expr {[middle $e1 $e3] - [middle $r1 $r3] + $bx1}] [expr {$e4 - $r2 + $by1}] 0
+    lassign [bounds xrail] rail_left rail_bottom rail_right rail_top
+
+    # hf_decap above hf_bias
+    place_block hf_decap xdecap $bias_left [expr {$bias_top + $seam_bias}] 0
+    lassign [bounds xdecap] decap_left decap_bottom decap_right decap_top
+
     # macro edges
     set left   [expr {-$edge_gap - $ground_width}]
     set bottom [expr {min($cancel_bottom, $outbuf_bottom)}]
-    set right  [expr {max($outbuf_right, $bias_right)}]
+    set right  [expr {max($outbuf_right, $bias_right, $decap_right)}]
     set band   $match_top
-    set top    [expr {$band + 2.0 + $strap_width}]
+    set crown  $rail_top
+    set top    [expr {$crown + 2.6 + $strap_width}]
 
     # --------------------------------------------------------------------------
     # x, y and vss_in across the input seam
@@ -456,16 +496,22 @@ proc draw {} {
     rect metal2 [expr {$c1 - 0.2}] $v2 [expr {$c2 + 0.2}] [expr {$turn + 0.6}]
     rect metal2 [expr {$v3 - 0.2}] $v2 [expr {$c2 + 0.2}] $v4
 
-    # vbp: up to the band and along it to hf_match's port on metal2
+    # vbp: up the seam above the vdd row, over hf_rail on metal5, down the
+    # input seam and along the band to hf_match's port on metal2
     lassign [dict get $columns vbp] c1 c2
     lassign [pin_at xbias vbp] - b2 - b4
-    set turn [expr {$b4 + 1.0}]
-    set lane_vbp [list [expr {$band + 0.3}] [expr {$band + 0.8}]]
     lassign [pin_at xmatch vbp] p1 p2 p3 p4
-    rect metal4 $c1 $b2 $c2 [expr {$turn + 0.6}]
-    stack metal2 metal4 [expr {$c1 - 0.1}] [expr {$turn + 0.1}] [expr {$c2 + 0.1}] [expr {$turn + 0.6}]
-    rect metal2 [expr {$c1 - 0.2}] $turn [expr {$c2 + 0.2}] [lindex $lane_vbp 1]
-    rect metal2 $p1 [lindex $lane_vbp 0] [expr {$c2 + 0.2}] [lindex $lane_vbp 1]
+    set lane_vbp [list [expr {$band + 0.3}] [expr {$band + 0.8}]]
+    set over [list [expr {$band + 3.8 + $strap_width}] [expr {$band + 5.4 + $strap_width}]]
+    set drop [list [expr {$match_right + 0.5}] [expr {$cancel_left - 0.5}]]
+    rect metal4 $c1 $b2 $c2 [lindex $over 0]
+    rect metal4 [expr {$c2 - 1.4}] [lindex $over 0] [expr {$c2 + 0.1}] [lindex $over 1]
+    via via4 [expr {$c2 - 1.3}] [lindex $over 0] [expr {$c2 - 0.1}] [lindex $over 1]
+    rect metal5 [lindex $drop 0] [lindex $over 0] [expr {$c2 + 0.1}] [lindex $over 1]
+    via via4 [expr {[lindex $drop 0] + 0.2}] [lindex $over 0] [expr {[lindex $drop 1] - 0.2}] [lindex $over 1]
+    rect metal4 [lindex $drop 0] [lindex $lane_vbp 0] [lindex $drop 1] [lindex $over 1]
+    stack metal2 metal4 [expr {[lindex $drop 0] + 0.2}] [lindex $lane_vbp 0] [expr {[lindex $drop 1] - 0.2}] [lindex $lane_vbp 1]
+    rect metal2 $p1 [lindex $lane_vbp 0] [lindex $drop 1] [lindex $lane_vbp 1]
     rect metal2 $p1 [expr {$p4 - 0.5}] $p3 [lindex $lane_vbp 1]
 
     # --------------------------------------------------------------------------
@@ -481,7 +527,7 @@ proc draw {} {
     # vdd from hf_match's stub along the band
     lassign [pin_at xmatch vdd metal3] - - - m4
     set mx [lindex [pin_centre xmatch vdd metal3] 0]
-    set row [list [expr {$band + 2.0}] $top]
+    set row [list [expr {$band + 2.0}] [expr {$band + 2.0 + $strap_width}]]
     set match_vdd [list [expr {$mx - 1.8}] [expr {[lindex $row 0] + 0.2}] [expr {$mx + 1.8}] [expr {[lindex $row 1] - 0.4}]]
     rect metal3 [expr {$mx - 1.0}] [expr {$m4 - 0.5}] [expr {$mx + 1.0}] [expr {[lindex $row 1] - 0.2}]
     via via3 {*}$match_vdd
@@ -498,7 +544,7 @@ proc draw {} {
     via via4 {*}$bias_vdd
     via via4 {*}$bias_vss
 
-    # hf_outbuf's rails, which end at its left edge, from above on metal3
+    # hf_outbuf's rails from above, through a stack from metal2 to metal5
     lassign [pin_at xoutbuf vdd] - r2 - r4
     lassign [pin_at xoutbuf vss] - q2 - q4
     set outbuf_vdd [list [expr {$d1 + 0.2}] [expr {$r2 + 0.2}] [expr {$d2 - 0.2}] [expr {$r4 - 0.2}]]
@@ -510,10 +556,9 @@ proc draw {} {
     via via4 {*}$outbuf_vdd_via4
     via via4 {*}$outbuf_vss_via4
 
-    # the straps down from the top edge
+    # vdd down from the crown, vss down from hf_decap's bottom bus
     set jog [list [expr {$r2 - 5.0}] [expr {$r2 - 1.0}]]
     rect metal5 $d1 [lindex $jog 0] $d2 $top
-    rect metal5 $g1 [expr {$q4 - 3.8}] $g2 $top
 
     # vdd down the seam to hf_cancel's rail, met along its lower edge
     set sx [list [expr {$cancel_right + 0.4}] [expr {$cancel_right + 0.4 + $strap_width}]]
@@ -525,6 +570,48 @@ proc draw {} {
     set cancel_vdd [list [expr {[lindex $sx 0] + 0.2}] [expr {[lindex $pad 0] + 0.3}] \
                          [expr {[lindex $sx 1] - 0.2}] [expr {[lindex $pad 1] - 0.5}]]
     via via4 {*}$cancel_vdd
+
+    # The supply pins sit on the right edge at the ends of hf_decap's buses,
+    # vdd along its top edge and vss along its bottom edge, so that the bonds
+    # meet the decoupling first. A strap runs along each bus to the pin, and
+    # each bus takes a via array at both ends for the ripple current.
+    lassign [pin_centre xdecap vdd metal4] - ky
+    lassign [pin_centre xdecap vss metal4] - ly
+    lassign [paint_at xdecap metal4 [expr {$d1 + 1.0}] $ky] k1 k2 - k4
+    lassign [paint_at xdecap metal4 [expr {$g1 + 1.0}] $ly] - l2 - l4
+    set vdd_pin [list $k2 [expr {$k2 + $strap_width}]]
+    set vss_pin [list $l2 [expr {$l2 + $strap_width}]]
+    set decap_vdd [list [expr {$k1 + 0.2}] [expr {$k2 + 0.2}] [expr {$d2 - 0.2}] [expr {$k4 - 0.2}]]
+    set decap_vss [list [expr {$g1 + 0.2}] [expr {$l2 + 0.2}] [expr {$g2 + 8.0}] [expr {$l4 - 0.2}]]
+    set end_vdd   [list [expr {$decap_right - 12.0}] [expr {$k2 + 0.2}] [expr {$decap_right - 0.2}] [expr {$k4 - 0.2}]]
+    set end_vss   [list [expr {$decap_right - 12.0}] [expr {$l2 + 0.2}] [expr {$decap_right - 0.2}] [expr {$l4 - 0.2}]]
+    rect metal5 [expr {$k1 + 0.1}] [lindex $vdd_pin 0] $right [lindex $vdd_pin 1]
+    rect metal5 $g1 [lindex $vss_pin 0] $right [lindex $vss_pin 1]
+    rect metal5 $g1 [expr {$q4 - 3.8}] $g2 [lindex $vss_pin 1]
+    foreach area [list $decap_vdd $decap_vss $end_vdd $end_vss] {
+        via via4 {*}$area
+    }
+
+    # --------------------------------------------------------------------------
+    # Crown above hf_rail
+    # --------------------------------------------------------------------------
+
+    # vdd along hf_rail's top bus, on the bus itself
+    lassign [pin_at xrail vdd metal4] a1 a2 a3 a4
+    lassign [pin_at xrail vss metal3] h1 - h3 h4
+    set crown_vdd [list [expr {$h3 + 4.0}] [expr {$crown - 3.0}] $d2 [expr {$crown + 1.0}]]
+    set rail_vdd [list [expr {$a3 - 10.0}] [expr {$crown - 2.8}] [expr {$a3 - 0.2}] [expr {$crown - 0.3}]]
+    rect metal5 {*}$crown_vdd
+    via via4 {*}$rail_vdd
+
+    # vss_in from the left edge to hf_rail's vss riser, which leaves the
+    # block's top edge beside the vdd bus
+    set crown_vss [list [expr {$crown + 2.6}] $top]
+    set rail_vss [list [expr {$h1 + 0.1}] [expr {$crown + 2.8}] [expr {$h3 - 0.1}] [expr {$top - 0.2}]]
+    rect metal5 $left [lindex $crown_vss 0] [expr {$h3 + 0.5}] [lindex $crown_vss 1]
+    rect metal3 $h1 [expr {$h4 - 0.5}] $h3 [expr {$top - 0.1}]
+    via via3 {*}$rail_vss
+    via via4 {*}$rail_vss
 
     # --------------------------------------------------------------------------
     # rfout
@@ -542,7 +629,7 @@ proc draw {} {
     # seam. A deep n-well pocket under the mark would join its p-well to the
     # marked substrate, so each block's deep n-well is left out of it.
     rect isosub $left $bottom [expr {$cancel_right + $seam_output / 2.0}] $top
-    foreach instance {xmatch xcancel} {
+    foreach instance {xmatch xcancel xrail} {
         set hole [pocket $instance]
         if {$hole ne ""} {
             box values {*}[lmap value $hole {grid $value}]
@@ -576,16 +663,23 @@ proc draw {} {
     port_pin vss_in metal5 $left [expr {$i4 + 1.0}] $strap_x2 [expr {$i4 + 6.0}] inout ground
 
     port_pin rfout metal3 [expr {$right - 1.0}] $o2 $right $o4 output signal
-    port_pin vdd metal5 $d1 [expr {$top - 2.0}] $d2 $top inout power
-    port_pin vss metal5 $g1 [expr {$top - 2.0}] $g2 $top inout ground
+
+    # en at the end of hf_bias's en bus, which reaches the right edge
+    lassign [pin_at xbias en metal4] n1 n2 n3 n4
+    if {$n3 < $right - 0.01} {
+        error "hf_bias's en bus ends [expr {$right - $n3}] um short of the right edge"
+    }
+    port_pin en metal4 [expr {$right - 1.0}] $n2 $right $n4 input signal
+    port_pin vdd metal5 [expr {$right - 1.0}] [lindex $vdd_pin 0] $right [lindex $vdd_pin 1] inout power
+    port_pin vss metal5 [expr {$right - 1.0}] [lindex $vss_pin 0] $right [lindex $vss_pin 1] inout ground
 
     # --------------------------------------------------------------------------
     # Current density
     # --------------------------------------------------------------------------
 
     density_metal vdd_row          metal5 $strap_width $match_ma
-    density_metal vdd_strap        metal5 $strap_width $vdd_ma
-    density_metal vdd_seam         metal5 $strap_width $cancel_ma
+    density_metal vdd_strap        metal5 $strap_width [expr {hypot($vdd_ma, $ripple_ma)}]
+    density_metal vdd_seam         metal5 $strap_width $m3_ma
     density_metal vdd_match_stub   metal3 2.0 $match_ma
     density_via   vdd_match_via3   via3 {*}$match_vdd $match_ma
     density_via   vdd_match_via4   via4 {*}$match_vdd $match_ma
@@ -593,10 +687,18 @@ proc draw {} {
     density_via   vdd_outbuf_via2  via2 {*}$outbuf_vdd $follow_ma
     density_via   vdd_outbuf_via3  via3 {*}$outbuf_vdd $follow_ma
     density_via   vdd_outbuf_via4  via4 {*}$outbuf_vdd_via4 $follow_ma
-    density_via   vdd_cancel_via4  via4 {*}$cancel_vdd $cancel_ma
-    density_metal vdd_cancel_pad   metal4 [expr {[lindex $pad 1] - [lindex $pad 0]}] $cancel_ma
+    density_via   vdd_cancel_via4  via4 {*}$cancel_vdd $m3_ma
+    density_metal vdd_cancel_pad   metal4 [expr {[lindex $pad 1] - [lindex $pad 0]}] $m3_ma
+    density_metal vdd_crown        metal5 [expr {[lindex $crown_vdd 3] - [lindex $crown_vdd 1]}] $bleed_ma
+    density_via   vdd_rail_via4    via4 {*}$rail_vdd $bleed_ma
+    density_via   vdd_decap_via4   via4 {*}$decap_vdd $ripple_ma
+    density_via   vdd_pin_via4     via4 {*}$end_vdd $ripple_ma
+    density_metal vdd_pin_strap    metal5 $strap_width [expr {hypot($vdd_ma, $ripple_ma)}]
 
-    density_metal vss_strap        metal5 $strap_width $vss_ma
+    density_metal vss_strap        metal5 $strap_width [expr {hypot($vss_ma, $ripple_ma)}]
+    density_via   vss_decap_via4   via4 {*}$decap_vss $ripple_ma
+    density_via   vss_pin_via4     via4 {*}$end_vss $ripple_ma
+    density_metal vss_pin_strap    metal5 $strap_width [expr {hypot($vss_ma, $ripple_ma)}]
     density_via   vss_bias_via4    via4 {*}$bias_vss $bias_ma
     density_via   vss_outbuf_via2  via2 {*}$outbuf_vss $sink_ma
     density_via   vss_outbuf_via3  via3 {*}$outbuf_vss $sink_ma
@@ -618,7 +720,7 @@ proc draw {} {
     # Output
     # --------------------------------------------------------------------------
 
-    foreach instance {xmatch xcancel xoutbuf xbias} {
+    foreach instance {xmatch xcancel xrail xoutbuf xbias xdecap} {
         puts [format "block %s origin %.3f %.3f" $instance {*}[lrange [bounds $instance] 0 1]]
     }
     select top cell
