@@ -5,31 +5,80 @@ haulfront layout
 ===========
 
 Each leaf block is drawn by its own Magic Tcl script in layout/, which places
-the kit's device generators and paints every wire by coordinates. ``make
-layout`` runs the four scripts and writes build/gds/BLOCK.gds. No GDS is
-committed. The top level is not drawn, so the blocks are placed only on paper,
-as in the table below, and ip/hf_lna.spice holds an estimated load for each
-wire between them. Coordinates are the lower left corner of each block, in um.
+the kit's device generators and paints every wire by coordinates. The macro
+hf_lna is drawn by layout/hf_lna.tcl, which reads the six block GDS files from
+build/gds, places each block as an instance and draws the wires between them,
+the supply straps and the pins by coordinates, with no router. ``make layout``
+runs the block scripts, then the macro's, which writes build/gds/hf_lna.gds
+with the blocks inside and the LEF that Magic writes, build/lef/hf_lna.lef.
+No GDS or LEF is committed. The macro script takes every position from the
+blocks' bounding boxes and port labels as read, so a redrawn block takes its
+wires with it. The blocks are placed as in the table below, each at the lower
+left corner of its bounding box, in um from that of hf_match.
 
-==========  ===============  ==========================================
-Block       Origin           Placement
-==========  ===============  ==========================================
-hf_match    (0, 0)           rfin on the left edge, M1 at the right edge
-hf_cancel   (190.9, -25.5)   abuts hf_match, x on the same height
-hf_outbuf   (286.9, -37.2)   abuts hf_cancel, z on the same height
-hf_bias     (286.9, 16.8)    mirrored, above hf_outbuf, ports to the left
-==========  ===============  ==========================================
+==========  ================  =============================================
+Block       Origin            Placement
+==========  ================  =============================================
+hf_match    (0, 0)            rfin on the left edge, M1 at the right edge
+hf_cancel   (193.9, -25.49)   3 um right of hf_match, x at the same height
+hf_rail     (193.9, 50.41)    on hf_cancel, the two vddb pins abutted
+hf_outbuf   (295.9, -37.19)   6 um right of hf_cancel, z at the same height
+hf_bias     (295.9, 18.81)    mirrored, 2 um above hf_outbuf, ports to the left
+hf_decap    (295.9, 78.685)   2 um above hf_bias
+==========  ================  =============================================
 
-x and z cross the abutments directly, and y jogs 17 um along the shared edge.
-The estimated loads in ip/hf_lna.spice were taken from the floorplan of the
-previous drawing, in which the bias lines ran 6 um (vbb), 77 um (vb4), 122 um
-(vbn) and 230 um (vbp). They were not measured again for this drawing, in
-which hf_match is 0.9 um wider and 5.7 um taller, hf_cancel 3.3 um taller and
-hf_outbuf 12 um wider. Each bias line carries a 20 kohm RC filter at its
-device, so its wire only adds a few fF of filtered capacitance, and at the
-0.093 fF/um of the estimates a few um more or less move a load by well under
-1 fF. The estimates give way to extracted wires once the macro is drawn whole,
-which is the next step (architecture, section 9.6).
+Only hf_rail abuts its neighbour. Abutted, M2's gate bands in hf_cancel would
+touch M1's drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and
+z line would touch the plates of Cc4 in hf_outbuf (vdd to z on metal4, z to
+g4 on metal3), and rfout would pass 0.06 um under the plate of the sense
+capacitor in hf_bias. The seams between the blocks hold the wires that cross
+them. In the input seam x reaches hf_cancel's trunk through via2, y rises 16
+um on metal3 to hf_cancel's y port, and M1's source bar drops on metal4 to the
+vss_in strap. In the output seam z steps from metal3 to metal4 at hf_cancel's
+edge, at least 1.2 um from Cc4's bottom plate (capm.2b_a). Each bias port of
+hf_bias runs out into the output seam to a column of its own. vb4 and vbn turn
+along the seam above hf_outbuf and down to the heads of Rb4 and Rg5, and vbb
+runs down to hf_cancel on metal2. vbp rises above hf_match, crosses hf_rail on
+metal5 and reaches hf_match's port along its top edge. The nets between the
+blocks are labelled in the top cell with their names in ip/hf_lna.spice.
+
+The macro is 494.02 by 321.55 um (158,852 um2). hf_rail, 227.35 um tall, sets
+its height, and the areas above hf_match and above hf_decap are left empty.
+The pins lie on metal at the macro's edge, as in the table below, with y in
+um from hf_match's origin.
+
+======  ======  ======  ==========================================
+Pin     Layer   Edge    Position
+======  ======  ======  ==========================================
+rfin    metal4  left    y 128.8 to 129.8
+vss_in  metal5  left    y 122.8 to 127.8 and 130.8 to 135.8, beside rfin
+rfout   metal3  right   y 15.81 to 16.81
+en      metal4  right   y 48.53 to 49.03, the end of hf_bias's en bus
+vss     metal5  right   y 78.685 to 82.685, at hf_decap's vss bus
+vdd     metal5  right   y 172.98 to 176.98, at hf_decap's vdd bus
+======  ======  ======  ==========================================
+
+The supply straps run on metal5, which no block uses. vss_in, the input
+stage's own return, is an 8 um strap under hf_match and up the left edge to
+the two vss_in pins, with a branch along the top edge to hf_rail's vss riser.
+It takes M1's current from the input seam and M2's from hf_cancel's foot, and
+shares no metal with vss. vdd and vss enter at the right edge on 4 um straps
+along hf_decap's two buses, so that the bonds meet the decoupling first. A
+vdd strap comes down over the left end of hf_bias and hf_decap. It feeds
+hf_decap, hf_bias's top bus and hf_outbuf's rail, and continues down the
+output seam to hf_cancel's rail, which it meets along the rail's lower edge
+below the block. Upward it feeds hf_rail's top bus and, across hf_rail,
+hf_match's vdd stub. A vss strap beside it feeds hf_decap, hf_bias's bottom
+bus and hf_outbuf's rail. Section 6 tables the straps against the kit's
+limits.
+
+vss and vss_in both tap the p-substrate, and Magic's extraction joins every
+tap outside a marked region into one substrate net. The input side, from the
+left edge to the middle of the output seam, is therefore marked as its own
+substrate with the kit's isosub layer (GDS 81/53). Without the mark, LVS
+reports vss and vss_in shorted through the substrate. The deep n-well of M3's
+pocket is left out of the mark, because a pocket under it joins the pocket's
+p-well (z) to vss_in.
 
 2 Blocks
 ========
@@ -263,9 +312,11 @@ Layer             Limit
 ================  ==============
 metal1, metal2    2.8 mA/um
 metal3, metal4    6.8 mA/um
+metal5            10.17 mA/um
 mcon              0.36 mA a cut
 via1              0.29 mA a cut
 via2, via3        0.48 mA a cut
+via4              2.49 mA a cut
 ================  ==============
 
 The currents are those of the highest-current crossing of the ranges (ff,
@@ -285,8 +336,8 @@ hf_match the vdd straps and the vss tie are each taken at the whole branch.
 M1's left dummy also joins its source bar to the rail through the lower ring
 strap, which has about seven times the tie's resistance and is given an
 eighth of the branch (m1_ring_strap). In hf_cancel each of M2's bands carries
-a quarter of M2, and the z trunk and the vdd rail carry M3 and the bleed
-together. In hf_bias every device reaches its rail bus through one via3 cut,
+a quarter of M2, the z trunk carries M3 and the bleed together, and the vdd
+rail carries M3 alone, since the bleed's sources reach vddb. In hf_bias every device reaches its rail bus through one via3 cut,
 which is printed with the whole branch. The rest of each of those paths has at
 least that cut's limit, except in the 5 uA sense branch.
 
@@ -297,10 +348,21 @@ M2's vss left hf_cancel on a 1.6 um metal2 rail through 12 via2 cuts (about
 4.7 mA/um at tt), and M3's drains reached vdd through six via2 cuts. Each of
 these paths was redrawn as given here.
 
+The macro prints a line for each of its own straps and of the via arrays
+that carry supply current. Its currents are the branch currents above, which
+give 20.32 mA at vdd, 5.46 mA at vss and 14.28 mA at vss_in (a transient of
+the schematic at the same crossing reads 20.33, 5.49 and 14.26 mA). The
+decoupling carries no DC current. As in hf_decap's own lines, its via arrays
+are taken at the 10.88 mA RMS that 100 mV of ripple drives through its 6.5
+ohm of damping, and the straps between the pins and hf_decap at the root sum
+of squares of that and their DC current.
+
 The tables below are ``make density`` on the committed drawing. The worst
 ratio is 0.71 in hf_match (Mp's source bar and the vss rail), 0.71 in
-hf_cancel (M2's bands), 0.80 in hf_outbuf (M4's drain and source straps) and
-0.37 in hf_bias. The paths of hf_match read as below.
+hf_cancel (M2's bands), 0.80 in hf_outbuf (M4's drain and source straps),
+0.37 in hf_bias and 0.62 in the macro's own paths. hf_rail and hf_decap print
+their own lines, whose worst ratios are 0.61 and 0.67. The paths of hf_match
+read as below.
 
 =================  ======  =======  ===========  =========  =====
 Path               Layer   Drawn    Current, mA  Limit, mA  Ratio
@@ -363,16 +425,17 @@ vss_trunk_foot        metal3  2.40 um   10.710       16.320     0.66
 vss_trunk             metal3  1.70 um   5.355        11.560     0.46
 z_trunk               metal3  2.40 um   10.710       16.320     0.66
 z_line                metal3  1.80 um   3.610        12.240     0.29
-vdd_rail              metal4  2.40 um   10.710       16.320     0.66
+vdd_rail              metal4  2.40 um   7.100        16.320     0.44
 bleed_drain_band      metal2  2.10 um   3.610        5.880      0.61
 bleed_drain_via2      via2    104 cuts  3.610        49.920     0.07
 bleed_source_band     metal2  2.10 um   3.610        5.880      0.61
 bleed_source_via2     via2    50 cuts   3.610        24.000     0.15
 bleed_source_via3     via3    45 cuts   3.610        21.600     0.17
-bleed_source_strap    metal4  4.00 um   3.610        27.200     0.13
+bleed_source_jog      metal4  5.10 um   3.610        34.680     0.10
 bleed_strip_mcon      mcon    14 cuts   0.301        5.040      0.06
 bleed_strip           metal1  0.23 um   0.301        0.644      0.47
 bleed_strip_via1      via1    6 cuts    0.301        1.740      0.17
+vddb_riser            metal4  3.00 um   3.610        20.400     0.18
 ====================  ======  ========  ===========  =========  =====
 
 The paths of hf_outbuf read as below.
@@ -405,14 +468,19 @@ Path              Layer   Drawn    Current, mA  Limit, mA  Ratio
 ================  ======  =======  ===========  =========  =====
 vdd_rail          metal4  0.50 um  0.800        3.400      0.24
 vss_rail          metal4  0.50 um  0.800        3.400      0.24
+vddb_bus          metal4  0.50 um  0.147        3.400      0.04
 xm3_vdd_via3      via3    1 cut    0.071        0.480      0.15
 xm4_vdd_via3      via3    1 cut    0.071        0.480      0.15
 xm13_vdd_via3     via3    1 cut    0.036        0.480      0.07
 xm6_vdd_via3      via3    1 cut    0.145        0.480      0.30
-xm8_vdd_via3      via3    1 cut    0.147        0.480      0.31
+xrd_vdd_via3      via3    1 cut    0.147        0.480      0.31
 xm9_vdd_via3      via3    1 cut    0.142        0.480      0.30
 xm11_vdd_via3     via3    1 cut    0.177        0.480      0.37
 xs1_vdd_via3      via3    1 cut    0.005        0.480      0.01
+xm8_vddb_via3     via3    1 cut    0.147        0.480      0.31
+xrd_vddb_via3     via3    1 cut    0.147        0.480      0.31
+xrd_vdd_via1      via1    2 cuts   0.147        0.580      0.25
+xrd_vddb_via1     via1    2 cuts   0.147        0.580      0.25
 xm1_vss_via3      via3    1 cut    0.071        0.480      0.15
 xrb_vss_via3      via3    1 cut    0.071        0.480      0.15
 xm14_vss_via3     via3    1 cut    0.036        0.480      0.07
@@ -433,15 +501,55 @@ xm12_drain_mcon   mcon    14 cuts  0.177        5.040      0.04
 xm12_drain_via1   via1    6 cuts   0.177        1.740      0.10
 ================  ======  =======  ===========  =========  =====
 
+The macro's own paths read as below.
+
+===============  ======  ========  ===========  =========  =====
+Path             Layer   Drawn     Current, mA  Limit, mA  Ratio
+===============  ======  ========  ===========  =========  =====
+vdd_row          metal5  4.00 um   3.570        40.680     0.09
+vdd_strap        metal5  4.00 um   23.049       40.680     0.57
+vdd_seam         metal5  4.00 um   7.100        40.680     0.17
+vdd_match_stub   metal3  2.00 um   3.570        13.600     0.26
+vdd_match_via3   via3    72 cuts   3.570        34.560     0.10
+vdd_match_via4   via4    4 cuts    3.570        9.960      0.36
+vdd_bias_via4    via4    2 cuts    0.800        4.980      0.16
+vdd_outbuf_via2  via2    45 cuts   5.240        21.600     0.24
+vdd_outbuf_via3  via3    45 cuts   5.240        21.600     0.24
+vdd_outbuf_via4  via4    4 cuts    5.240        9.960      0.53
+vdd_cancel_via4  via4    8 cuts    7.100        19.920     0.36
+vdd_cancel_pad   metal4  7.00 um   7.100        47.600     0.15
+vdd_crown        metal5  4.00 um   3.610        40.680     0.09
+vdd_rail_via4    via4    6 cuts    3.610        14.940     0.24
+vdd_decap_via4   via4    8 cuts    10.879       19.920     0.55
+vdd_pin_via4     via4    14 cuts   10.879       34.860     0.31
+vdd_pin_strap    metal5  4.00 um   23.049       40.680     0.57
+vss_strap        metal5  4.00 um   12.172       40.680     0.30
+vss_decap_via4   via4    7 cuts    10.879       17.430     0.62
+vss_pin_via4     via4    7 cuts    10.879       17.430     0.62
+vss_pin_strap    metal5  4.00 um   12.172       40.680     0.30
+vss_bias_via4    via4    2 cuts    0.800        4.980      0.16
+vss_outbuf_via2  via2    36 cuts   4.660        17.280     0.27
+vss_outbuf_via3  via3    36 cuts   4.660        17.280     0.27
+vss_outbuf_via4  via4    4 cuts    4.660        9.960      0.47
+vss_in_bottom    metal5  8.00 um   14.280       81.360     0.18
+vss_in_left      metal5  8.00 um   14.280       81.360     0.18
+vss_in_m1_via2   via2    20 cuts   3.570        9.600      0.37
+vss_in_m1_via3   via3    20 cuts   3.570        9.600      0.37
+vss_in_m1_leg    metal4  2.80 um   3.570        19.040     0.19
+vss_in_m1_via4   via4    4 cuts    3.570        9.960      0.36
+vss_in_m2_foot   metal3  4.40 um   10.710       29.920     0.36
+vss_in_m2_via3   via3    160 cuts  10.710       76.800     0.14
+vss_in_m2_via4   via4    12 cuts   10.710       29.880     0.36
+rfout_line       metal3  1.00 um   0.580        6.800      0.09
+===============  ======  ========  ===========  =========  =====
+
 7 Checks
 ========
 
 Each block has its own configuration of kind analog (signoff/BLOCK.toml), which
 runs DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen,
 capacitance extraction, and one row on the block alone at the four corners.
-signoff/haulfront.toml simulates every bench on the four extracted netlists,
-with the estimated wires of ip/hf_lna.spice between them. The rows of the block
-configurations are given in the table below, from ``signoff run
+The rows of the first four block configurations are given in the table below, from ``signoff run
 signoff/BLOCK.toml`` of each block after ``make layout`` in a clone of revision
 5ca1903, whose circuit and drawing are those of this revision.
 
@@ -473,6 +581,39 @@ hf_cancel   693         x 51.1 fF to vss and 15.9 fF to z
 hf_outbuf   561         rfout 146 fF in all
 hf_bias     1041
 ==========  ==========  ================================================
+
+The macro has its own configuration, signoff/hf_lna.toml, with the block
+corners and ff_hot (ff, 1.98 V, 85 C, low resistors). It runs DRC in both
+decks, LVS of the flat extraction against ip/hf_lna.spice and the block files,
+capacitance extraction, the check of build/lef/hf_lna.lef, and one row.
+supply_impedance takes the peak of \|Z\| from vdd to vss at the die, from 10
+MHz to 10 GHz, with 1 nH bonds on vdd and vss, two on vss_in, rfin through 1 nH
+into 50 ohm, the mixer load on rfout and en high through 1 kohm
+(benches/hf_lna.sp). Its limit is 6 ohm. ``signoff run signoff/hf_lna.toml``
+after ``make layout`` on this drawing gives the peaks in the table below, on
+the extracted macro.
+
+=========  ===========  ==========
+Corner     Peak, ohm    At, MHz
+=========  ===========  ==========
+tt         6.28         944
+ss_hot     7.08         1738
+ss_cold    6.87         1622
+ff_cold    5.88         513
+ff_hot     5.93         543
+=========  ===========  ==========
+
+DRC is clean in both decks, LVS matches 181 devices and the six ports, the
+extracted wiring is 8945 fF, and the LEF passes signoff's check of size, pins
+and cover. The row is missed at tt, ss_hot and ss_cold. Above about 600 MHz
+\|Z\| settles at the damping resistance of hf_decap, 20 units of 129 ohm in
+parallel at tt, which lies above 6 ohm at those corners. Runs of the schematic
+by ``signoff sim`` with scratch copies of hf_decap.spice of 24 and 28 units
+(5.4 and 4.6 ohm at tt) gave 5.96 and 6.08 ohm at tt, 6.17 and 6.02 ohm at
+ss_hot, and 6.01 and 6.32 ohm at ff_cold, because less damping lets the
+resonance of the bonds with the decoupling rise near 400 to 700 MHz. Neither
+holds all three corners under 6 ohm. The extraction holds capacitance only, so
+the row sees neither the resistance nor the inductance of the macro's straps.
 
 8 Pictures
 ==========
