@@ -32,7 +32,7 @@ touch M1's drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and
 z line would touch the plates of Cc4 in hf_outbuf (vdd to z on metal4, z to
 g4 on metal3), and rfout would pass 0.06 um under the plate of the sense
 capacitor in hf_bias. The seams between the blocks hold the wires that cross
-them. In the input seam x reaches hf_cancel's trunk through via2, y rises 16
+them. In the input seam x reaches hf_cancel's trunk through via2, y rises 17
 um on metal3 to hf_cancel's y port, and M1's source bar drops on metal4 to the
 vss_in strap. In the output seam z steps from metal3 to metal4 at hf_cancel's
 edge, at least 1.2 um from Cc4's bottom plate (capm.2b_a). Each bias port of
