@@ -298,8 +298,7 @@ dict for {class place} $gate_names {
         Fail "the layout log of $block prints no gate line for $name"
     }
     lassign [dict get $drawn $name] fingers width length ends
-    set pins [dict get $amplifier classes $class pins]
-    if {[catch {hfmeas::netlist::width $netlist $block $pins} total]} {
+    if {[catch {hfmeas::amplifier::width $amplifier $netlist $class} total]} {
         Fail "$class: $total"
     }
     if {abs($fingers * $width - $total) > 0.01 * $total} {

@@ -35,9 +35,17 @@ try {
         hfmeas::cabs [hfmeas::csub $high $low]
     }]
     lassign [hfmeas::worst max $impedance] peak index
+    set plateau [lindex $impedance end]
+    if {$plateau <= 0.0} {
+        error "the impedance at [lindex $frequency end] Hz is $plateau ohm"
+    }
 } on error message {
     fail $message
 }
 
-hfmeas::emit z_peak_ohm $peak
-hfmeas::emit z_peak_mhz [expr {[lindex $frequency $index] / 1e6}]
+# Above the bonds' corner the damping resistance holds |Z| flat, so a peak is
+# read against the value at the top of the sweep.
+hfmeas::emit z_peak_ohm    $peak
+hfmeas::emit z_peak_mhz    [expr {[lindex $frequency $index] / 1e6}]
+hfmeas::emit z_plateau_ohm $plateau
+hfmeas::emit z_rise_db     [hfmeas::db20 [expr {$peak / $plateau}]]

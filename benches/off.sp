@@ -16,13 +16,16 @@ xdut    rfin rfout en vdd 0 0 hf_lna
 Cl      rfout 0 0.5p
 Rl      rfout 0 1k
 
-* The current is read as the mean over the last 5 us of a 20 us run, long after
-* every node has settled. The off state comes from the transient, not from an
-* operating point that may have settled anywhere.
+* The off state comes from the transient, not from an operating point that may
+* have settled anywhere. Nodes held only by leakage settle over hundreds of
+* microseconds, so the run lasts 2 ms and the current is the mean of its last
+* 0.5 ms. Gear integration, because the trapezoidal rule rang at +/-13 uA
+* from step to step on the decoupling at these long steps.
+.option method=gear
 .control
 set filetype = ascii
 save v(vdd) i(Vsupply) v(rfin) v(rfout)
-tran 10n 20u 0 50n
+tran 10n 2m 0 20u
 write off_tran.raw v(vdd) i(Vsupply) v(rfout)
 
 op

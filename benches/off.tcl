@@ -6,7 +6,7 @@ lappend auto_path [file join [pwd] meas]
 package require hfmeas
 
 set folder $env(SIGNOFF_DIR)
-set window 5e-6
+set window 0.5e-3
 
 proc fail {message} {
     puts stderr "off: $message"

@@ -301,6 +301,18 @@ proc hfmeas::amplifier::voltage {node} {
     return "v($node)"
 }
 
+# Total drawn width in um of a class's devices in the netlist read
+proc hfmeas::amplifier::width {amplifier netlist class} {
+    variable top
+    if {![dict exists $amplifier classes $class]} {
+        error "amplifier: no class '$class'"
+    }
+    set block [dict get $amplifier classes $class block]
+    set cell_name [expr {[dict get $amplifier flat] ? $top : $block}]
+    set wanted [dict map {pin net} [dict get $amplifier classes $class pins] {Local $amplifier $block $net}]
+    return [hfmeas::netlist::width $netlist $cell_name $wanted]
+}
+
 proc hfmeas::amplifier::members {amplifier class} {
     set found [dict keys [dict filter [dict get $amplifier devices] script {key device} {
         expr {[dict get $device class] eq $class}

@@ -152,6 +152,11 @@ test amplifier-flat-feedback {both resistors between x and y are read in the mac
     [list {@r.xdut.x3.x0.rhead[resistance]} {@r.xdut.x3.x0.rbody[resistance]}] \
     [list {@r.xdut.r0[resistance]}]]
 
+test amplifier-width {a class's width in a block netlist and in the flat macro} -body {
+    list [hfmeas::amplifier::width $amplifier $extracted m1] [hfmeas::amplifier::width $flat $flat_netlist m2] \
+        [hfmeas::amplifier::width $flat $flat_netlist bleed]
+} -match near -result {12 1e-9 12 1e-9 10 1e-9}
+
 test amplifier-flat-lost-finger {a finger missing from the flat macro fails the width check} -setup {
     set path [file join [hftest::folder flatlost] flat.spice]
     set text [hftest::read_file $flat_netlist]
