@@ -8,9 +8,11 @@
 * Damping, vdd to damp
 * ------------------------------------------------------------------------------
 
-* 20 units of 5.73 x 1 um, 129 ohm each at tt, 6.5 ohm in all. The supply loop
+* 17 units of 5.73 x 1 um, 129 ohm each at tt, 7.6 ohm in all. The supply loop
 * is the vdd bond and the vss bond, 2 nH, and sqrt(2 nH / 100 pF) = 4.5 ohm.
-* About 1.5 times that leaves the supply impedance with no peak.
+* 7.6 ohm stays above 1.4 times that at ff_cold, where the resistor is 15% low,
+* and leaves the supply impedance with no peak there. 20 units left a 1.1 dB
+* peak at 513 MHz at ff_cold.
 XR1    vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 XR2    vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 XR3    vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
@@ -28,9 +30,6 @@ XR14   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 XR15   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 XR16   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 XR17   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
-XR18   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
-XR19   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
-XR20   vdd damp vss       sky130_fd_pr__res_high_po w=5.73 l=1
 
 * ------------------------------------------------------------------------------
 * Capacitor, damp to vss

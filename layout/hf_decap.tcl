@@ -30,9 +30,9 @@ set cap_fingers   40
 set cap_w         20.0
 set cap_l         4.0
 
-# resistor array, one generator cell of 20 units, right-aligned over the
+# resistor array, one generator cell of 17 units, right-aligned over the
 # capacitor inside the plate
-set res_units     20
+set res_units     17
 set res_l         1.0
 set res_gap       1.0
 set top_margin    0.3
@@ -47,17 +47,17 @@ set cap_row_pitch [expr {$cap_w + 2 * $cap_ring}]
 set res_pitch     6.21
 set res_head      {0.475 2.52}
 set res_head_half 2.845
-set res_ring      {62.425 3.145}
-set res_half      {62.69 3.41}
+set res_half      [list [expr {($res_units * $res_pitch + 1.18) / 2.0}] 3.41]
+set res_ring      [list [expr {[lindex $res_half 0] - 0.265}] 3.145]
 
 # ------------------------------------------------------------------------------
 # Currents
 # ------------------------------------------------------------------------------
 
 # The decoupling carries no DC current. Its lines take the current that 100 mV
-# of ripple on vdd drives through the 6.5 ohm of damping at any frequency, as
+# of ripple on vdd drives through the 7.6 ohm of damping at any frequency, as
 # an RMS value against the kit's average limits.
-set ripple_ma [expr {0.1 / 6.5 / sqrt(2.0) * 1e3}]
+set ripple_ma [expr {0.1 / 7.6 / sqrt(2.0) * 1e3}]
 set unit_ma   [expr {$ripple_ma / $res_units}]
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout_png.py   Layout pictures of the drawn blocks
+# layout_png.py   Layout pictures of the macro and its blocks
 # ------------------------------------------------------------------------------
 
 import os
@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-blocks = ["hf_match", "hf_cancel", "hf_outbuf", "hf_bias"]
+blocks = ["hf_lna", "hf_match", "hf_cancel", "hf_outbuf", "hf_bias"]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 width_px = 900
 
