@@ -271,3 +271,76 @@ given at those corners. The same level run alone stopped in the same way with
 Gear integration and with reltol 1e-4. The cause was not found, and the case
 stands in signoff/pending. The two-tone runs of the same target, at lower
 levels, were not affected.
+
+22 One return for the whole amplifier in a package
+==================================================
+
+With 1 nH on rfin, vdd and one shared vss bond, K fell to 0.96 at 7.9 GHz at
+tt (a schematic run of the package's circuit, with the bleed's rail filter as
+an ideal 40 ohm and 100 pF before hf_rail was drawn). Giving the input stage
+its own return (vss_in) with one bond put its gm into the bond's inductance
+instead: NF at 900 MHz rose from 2.95 dB on the die alone to 3.72 dB at tt in
+the same run, and to 4.0 dB at 1 GHz at ff_cold. vss_in therefore has two
+pins, one on each side of rfin, each with its own bond, which gave 3.09 dB at
+tt and K of 1.8. The decoupling returns on vss, because the same run with
+its return on vss_in put supply ripple on the input's reference and read
++3.1 dB from the package's supply to rfout, against -12.6 dB.
+
+23 Rail capacitor at 100 pF
+===========================
+
+The bleed's rail was first drawn with about 100 pF from vddb to vss_in. At
+ff_cold R_rail is 34 ohm, and the attenuation from vdd to vddb at 0.4 GHz was
+about -19.3 dB against the -20 dB of hf_rail's row. Ten rows of capacitor
+(133 pF) give -21.4 dB there (signoff run of hf_rail's configuration).
+
+24 Start-up after a short en pulse
+==================================
+
+Without a switch that clears the sense node, a 50 ns low pulse on en left
+sense near 0.6 V at ss_cold, where the start-up injector gives almost nothing,
+and the core took 9.7 us to restart instead of 0.07 us (schematic run of
+hf_bias's testbench). XE6 now pulls sense to vss while en is low.
+
+25 Decoupling damped for one corner
+===================================
+
+The first decoupling had 20 damping units, 6.5 ohm at tt, about 1.5 times
+sqrt(2 nH / 100 pF). At ff_cold the resistor is 15% low, and the supply
+impedance at the die rose to 5.88 ohm at 513 MHz over a plateau of 5.17 ohm,
+a peak of 1.1 dB (signoff sim of the macro's configuration, supply bench,
+extracted). With 17 units (7.6 ohm at tt) the highest rise over the plateau
+is 0.42 dB, at ss_hot. The first row on this bench also held |Z| to at most
+6 ohm, which sat below the damping resistance that sets the plateau, so no
+damping could meet it. The row now holds the peak above the plateau, which is
+what the damping is for.
+
+26 Blocks that did not abut
+===========================
+
+The floorplan placed hf_cancel against hf_match and hf_outbuf against
+hf_cancel. Drawn that way, x met y on metal2, vdd met z on metal4 and z met
+g4 on metal3 at the shared edges, and rfout came 0.06 um under hf_bias's
+capacitor plate. The macro leaves seams of 3, 6 and 2 um between the blocks,
+which carry the wires that cross them.
+
+27 Two grounds on one substrate
+===============================
+
+vss and vss_in both tap the p-substrate, and the macro's first extraction
+merged them, so LVS reported the two pins shorted. The input side is marked
+with the kit's substrate-isolation layer (GDS 81/53). With the marker over
+M3's deep n-well too, z shorted to vss_in in the extraction, so the pocket is
+left out of the marked region.
+
+28 Off current from a trapezoidal transient
+===========================================
+
+The off testbench first took the supply current as the mean of the last 5 us
+of a 20 us transient and read 0.32 uA at tt on the schematic, against 0.7 nA
+at the operating point, because nodes held only by leakage were still
+settling. Over 2 ms with trapezoidal integration the current rang by
++/-13 uA from step to step on the decoupling, and its mean read -0.035 uA at
+ff_hot. With Gear integration the run is smooth and reads 0.011 uA at tt and
+0.061 uA at ff_hot (signoff sim of the macro's configuration, off bench,
+extracted).
