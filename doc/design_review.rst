@@ -350,3 +350,61 @@ the four extracted blocks of this revision.
        capacitance at x.
      - s11 row: -10.49 dB at ff_cold, the worst corner (``signoff sim``, ac).
        Own stretch row s11_margin (at most -10 dB) is met at every corner.
+
+3 Review of the plan for the receive mixer pair
+===============================================
+
+The plan for the quadrature passive mixer pair, its LO divider, its phase
+generator and its control logic was reviewed before any of it was built. Its
+findings, M1 to M5, bear on blocks that do not exist yet, so no test or run
+covers them in this revision. The mixer pair stands in signoff/pending, and
+the table below gives the test or run that each finding will take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run, and result
+   * - M1
+     - high
+     - With a 3.3 kohm baseband load no series resistor met gain, blocker
+       and NF together at the slow corners.
+     - The next stage is taken as high-impedance (20 kohm and 1 pF), C_BB
+       near 4 pF, and the budget counts path loading, the baseband pole and
+       the edge loss.
+     - Not run. The series resistor is to be swept over 100, 150 and 200 ohm
+       on the drawn amplifier before it is fixed.
+   * - M2
+     - high
+     - A chain run with the clock running from the supply ramp costs about
+       270,000 steps, which puts the rows at 1.5 to 2 hours of CI.
+     - The clock stays stopped through the ramp and the amplifier's start,
+       and runs about 50 ns before a 100 ns window.
+     - Not run. Each chain testbench is to be timed at tt and ss_cold.
+   * - M3
+     - medium
+     - The held baseband voltages put a staircase back on the mixer's input,
+       so its input resistance is Rtot / (1 - 0.81 L), too low for the
+       mixer_zin row with a 3.3 kohm load.
+     - The high-impedance baseband of M1.
+     - Not run. mixer_zin at tt and ss_cold, and the amplifier's ac testbench
+       once with the measured admittance as its load.
+   * - M4
+     - medium
+     - A latch output one inverter later than its complement makes adjacent
+       pulses overlap, 25 +/- 3.3 % duty at 2.2 GHz.
+     - Both inputs of every gate at the same logic depth, a skew budget of
+       10 ps at ss_cold and 2.2 GHz.
+     - Not run. lo_range at ss_cold and 2.2 GHz, each phase's duty and the
+       overlap of adjacent switches.
+   * - M5
+     - medium
+     - The control logic had no reset, so its outputs start unknown and a
+       wait counter can power up near its end.
+     - A rstn pin, asserted asynchronously and released on refclk, and
+       unused state codes return to reset.
+     - Not run. An Icarus reset test from every forced initial state.
