@@ -41,22 +41,15 @@ XR24   vdd vddb vss       sky130_fd_pr__res_high_po w=1.41 l=3.0
 * C_rail, vddb to vss
 * ------------------------------------------------------------------------------
 
-* 133 pF of inversion capacitance, ten rows of 21 fingers of 20 x 4 um. Ten
-* rows hold the filter at -21 dB at 0.4 GHz with the rail's 34 ohm at ff_cold,
-* where nine would leave 0.4 dB by calculation.
+* 133 pF of inversion capacitance, 210 fingers of 20 x 4 um in three rows
+* of 70. 210 fingers hold the filter at -21 dB at 0.4 GHz with the rail's
+* 34 ohm at ff_cold, where 189 would leave 0.4 dB by calculation.
 * The kit's model has no non-quasi-static channel, so no AC run shows the
 * channel's series resistance. A twelfth of each finger's resistance at zero
 * drain voltage puts it at 0.2 to 0.45 ohm in all over the corners, against
 * 34 to 47 ohm of R_rail. Longer fingers would raise it with the square of L.
-XC1    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC2    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC3    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC4    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC5    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC6    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC7    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC8    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC9    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
-XC10   vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=420 l=4 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
+XC1    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=1400 l=4 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
+XC2    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=1400 l=4 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
+XC3    vss vddb vss vss   sky130_fd_pr__nfet_01v8 w=1400 l=4 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
 
 .ends hf_rail

@@ -12,15 +12,16 @@ source [file join [file dirname [info script]] include drawing.tcl]
 # from build/gds. The numbers here are gaps and widths, in um.
 set blocks {hf_match hf_cancel hf_rail hf_outbuf hf_bias hf_decap}
 
-# Only hf_rail abuts, on hf_cancel's vddb pin. Abutted, M2's gate bands in
-# hf_cancel would touch M1's drain bar in hf_match (x to y on metal2),
-# hf_cancel's vdd rail and z line would touch Cc4's plates in hf_outbuf (vdd
-# to z on metal4, z to g4 on metal3), and rfout would run 0.06 um under the
-# plate of hf_bias's sense capacitor. Each seam holds the wires that cross
-# it.
+# No two blocks abut. Abutted, M2's gate bands in hf_cancel would touch M1's
+# drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and z line
+# would touch Cc4's plates in hf_outbuf (vdd to z on metal4, z to g4 on
+# metal3), and rfout would run 0.06 um under the plate of hf_bias's sense
+# capacitor. Each seam holds the wires that cross it, and the one under
+# hf_rail holds vbp's lane along hf_match's top edge.
 set seam_input   3.0
 set seam_output  6.0
 set seam_bias    2.0
+set seam_rail    1.0
 
 # supply straps on metal5, which no block uses
 set strap_width  4.0
@@ -299,7 +300,7 @@ proc port_pin {name layer x1 y1 x2 y2 direction use} {
 # ------------------------------------------------------------------------------
 
 proc draw {} {
-    global blocks info seam_input seam_output seam_bias strap_width ground_width edge_gap
+    global blocks info seam_input seam_output seam_bias seam_rail strap_width ground_width edge_gap
     global column_pitch column_width
     global match_ma cancel_ma m3_ma bleed_ma follow_ma sink_ma bias_ma load_ma ripple_ma
     global vdd_ma vss_ma input_ma
@@ -347,11 +348,11 @@ proc draw {} {
     place_block hf_bias xbias $outbuf_left [expr {$outbuf_top + $seam_bias}] 1
     lassign [bounds xbias] bias_left bias_bottom bias_right bias_top
 
-    # hf_rail on hf_cancel, the two vddb pins abutted
+    # hf_rail flat above hf_match and hf_cancel, its vddb pin over hf_cancel's
     lassign [pin_at xcancel vddb metal4] e1 - e3 e4
-    lassign [dict get $info(hf_rail) bounds] bx1 by1
-    lassign [label_entry hf_rail vddb metal4] - r1 r2 r3
-    place_block hf_rail xrail [expr {[middle $e1 $e3] - [middle $r1 $r3] + $bx1}] [expr {$e4 - $r2 + $by1}] 0
+    lassign [dict get $info(hf_rail) bounds] bx1
+    lassign [label_entry hf_rail vddb metal4] - r1 - r3
+    place_block hf_rail xrail [expr {[middle $e1 $e3] - [middle $r1 $r3] + $bx1}] [expr {$match_top + $seam_rail}] 0
     lassign [bounds xrail] rail_left rail_bottom rail_right rail_top
 
     # hf_decap above hf_bias
@@ -363,8 +364,7 @@ proc draw {} {
     set bottom [expr {min($cancel_bottom, $outbuf_bottom)}]
     set right  [expr {max($outbuf_right, $bias_right, $decap_right)}]
     set band   $match_top
-    set crown  $rail_top
-    set top    [expr {$crown + 2.6 + $strap_width}]
+    set top    [expr {max($rail_top, $decap_top)}]
 
     # --------------------------------------------------------------------------
     # x, y and vss_in across the input seam
@@ -496,22 +496,15 @@ proc draw {} {
     rect metal2 [expr {$c1 - 0.2}] $v2 [expr {$c2 + 0.2}] [expr {$turn + 0.6}]
     rect metal2 [expr {$v3 - 0.2}] $v2 [expr {$c2 + 0.2}] $v4
 
-    # vbp: up the seam above the vdd row, over hf_rail on metal5, down the
-    # input seam and along the band to hf_match's port on metal2
+    # vbp: up the seam to the band under hf_rail, then along hf_match's top
+    # edge to its port on metal2
     lassign [dict get $columns vbp] c1 c2
     lassign [pin_at xbias vbp] - b2 - b4
     lassign [pin_at xmatch vbp] p1 p2 p3 p4
     set lane_vbp [list [expr {$band + 0.3}] [expr {$band + 0.8}]]
-    set over [list [expr {$band + 3.8 + $strap_width}] [expr {$band + 5.4 + $strap_width}]]
-    set drop [list [expr {$match_right + 0.5}] [expr {$cancel_left - 0.5}]]
-    rect metal4 $c1 $b2 $c2 [lindex $over 0]
-    rect metal4 [expr {$c2 - 1.4}] [lindex $over 0] [expr {$c2 + 0.1}] [lindex $over 1]
-    via via4 [expr {$c2 - 1.3}] [lindex $over 0] [expr {$c2 - 0.1}] [lindex $over 1]
-    rect metal5 [lindex $drop 0] [lindex $over 0] [expr {$c2 + 0.1}] [lindex $over 1]
-    via via4 [expr {[lindex $drop 0] + 0.2}] [lindex $over 0] [expr {[lindex $drop 1] - 0.2}] [lindex $over 1]
-    rect metal4 [lindex $drop 0] [lindex $lane_vbp 0] [lindex $drop 1] [lindex $over 1]
-    stack metal2 metal4 [expr {[lindex $drop 0] + 0.2}] [lindex $lane_vbp 0] [expr {[lindex $drop 1] - 0.2}] [lindex $lane_vbp 1]
-    rect metal2 $p1 [lindex $lane_vbp 0] [lindex $drop 1] [lindex $lane_vbp 1]
+    rect metal4 $c1 $b2 $c2 [lindex $lane_vbp 1]
+    stack metal2 metal4 [expr {$c1 - 0.1}] [lindex $lane_vbp 0] [expr {$c2 + 0.1}] [lindex $lane_vbp 1]
+    rect metal2 $p1 [lindex $lane_vbp 0] [expr {$c2 + 0.1}] [lindex $lane_vbp 1]
     rect metal2 $p1 [expr {$p4 - 0.5}] $p3 [lindex $lane_vbp 1]
 
     # --------------------------------------------------------------------------
@@ -524,15 +517,16 @@ proc draw {} {
     lassign $vdd_strap d1 d2
     lassign $vss_strap g1 g2
 
-    # vdd from hf_match's stub along the band
+    # vdd from hf_match's stub along the band. hf_rail leaves no room above
+    # hf_match, so the cuts sit on the metal3 line along its top edge, which
+    # the stub joins, and the row runs over hf_match's top edge.
     lassign [pin_at xmatch vdd metal3] - - - m4
     set mx [lindex [pin_centre xmatch vdd metal3] 0]
-    set row [list [expr {$band + 2.0}] [expr {$band + 2.0 + $strap_width}]]
-    set match_vdd [list [expr {$mx - 1.8}] [expr {[lindex $row 0] + 0.2}] [expr {$mx + 1.8}] [expr {[lindex $row 1] - 0.4}]]
-    rect metal3 [expr {$mx - 1.0}] [expr {$m4 - 0.5}] [expr {$mx + 1.0}] [expr {[lindex $row 1] - 0.2}]
+    set row [list [expr {$band - $strap_width}] $band]
+    set match_vdd [list [expr {$mx - 5.0}] [expr {$m4 - 1.6}] [expr {$mx + 1.8}] [expr {$m4 - 0.3}]]
     via via3 {*}$match_vdd
     via via4 {*}$match_vdd
-    rect metal5 [expr {$mx - 2.0}] [lindex $row 0] $d2 [lindex $row 1]
+    rect metal5 [expr {$mx - 5.2}] [lindex $row 0] $d2 [lindex $row 1]
 
     # hf_bias's top and bottom buses, each widened on its outer side
     lassign [pin_at xbias vdd] - t2 - t4
@@ -593,25 +587,26 @@ proc draw {} {
     }
 
     # --------------------------------------------------------------------------
-    # Crown above hf_rail
+    # hf_rail's supplies
     # --------------------------------------------------------------------------
+
+    # vddb from hf_cancel's pin up through the free space above hf_cancel
+    lassign [pin_at xrail vddb metal4] - - - rail_vddb
+    rect metal4 $e1 $e4 $e3 $rail_vddb
 
     # vdd along hf_rail's top bus, on the bus itself
     lassign [pin_at xrail vdd metal4] a1 a2 a3 a4
-    lassign [pin_at xrail vss metal3] h1 - h3 h4
-    set crown_vdd [list [expr {$h3 + 4.0}] [expr {$crown - 3.0}] $d2 [expr {$crown + 1.0}]]
-    set rail_vdd [list [expr {$a3 - 10.0}] [expr {$crown - 2.8}] [expr {$a3 - 0.2}] [expr {$crown - 0.3}]]
+    set crown_vdd [list [expr {$a3 - 10.2}] [expr {$rail_top - $strap_width}] $d2 $rail_top]
+    set rail_vdd [list [expr {$a3 - 10.0}] [expr {$rail_top - 2.8}] [expr {$a3 - 0.2}] [expr {$rail_top - 0.3}]]
     rect metal5 {*}$crown_vdd
     via via4 {*}$rail_vdd
 
-    # vss_in from the left edge to hf_rail's vss riser, which leaves the
-    # block's top edge beside the vdd bus
-    set crown_vss [list [expr {$crown + 2.6}] $top]
-    set rail_vss [list [expr {$h1 + 0.1}] [expr {$crown + 2.8}] [expr {$h3 - 0.1}] [expr {$top - 0.2}]]
-    rect metal5 $left [lindex $crown_vss 0] [expr {$h3 + 0.5}] [lindex $crown_vss 1]
-    rect metal3 $h1 [expr {$h4 - 0.5}] $h3 [expr {$top - 0.1}]
-    via via3 {*}$rail_vss
-    via via4 {*}$rail_vss
+    # vss_in: hf_rail's riser along its left edge, under the strap
+    lassign [pin_at xrail vss metal4] h1 h2 h3 h4
+    if {$h1 < $left || $h3 > $strap_x2} {
+        error "hf_rail's vss riser lies outside the vss_in strap"
+    }
+    via via4 [expr {$h1 + 0.3}] [expr {$h2 + 1.0}] [expr {$h3 - 0.3}] [expr {$h4 - 1.0}]
 
     # --------------------------------------------------------------------------
     # rfout
@@ -625,10 +620,11 @@ proc draw {} {
     # --------------------------------------------------------------------------
 
     # vss_in and vss both tap the substrate, so the input's side is marked as
-    # its own substrate (isosub, GDS 81/53) up to the middle of the output
-    # seam. A deep n-well pocket under the mark would join its p-well to the
-    # marked substrate, so each block's deep n-well is left out of it.
-    rect isosub $left $bottom [expr {$cancel_right + $seam_output / 2.0}] $top
+    # its own substrate (isosub, GDS 81/53) up to the middle of the gap to
+    # the output's blocks. A deep n-well pocket under the mark would join its
+    # p-well to the marked substrate, so each block's deep n-well is left out
+    # of it.
+    rect isosub $left $bottom [middle [expr {max($cancel_right, $rail_right)}] $outbuf_left] $top
     foreach instance {xmatch xcancel xrail} {
         set hole [pocket $instance]
         if {$hole ne ""} {
@@ -691,6 +687,7 @@ proc draw {} {
     density_metal vdd_cancel_pad   metal4 [expr {[lindex $pad 1] - [lindex $pad 0]}] $m3_ma
     density_metal vdd_crown        metal5 [expr {[lindex $crown_vdd 3] - [lindex $crown_vdd 1]}] $bleed_ma
     density_via   vdd_rail_via4    via4 {*}$rail_vdd $bleed_ma
+    density_metal vddb_riser       metal4 [expr {$e3 - $e1}] $bleed_ma
     density_via   vdd_decap_via4   via4 {*}$decap_vdd $ripple_ma
     density_via   vdd_pin_via4     via4 {*}$end_vdd $ripple_ma
     density_metal vdd_pin_strap    metal5 $strap_width [expr {hypot($vdd_ma, $ripple_ma)}]

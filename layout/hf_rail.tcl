@@ -12,26 +12,28 @@ source [file join [file dirname [info script]] include drawing.tcl]
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Coordinates in um from the block's lower left corner. The block is as wide
-# as hf_cancel and sits directly above it. vddb leaves the bottom edge at the x
-# of hf_cancel's vddb riser, so the two pins abut.
-set block_width   96.0
+# Coordinates in um from the block's lower left corner. The block lies flat
+# above hf_match and hf_cancel, with its left edge on the macro's. vddb leaves
+# the bottom edge at the x of hf_cancel's vddb riser, which the macro extends
+# up to it, and vss runs up the left edge under the macro's vss_in strap.
+set block_width   302.4
 set vss_riser     {0.0 2.2}
-set vddb_pin      {92.6 95.6}
-set bar_start     2.5
-set bar_end       95.6
+set vddb_pin      {295.5 298.5}
+set bar_end       301.9
 
-# XCcb's plates in hf_cancel reach its top edge. The capacitor therefore
-# starts this far above the bottom edge, which keeps its metal 4 1.0 um and
-# its metal 3 1.4 um from XCcb, beyond capm.11's 1.34 um from the dielectric.
-# Only the vddb pin and the vss riser reach the edge.
-set bottom_margin 1.0
+# The vddb plate and the vdd bus start 0.4 um right of the riser, the
+# spacing that metal 4 wider than 3 um needs (met4.5b).
+set bar_start     2.6
 
-# Capacitor array: ten generator cells of one row each, stacked so that their
-# guard rings coincide. One cell of ten rows would leave the middle rows'
-# diffusion more than 15 um from a tap (LU.2).
-set cap_rows      10
-set cap_fingers   21
+# Only the vddb pin and the vss riser reach the bottom edge, so that the
+# macro's vbp lane and via stacks below it keep their spacing.
+set bottom_margin 0.3
+
+# Capacitor array: three generator cells of one row each, stacked so that
+# their guard rings coincide. One cell of three rows would leave the middle
+# row's diffusion more than 15 um from a tap (LU.2).
+set cap_rows      3
+set cap_fingers   70
 set cap_w         20.0
 set cap_l         4.0
 set cap_left      0.4
@@ -40,7 +42,7 @@ set cap_left      0.4
 # capacitor
 set res_units     24
 set res_l         3.0
-set res_right     92.0
+set res_right     300.0
 set res_gap       1.0
 set top_margin    0.3
 
@@ -241,7 +243,7 @@ proc draw {} {
     set vdd_via [list [expr {$v1 + 0.1}] [expr {$v2 + 0.1}] [expr {$v3 - 0.1}] [expr {$v4 - 0.1}]]
     rect via2 {*}$vdd_via
     rect via3 {*}$vdd_via
-    rect metal4 0 $v2 $block_width $top
+    rect metal4 $bar_start $v2 $block_width $top
 
     # vddb: the bottom bar down to a metal 4 plate over the whole capacitor,
     # which joins every gate bar along its length and narrows to the pin at
@@ -253,9 +255,9 @@ proc draw {} {
     rect metal4 $bar_start $bottom_margin $bar_end $b4
     rect metal4 [lindex $vddb_pin 0] 0 [lindex $vddb_pin 1] $bottom_margin
 
-    # vss: the riser along the whole left edge, which the macro can reach at
-    # the top edge, and the resistor's guard ring joined to it on metal 2 at
-    # the ring's left side
+    # vss: the riser along the whole left edge on metal 3 and metal 4, where
+    # the macro's strap above reaches it, and the resistor's guard ring joined
+    # to it on metal 2 at the ring's left side
     lassign $res_ring ring_dx ring_dy
     set ring_x [expr {$rx - $ring_dx}]
     set tie [list [expr {$ry - 1.0}] [expr {$ry + 1.0}]]
@@ -266,14 +268,16 @@ proc draw {} {
     rect via2   [expr {[lindex $vss_riser 0] + 0.16}] [expr {[lindex $tie 0] + 0.1}] \
         [expr {[lindex $vss_riser 1] - 0.1}] [expr {[lindex $tie 1] - 0.1}]
     rect metal3 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] $top
+    rect metal4 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] $top
+    rect via3   [expr {[lindex $vss_riser 0] + 0.06}] 0.1 [expr {[lindex $vss_riser 1] - 0.06}] [expr {$top - 0.1}]
 
     # --------------------------------------------------------------------------
     # Labels
     # --------------------------------------------------------------------------
 
-    pin vdd  metal4 0 [expr {$top - 1.0}] $block_width $top
+    pin vdd  metal4 $bar_start [expr {$top - 1.0}] $block_width $top
     pin vddb metal4 [lindex $vddb_pin 0] 0 [lindex $vddb_pin 1] $bottom_margin
-    pin vss  metal3 [lindex $vss_riser 0] [expr {$top - 1.0}] [lindex $vss_riser 1] $top
+    pin vss  metal4 [lindex $vss_riser 0] 0 [lindex $vss_riser 1] $top
 
     # --------------------------------------------------------------------------
     # Current density
