@@ -21,31 +21,38 @@ Block       Origin            Placement
 ==========  ================  =============================================
 hf_match    (0, 0)            rfin on the left edge, M1 at the right edge
 hf_cancel   (193.9, -25.49)   3 um right of hf_match, x at the same height
-hf_rail     (193.9, 50.41)    on hf_cancel, the two vddb pins abutted
+hf_rail     (-9.0, 136.9)     1 um above hf_match, from the left edge
 hf_outbuf   (295.9, -37.19)   6 um right of hf_cancel, z at the same height
 hf_bias     (295.9, 18.81)    mirrored, 2 um above hf_outbuf, ports to the left
 hf_decap    (295.9, 78.685)   2 um above hf_bias
 ==========  ================  =============================================
 
-Only hf_rail abuts its neighbour. Abutted, M2's gate bands in hf_cancel would
-touch M1's drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and
-z line would touch the plates of Cc4 in hf_outbuf (vdd to z on metal4, z to
-g4 on metal3), and rfout would pass 0.06 um under the plate of the sense
-capacitor in hf_bias. The seams between the blocks hold the wires that cross
-them. In the input seam x reaches hf_cancel's trunk through via2, y rises 17
-um on metal3 to hf_cancel's y port, and M1's source bar drops on metal4 to the
+No block abuts another. Abutted, M2's gate bands in hf_cancel would touch M1's
+drain bar in hf_match (x to y on metal2), hf_cancel's vdd rail and z line
+would touch the plates of Cc4 in hf_outbuf (vdd to z on metal4, z to g4 on
+metal3), and rfout would pass 0.06 um under the plate of the sense capacitor
+in hf_bias. The seams between the blocks hold the wires that cross them. In
+the input seam x reaches hf_cancel's trunk through via2, y rises 17 um on
+metal3 to hf_cancel's y port, and M1's source bar drops on metal4 to the
 vss_in strap. In the output seam z steps from metal3 to metal4 at hf_cancel's
 edge, at least 1.2 um from Cc4's bottom plate (capm.2b_a). Each bias port of
 hf_bias runs out into the output seam to a column of its own. vb4 and vbn turn
 along the seam above hf_outbuf and down to the heads of Rb4 and Rg5, and vbb
-runs down to hf_cancel on metal2. vbp rises above hf_match, crosses hf_rail on
-metal5 and reaches hf_match's port along its top edge. The nets between the
-blocks are labelled in the top cell with their names in ip/hf_lna.spice.
+runs down to hf_cancel on metal2. vbp rises beside hf_cancel to a metal2 lane
+in the 1 um seam under hf_rail, which runs along hf_match's top edge to its
+port. hf_rail is placed with its vddb pin over that of hf_cancel, and a 3 um
+metal4 riser joins the two through the free area above hf_cancel. The nets
+between the blocks are labelled in the top cell with their names in
+ip/hf_lna.spice.
 
-The macro is 494.02 by 321.55 um (158,852 um2). hf_rail, 227.35 um tall, sets
-its height, and the areas above hf_match and above hf_decap are left empty.
-The pins lie on metal at the macro's edge, as in the table below, with y in
-um from hf_match's origin.
+The macro is 494.02 by 249.75 um (123,381 um2), as printed by ``make layout``.
+hf_rail lies flat across hf_match and hf_cancel, and its top edge sets the
+macro's height. hf_decap stays above hf_bias, because a move would not lower
+the macro and its buses carry the vdd and vss pins. The area left free is
+about 96 by 86 um above hf_cancel, which holds the vddb riser, about 189 by 36
+um above hf_decap, and the strip under hf_match along which the vss_in strap
+runs. The pins lie on metal at the macro's edge, as in the table below, with y
+in um from hf_match's origin.
 
 ======  ======  ======  ==========================================
 Pin     Layer   Edge    Position
@@ -60,25 +67,26 @@ vdd     metal5  right   y 172.98 to 176.98, at hf_decap's vdd bus
 
 The supply straps run on metal5, which no block uses. vss_in, the input
 stage's own return, is an 8 um strap under hf_match and up the left edge to
-the two vss_in pins, with a branch along the top edge to hf_rail's vss riser.
-It takes M1's current from the input seam and M2's from hf_cancel's foot, and
-shares no metal with vss. vdd and vss enter at the right edge on 4 um straps
-along hf_decap's two buses, so that the bonds meet the decoupling first. A
-vdd strap comes down over the left end of hf_bias and hf_decap. It feeds
-hf_decap, hf_bias's top bus and hf_outbuf's rail, and continues down the
-output seam to hf_cancel's rail, which it meets along the rail's lower edge
-below the block. Upward it feeds hf_rail's top bus and, across hf_rail,
-hf_match's vdd stub. A vss strap beside it feeds hf_decap, hf_bias's bottom
-bus and hf_outbuf's rail. Section 6 tables the straps against the kit's
-limits.
+the two vss_in pins, and on over hf_rail's vss riser at the left edge, which
+it meets through via4 along the riser's length. It takes M1's current from the
+input seam and M2's from hf_cancel's foot, and shares no metal with vss. vdd
+and vss enter at the right edge on 4 um straps along hf_decap's two buses, so
+that the bonds meet the decoupling first. A vdd strap comes down over the left
+end of hf_bias and hf_decap. It feeds hf_decap, hf_bias's top bus and
+hf_outbuf's rail, and continues down the output seam to hf_cancel's rail,
+which it meets along the rail's lower edge below the block. Upward it feeds
+hf_match's vdd stub along a row over hf_match's top edge, whose cuts land on
+the metal3 line along that edge, and at the top edge it feeds hf_rail's top
+bus. A vss strap beside it feeds hf_decap, hf_bias's bottom bus and
+hf_outbuf's rail. Section 6 tables the straps against the kit's limits.
 
 vss and vss_in both tap the p-substrate, and Magic's extraction joins every
 tap outside a marked region into one substrate net. The input side, from the
-left edge to the middle of the output seam, is therefore marked as its own
-substrate with the kit's isosub layer (GDS 81/53). Without the mark, LVS
-reports vss and vss_in shorted through the substrate. The deep n-well of M3's
-pocket is left out of the mark, because a pocket under it joins the pocket's
-p-well (z) to vss_in.
+left edge to x = 294.65 um, midway between hf_rail's right edge and the
+blocks of the output side, is therefore marked as its own substrate with the
+kit's isosub layer (GDS 81/53). Without the mark, LVS reports vss and vss_in
+shorted through the substrate. The deep n-well of M3's pocket is left out of
+the mark, because a pocket under it joins the pocket's p-well (z) to vss_in.
 
 2 Blocks
 ========
@@ -166,6 +174,20 @@ The upper row holds the pfets in one n-well, Rb and Rs, and the level diode XD4
 the multiplier's nfets, the start-up diode, the references XM10 and XM12 (XM12
 in its pocket), the sink mirror's diode with the sense capacitor under it, and
 the sinks XM5 and XM7.
+
+hf_rail holds C_rail as three generator cells of one row each, stacked with
+their guard rings shared, each row 70 fingers of 20 by 4 um. R_rail's 24
+units lie in one row above them at the right end. Every diffusion column
+reaches a metal2 sheet on vss, and the gate bars between the rows are tied
+along their length to a metal4 plate on vddb, which reaches the bottom edge at
+the x of hf_cancel's vddb riser. vdd leaves on a metal4 bus along the top
+edge, and vss on a riser of metal3 and metal4 along the left edge. ``signoff
+run signoff/hf_rail.toml`` on this drawing gives 302.4 by 75.66 um (22,880
+um2), no DRC violation in either deck, 27 devices and three ports matched by
+LVS, 2327 fF of wiring, and rail_attenuation at -21.40 dB at ff_cold against
+a limit of -20 dB, with 136.5 pF on vddb at that corner. The same run on the
+previous drawing, ten rows of 21 fingers in a block of 96 by 227.35 um above
+hf_cancel, gave -21.40 dB and 136.5 pF.
 
 3 Cancelling pair
 =================
@@ -510,7 +532,7 @@ vdd_row          metal5  4.00 um   3.570        40.680     0.09
 vdd_strap        metal5  4.00 um   23.049       40.680     0.57
 vdd_seam         metal5  4.00 um   7.100        40.680     0.17
 vdd_match_stub   metal3  2.00 um   3.570        13.600     0.26
-vdd_match_via3   via3    72 cuts   3.570        34.560     0.10
+vdd_match_via3   via3    51 cuts   3.570        24.480     0.15
 vdd_match_via4   via4    4 cuts    3.570        9.960      0.36
 vdd_bias_via4    via4    2 cuts    0.800        4.980      0.16
 vdd_outbuf_via2  via2    45 cuts   5.240        21.600     0.24
@@ -520,6 +542,7 @@ vdd_cancel_via4  via4    8 cuts    7.100        19.920     0.36
 vdd_cancel_pad   metal4  7.00 um   7.100        47.600     0.15
 vdd_crown        metal5  4.00 um   3.610        40.680     0.09
 vdd_rail_via4    via4    6 cuts    3.610        14.940     0.24
+vddb_riser       metal4  3.00 um   3.610        20.400     0.18
 vdd_decap_via4   via4    8 cuts    10.879       19.920     0.55
 vdd_pin_via4     via4    14 cuts   10.879       34.860     0.31
 vdd_pin_strap    metal5  4.00 um   23.049       40.680     0.57
