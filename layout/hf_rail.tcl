@@ -7,6 +7,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] include drawing.tcl]
+source [file join [file dirname [info script]] include arrays.tcl]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -69,39 +70,8 @@ set bleed_ma 3.61
 set unit_ma  [expr {$bleed_ma / $res_units}]
 
 # ------------------------------------------------------------------------------
-# Generator check
-# ------------------------------------------------------------------------------
-
-# The wiring takes the generators' geometry from the constants above, so a
-# cell of another size stops the script.
-proc expect_size {name width height} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set drawn [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    if {abs([lindex $drawn 0] - $width) > 0.006 || abs([lindex $drawn 1] - $height) > 0.006} {
-        error "generator cell $name is $drawn um, not $width x $height"
-    }
-}
-
-# ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-
-proc cap_column {cx k} {
-    global cap_fingers cap_pitch
-    return [expr {$cx + ($k - $cap_fingers / 2.0) * $cap_pitch}]
-}
-
-proc cap_finger {cx j} {
-    global cap_fingers cap_pitch
-    return [expr {$cx + ($j + 0.5 - $cap_fingers / 2.0) * $cap_pitch}]
-}
-
-proc cap_row {cy r} {
-    global cap_rows cap_row_pitch
-    return [expr {$cy + ($r - ($cap_rows - 1) / 2.0) * $cap_row_pitch}]
-}
 
 # Every diffusion column is on vss. Each takes a via 1 column along its whole
 # length into one metal 2 sheet a row, which runs left under the vss riser.
@@ -168,11 +138,6 @@ proc cap_bars {cx cy} {
 # ------------------------------------------------------------------------------
 # Resistor array
 # ------------------------------------------------------------------------------
-
-proc res_head {rx k} {
-    global res_units res_pitch
-    return [expr {$rx + ($k - ($res_units - 1) / 2.0) * $res_pitch}]
-}
 
 # Heads of one end (side +1 top, -1 bottom) under a metal 2 bar with a via 1
 # block on each head, doubled on metal 3. Returns the bar's span.
