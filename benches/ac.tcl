@@ -67,10 +67,6 @@ set k {}
 foreach ea [hfmeas::raw::vector $wide v(srca)] v1a [hfmeas::raw::vector $wide v(rfina)] \
         v2a [hfmeas::raw::vector $wide v(porta)] eb [hfmeas::raw::vector $wide v(srcb)] \
         v1b [hfmeas::raw::vector $wide v(rfinb)] v2b [hfmeas::raw::vector $wide v(portb)] {
-    set s11 [hfmeas::s11_from_port $v1a $ea]
-    set s21 [hfmeas::cscale [hfmeas::cdiv $v2a $ea] 2.0]
-    set s22 [hfmeas::s11_from_port $v2b $eb]
-    set s12 [hfmeas::cscale [hfmeas::cdiv $v1b $eb] 2.0]
-    lappend k [hfmeas::rollett_k $s11 $s12 $s21 $s22]
+    lappend k [hfmeas::rollett_k_copies $ea $v1a $v2a $eb $v1b $v2b]
 }
 hfmeas::emit k_min [lindex [hfmeas::worst min $k] 0]

@@ -67,11 +67,7 @@ set k {}
 foreach ea [hfmeas::raw::vector $wide v(srca)] v1a [hfmeas::raw::vector $wide v(porta)] \
         v2a [hfmeas::raw::vector $wide v(outa)] eb [hfmeas::raw::vector $wide v(srcb)] \
         v1b [hfmeas::raw::vector $wide v(portb)] v2b [hfmeas::raw::vector $wide v(outb)] {
-    set s11a [hfmeas::s11_from_port $v1a $ea]
-    set s21  [hfmeas::cscale [hfmeas::cdiv $v2a $ea] 2.0]
-    set s22  [hfmeas::s11_from_port $v2b $eb]
-    set s12  [hfmeas::cscale [hfmeas::cdiv $v1b $eb] 2.0]
-    lappend k [hfmeas::rollett_k $s11a $s12 $s21 $s22]
+    lappend k [hfmeas::rollett_k_copies $ea $v1a $v2a $eb $v1b $v2b]
 }
 hfmeas::emit package_k_min [lindex [hfmeas::worst min $k] 0]
 

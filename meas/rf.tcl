@@ -69,6 +69,17 @@ proc hfmeas::rollett_k {s11 s12 s21 s22} {
     return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $delta * $delta) / (2.0 * $loop)}]
 }
 
+# K from two driven copies of a two-port behind 50 ohm sources: copy a driven
+# at port 1 by EMF ea with port 2 terminated, copy b driven at port 2 by eb
+# with port 1 terminated, v1 and v2 the port voltages of each.
+proc hfmeas::rollett_k_copies {ea v1a v2a eb v1b v2b} {
+    set s11 [s11_from_port $v1a $ea]
+    set s21 [cscale [cdiv $v2a $ea] 2.0]
+    set s22 [s11_from_port $v2b $eb]
+    set s12 [cscale [cdiv $v1b $eb] 2.0]
+    return [rollett_k $s11 $s12 $s21 $s22]
+}
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------

@@ -95,6 +95,21 @@ test rf-k-bad {a malformed parameter fails} -body {
     hfmeas::rollett_k {1 2 3} 0.1 2 0.5
 } -returnCodes error -match glob -result {*S11*}
 
+# A matched 6 dB pad: each port sits at half its EMF, and the far port at a
+# quarter, so S11 = S22 = 0, S21 = S12 = 0.5 and K = (1 + a^4) / (2 a^2).
+test rf-k-copies-pad {K of a matched pad from its two driven copies} -body {
+    hfmeas::rollett_k_copies 1 0.5 0.25 2 0.5 1
+} -match near -result {2.125 1e-9}
+
+# S21 = 4 and S12 = 0.1 with both ports matched give K = (1 + 0.4^2) / 0.8.
+test rf-k-copies-gain {a gain in one direction, read from each copy in turn} -body {
+    list [hfmeas::rollett_k_copies 1 0.5 2 1 0.05 0.5] [hfmeas::rollett_k_copies 1 0.5 0.05 1 2 0.5]
+} -match near -result {1.45 1e-9 1.45 1e-9}
+
+test rf-k-copies-zero-emf {a copy with no EMF fails} -body {
+    hfmeas::rollett_k_copies 0 0.5 0.25 2 0.5 1
+} -returnCodes error -match glob -result {*EMF is zero*}
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
