@@ -8,7 +8,8 @@ haulfront is a wideband noise-cancelling low-noise amplifier on SKY130 for the
 receive path of a sub-GHz transceiver. It presents a 50 ohm port from 0.4 to
 1.0 GHz without inductors and drives a quadrature passive mixer pair with a
 single-ended voltage. It runs from one supply of 1.62 to 1.98 V, from -40 to
-85 C, and has no trim and no logic.
+85 C, and has no trim. An enable pin turns it off. It is delivered as one
+drawn macro, hf_lna, with its GDS and LEF built from the layout scripts.
 
 A shunt-feedback stage (M1 with Rf, loaded by Mp) sets the input match. The
 channel noise of M1 appears with the same sign at the input node x and the
@@ -23,30 +24,44 @@ same res_high_po as Rf, so the gain holds over process and temperature. A
 low-threshold diode in the bias block sets rfout's DC level, and the kit's
 ESD diode pair at rfin clamps the port to the rails (section 5).
 
+The bleed's source sits on its own rail, vddb, fed from vdd through 40 ohm
+and held by about 135 pF of MOS capacitance (hf_rail), so supply ripple in
+the band does not reach z through the bleed. The input stage returns on its
+own pins, vss_in, bonded apart from vss, and the macro carries 103 pF of
+decoupling behind 7.6 ohm of damping (hf_decap, section 6).
+
 ::
 
-                 +------------------------ hf_bias ------------------------+
+                 +------------------------ hf_bias <-- en ------------------+
                  |  vbp                 vbb                 vb4, vbn        |
                  +---+-------------------+----------------------+-----------+
                      |                   |                      |
   rfin --Cin-- x --> hf_match --y------> hf_cancel --z--------> hf_outbuf --> rfout
-    |            |                       ^                                   |
-  ESD pair       +---------- x ----------+                         0.5 pF || 1 kohm
+    |            |                       ^   ^ vddb                          |
+  ESD pair       +---------- x ----------+   |                     0.5 pF || 1 kohm
+                                         hf_rail <-- vdd
+  vdd --- hf_decap --- vss          (vss_in: hf_match, hf_cancel, hf_rail)
 
 2 Ports
 =======
 
-The top level, hf_lna (ip/hf_lna.spice), has the ports below.
+The macro, hf_lna (ip/hf_lna.spice, drawn by layout/hf_lna.tcl), has the
+ports below. rfin sits on the left edge between the two vss_in pins, and the
+other pins on the right edge.
 
 =======  =========  ==================================================
 Port     Direction  Description
 =======  =========  ==================================================
 rfin     input      50 ohm antenna port, DC-blocked on chip by Cin,
-                    with an ESD diode to vdd and one to vss
+                    with an ESD diode to vdd and one to vss_in
 rfout    output     single-ended voltage to the mixer switches,
                     DC coupled, 0.57 V at tt
+en       input      enable, 1.8 V CMOS, high for on
 vdd      supply     1.62 to 1.98 V
-vss      ground     substrate and return
+vss      ground     return of the output stage, the bias and the
+                    decoupling
+vss_in   ground     return of the input stage, two pins, each to be
+                    bonded on its own
 =======  =========  ==================================================
 
 3 Operating conditions
