@@ -43,34 +43,27 @@ Ven     drive 0 {vdd}
 * Copies
 * ------------------------------------------------------------------------------
 
-* s: gain, S11 and noise, with a noiseless source so that NF is referred to a
-* 290 K source in the post script
-Vdds    supplys 0 {vdd}
-Vs      srcs 0 dc 0 ac 1
-Rs      srcs ports 50 noisy=0
-xs      ports rfouts supplys drive packaged
+* Two copies of the macro, because each extracted copy takes about 1 GB of
+* ngspice's memory and five copies at four corners at once ran the machine
+* out of memory (doc/failures.rst, section 29). The packaged copy serves every
+* packaged figure in turn: the .control block below changes its sources and
+* its port-2 termination between the analyses.
 
-* a, b: two-port copies for K, port 2 behind 10 nF on rfout, as in the ac bench
-Vdda    supplya 0 {vdd}
-Va      srca 0 dc 0 ac 1
-Rsa     srca porta 50
-xa      porta rfouta supplya drive packaged
-Cba     rfouta outa 10n
-Rpa     outa 0 50
+* packaged copy. Vs drives the port through 50 ohm (noiseless, so that NF is
+* referred to a 290 K source in the post script). Port 2 is behind 10 nF on
+* rfout, as in the ac bench: Rt is opened for the band and noise runs, where
+* the mixer load alone loads rfout, and is 50 ohm for the two K runs, where Vt
+* drives port 2 in the reverse one. Vdd carries the supply ripple.
+Vdd     supply 0 dc {vdd} ac 0
+Vs      src 0 dc 0 ac 1
+Rs      src port 50 noisy=0
+xp      port rfout supply drive packaged
+Cb      rfout out 10n
+Rt      out vt 1e12 noisy=0
+Vt      vt 0 dc 0 ac 0
 
-Vddb    supplyb 0 {vdd}
-Vb      srcb 0 dc 0 ac 1
-Rsb     portb 0 50
-xb      portb rfoutb supplyb drive packaged
-Cbb     rfoutb outb 10n
-Rpb     srcb outb 50
-
-* p: supply ripple at the package's supply, the port in 50 ohm
-Vddp    supplyp 0 dc {vdd} ac 1
-Rsp     portp 0 50
-xp      portp rfoutp supplyp drive packaged
-
-* d: supply rejection of the die alone, ripple at its vdd pin, ideal grounds
+* die copy: supply rejection of the die alone, ripple at its vdd pin, ideal
+* grounds, the port in 50 ohm
 Vddd    vddd 0 dc {vdd} ac 1
 Rsd     rfind 0 50
 Rend    drive end 1k
@@ -80,18 +73,33 @@ Rld     rfoutd 0 1k
 
 .control
 op
-write package_op.raw v(rfouts) v(rfouta) v(rfoutb) v(rfoutp) v(rfoutd)
+write package_op.raw v(rfout) v(rfoutd)
 
-* band, 0.4 to 1.0 GHz in 10 MHz steps
+* band, 0.4 to 1.0 GHz in 10 MHz steps: gain and S11 of the packaged copy,
+* supply rejection of the die copy
 ac lin 61 0.4e9 1.0e9
-write package_band.raw v(srcs) v(ports) v(rfouts) v(rfoutp) v(rfoutd)
+write package_band.raw v(src) v(port) v(rfout) v(rfoutd)
 
-* stability, 10 MHz to 10 GHz
-ac dec 50 10e6 10e9
-write package_wide.raw v(srca) v(porta) v(outa) v(srcb) v(portb) v(outb)
-
-noise v(rfouts) Vs lin 61 0.4e9 1.0e9 1
+noise v(rfout) Vs lin 61 0.4e9 1.0e9 1
 setplot previous
 write package_noise.raw inoise_spectrum
+
+* ripple at the package's supply, the port in 50 ohm
+alter Vs acmag = 0
+alter Vdd acmag = 1
+ac lin 61 0.4e9 1.0e9
+write package_supply.raw v(rfout)
+
+* stability, 10 MHz to 10 GHz, both ports in 50 ohm: forward, then reverse
+alter Vdd acmag = 0
+alter Rt = 50
+alter Vs acmag = 1
+ac dec 50 10e6 10e9
+write package_forward.raw v(src) v(port) v(out)
+
+alter Vs acmag = 0
+alter Vt acmag = 1
+ac dec 50 10e6 10e9
+write package_reverse.raw v(vt) v(port) v(out)
 .endc
 .end

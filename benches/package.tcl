@@ -25,15 +25,13 @@ proc plot {file} {
 # Operating point
 # ------------------------------------------------------------------------------
 
-# Every packaged copy must sit where the die alone sits, or its figures are
+# The packaged copy must sit where the die alone sits, or its figures are
 # taken on another circuit.
 set op [plot package_op.raw]
 set die [lindex [hfmeas::raw::vector $op v(rfoutd)] 0]
-foreach copy {rfouts rfouta rfoutb rfoutp} {
-    set level [lindex [hfmeas::raw::vector $op v($copy)] 0]
-    if {abs($level - $die) > 0.01} {
-        fail "copy $copy sits at rfout = $level V against $die V for the die alone"
-    }
+set level [lindex [hfmeas::raw::vector $op v(rfout)] 0]
+if {abs($level - $die) > 0.01} {
+    fail "the packaged copy sits at rfout = $level V against $die V for the die alone"
 }
 
 # ------------------------------------------------------------------------------
@@ -43,15 +41,21 @@ foreach copy {rfouts rfouta rfoutb rfoutp} {
 set band   [plot package_band.raw]
 set gain   {}
 set s11    {}
-set supply {}
 set die    {}
-foreach vs [hfmeas::raw::vector $band v(srcs)] vp [hfmeas::raw::vector $band v(ports)] \
-        vo [hfmeas::raw::vector $band v(rfouts)] rp [hfmeas::raw::vector $band v(rfoutp)] \
-        rd [hfmeas::raw::vector $band v(rfoutd)] {
+foreach vs [hfmeas::raw::vector $band v(src)] vp [hfmeas::raw::vector $band v(port)] \
+        vo [hfmeas::raw::vector $band v(rfout)] rd [hfmeas::raw::vector $band v(rfoutd)] {
     lappend gain   [hfmeas::db20 [hfmeas::cabs [hfmeas::cdiv $vo $vp]]]
     lappend s11    [hfmeas::db20 [hfmeas::cabs [hfmeas::s11_from_port $vp $vs]]]
-    lappend supply [hfmeas::db20 [hfmeas::cabs $rp]]
     lappend die    [hfmeas::db20 [hfmeas::cabs $rd]]
+}
+set supply {}
+foreach rp [hfmeas::raw::vector [plot package_supply.raw] v(rfout)] {
+    lappend supply [hfmeas::db20 [hfmeas::cabs $rp]]
+}
+foreach {name values} [list gain $gain s11 $s11 die $die supply $supply] {
+    if {[llength $values] != 61} {
+        fail "$name has [llength $values] of the band's 61 points"
+    }
 }
 hfmeas::emit package_gain_min_db [lindex [hfmeas::worst min $gain] 0]
 hfmeas::emit package_s11_max_db  [lindex [hfmeas::worst max $s11] 0]
@@ -62,12 +66,21 @@ hfmeas::emit die_psr_max_db      [lindex [hfmeas::worst max $die] 0]
 # Rollett K, 10 MHz to 10 GHz
 # ------------------------------------------------------------------------------
 
-set wide [plot package_wide.raw]
+# The same copy driven from port 1 (forward) and then from port 2 (reverse),
+# with both ports in 50 ohm each time
+set fwd [plot package_forward.raw]
+set rev [plot package_reverse.raw]
 set k {}
-foreach ea [hfmeas::raw::vector $wide v(srca)] v1a [hfmeas::raw::vector $wide v(porta)] \
-        v2a [hfmeas::raw::vector $wide v(outa)] eb [hfmeas::raw::vector $wide v(srcb)] \
-        v1b [hfmeas::raw::vector $wide v(portb)] v2b [hfmeas::raw::vector $wide v(outb)] {
+foreach ea [hfmeas::raw::vector $fwd v(src)] v1a [hfmeas::raw::vector $fwd v(port)] \
+        v2a [hfmeas::raw::vector $fwd v(out)] eb [hfmeas::raw::vector $rev v(vt)] \
+        v1b [hfmeas::raw::vector $rev v(port)] v2b [hfmeas::raw::vector $rev v(out)] {
+    if {$eb eq "" || $ea eq ""} {
+        fail "the forward and reverse runs differ in length"
+    }
     lappend k [hfmeas::rollett_k_copies $ea $v1a $v2a $eb $v1b $v2b]
+}
+if {[llength $k] != 151} {
+    fail "K has [llength $k] of the 151 points from 10 MHz to 10 GHz"
 }
 hfmeas::emit package_k_min [lindex [hfmeas::worst min $k] 0]
 

@@ -18,15 +18,6 @@ Vedge   edge 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 * Copies
 * ------------------------------------------------------------------------------
 
-* a: en edge, no tone, for the settling of every bias line and level. Each
-* copy draws its supply through its own meter.
-Vma     vdd supplya 0
-Rsa     rfina 0 50
-Rena    edge ena 1k
-xa      rfina rfouta ena supplya 0 0 hf_lna
-Cla     rfouta 0 0.5p
-Rla     rfouta 0 1k
-
 * b: en high from the operating point, with the tone
 Vtb     srcb 0 sin(0 20m 900e6 {ttone} 0 0)
 Rsb     srcb rfinb 50
@@ -36,11 +27,15 @@ xb      rfinb rfoutb enb supplyb 0 0 hf_lna
 Clb     rfoutb 0 0.5p
 Rlb     rfoutb 0 1k
 
-* c: en edge, with the tone
+* c: en edge, with the tone. Until the tone starts this copy is the settling
+* run, read for every bias line and level against copy b; a third copy for
+* the settling alone cost 1 GB more of memory a corner. Each copy draws its
+* supply through its own meter.
 Vtc     srcc 0 sin(0 20m 900e6 {ttone} 0 0)
 Rsc     srcc rfinc 50
 Renc    edge enc 1k
-xc      rfinc rfoutc enc vdd 0 0 hf_lna
+Vmc     vdd supplyc 0
+xc      rfinc rfoutc enc supplyc 0 0 hf_lna
 Clc     rfoutc 0 0.5p
 Rlc     rfoutc 0 1k
 
@@ -50,11 +45,11 @@ Vclock  clock 0 pwl(0 0 10p 1 20p 0) r=0 td={ttone}
 
 .control
 set filetype = ascii
-save i(Vma) v(xa.x) v(xa.y) v(xa.z) v(rfouta) v(xa.vddb) v(xa.vbp) v(xa.vbb) v(xa.vb4) v(xa.vbn)
-+ v(xa.xmatch.gp) v(xa.xcancel.gb) v(xa.xcancel.g3) v(xa.xoutbuf.g4) v(xa.xoutbuf.g5)
+save i(Vmc) v(xc.x) v(xc.y) v(xc.z) v(rfoutc) v(xc.vddb) v(xc.vbp) v(xc.vbb) v(xc.vb4) v(xc.vbn)
++ v(xc.xmatch.gp) v(xc.xcancel.gb) v(xc.xcancel.g3) v(xc.xoutbuf.g4) v(xc.xoutbuf.g5)
 + i(Vmb) v(xb.x) v(xb.y) v(xb.z) v(rfoutb) v(xb.vddb) v(xb.vbp) v(xb.vbb) v(xb.vb4) v(xb.vbn)
 + v(xb.xmatch.gp) v(xb.xcancel.gb) v(xb.xcancel.g3) v(xb.xoutbuf.g4) v(xb.xoutbuf.g5)
-+ v(rfinb) v(rfinc) v(rfoutc)
++ v(rfinb) v(rfinc)
 tran 10p $&stop_time 0 5n
 write turnon.raw
 .endc

@@ -47,13 +47,14 @@ if {abs([lindex $times end] - $stop) > 1e-12} {
 # Settling before the tone
 # ------------------------------------------------------------------------------
 
-# Each trace of copy a against the value of copy b at the operating point.
-# The last time a trace lies outside its band ends the turn-on.
+# Each trace of copy c, up to the start of its tone, against the value of
+# copy b at the operating point. The last time a trace lies outside its band
+# ends the turn-on.
 try {
-    set traces [list [list [hfmeas::raw::vector $run i(Vma)] [lindex [hfmeas::raw::vector $run i(Vmb)] 0] current]]
-    lappend traces [list [hfmeas::raw::vector $run v(rfouta)] [lindex [hfmeas::raw::vector $run v(rfoutb)] 0] level]
+    set traces [list [list [hfmeas::raw::vector $run i(Vmc)] [lindex [hfmeas::raw::vector $run i(Vmb)] 0] current]]
+    lappend traces [list [hfmeas::raw::vector $run v(rfoutc)] [lindex [hfmeas::raw::vector $run v(rfoutb)] 0] level]
     foreach net $levels {
-        lappend traces [list [level $run a $net] [lindex [level $run b $net] 0] level]
+        lappend traces [list [level $run c $net] [lindex [level $run b $net] 0] level]
     }
 } on error message {
     fail $message

@@ -344,3 +344,23 @@ settling. Over 2 ms with trapezoidal integration the current rang by
 ff_hot. With Gear integration the run is smooth and reads 0.011 uA at tt and
 0.061 uA at ff_hot (signoff sim of the macro's configuration, off bench,
 extracted).
+
+29 Package bench out of memory
+==============================
+
+The first package bench held five copies of the extracted macro: one for
+gain, S11 and NF, two driven copies for K, one for the package's supply and
+the die alone. Each extracted copy takes about 0.95 GB of ngspice's memory
+(one copy and an operating point, measured with GNU time), so a corner took
+about 5 GB. In the whole run of ``.ci/run`` the four corners ran at once
+beside the four corners of the blocker bench (three copies each), the
+machine's 23 GB ran out, and the kernel killed ngspice at tt and ss_hot
+(exit -9), so the package rows and die_supply gave no value. The bench now
+holds two copies, the packaged macro and the die alone, and the .control
+block changes the packaged copy's sources and its port-2 termination between
+the band, noise, supply and the forward and reverse K runs. A corner takes
+2.4 GB and 48 s at tt (signoff sim, package, extracted), with the figures of
+the five copies: K 1.77, S11 -15.69 dB, gain 16.99 dB, NF 3.30 dB and die
+supply rejection -27.33 dB. The turn-on bench likewise reads its settling from
+the copy with the tone, up to the tone's start, instead of a third copy:
+1.48 GB at tt and the same 0.96 us.
