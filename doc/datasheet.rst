@@ -85,7 +85,16 @@ ss_cold                slow devices, high resistors and capacitors,
                        1.62 V, -40 C
 ff_cold                fast devices, low resistors and capacitors,
                        1.98 V, -40 C
+ff_hot                 fast devices, low resistors and capacitors,
+                       1.98 V, 85 C, for the off current alone
 Mismatch               10 fixed seeds a corner for NF
+en                     1.8 V through 1 kohm, edges of 1 ns
+Supply, die            ideal vdd, vss and vss_in pins (every section but
+                       section 6)
+Package                1 nH bond and 0.05 ohm on rfin with a 150 fF pad,
+                       1 nH and 0.05 ohm on vdd, on vss and on each of the
+                       two vss_in pins, to ideal supplies and the board's
+                       ground (section 6)
 =====================  ==================================================
 
 4 Electrical characteristics
@@ -94,80 +103,94 @@ Mismatch               10 fixed seeds a corner for NF
 The table below gives every row of the specification and every own row with
 its limit and its worst figure over the four corners, from the run of
 ``.ci/run`` (``signoff run signoff/haulfront.toml``) in a fresh clone of
-revision 5ca1903, whose circuit, model and testbenches are those of this
-datasheet. Transistor figures come from the extracted layout of all four
-blocks (capacitance only) with the estimated wires between them, the ESD pair
-included. NF and NF with gate resistance take 10 mismatch seeds a corner. The
-IIP3 rows are two-tone transients on the Verilog-A model, fitted at the same
-corner (section 9).
+revision e18366d, whose circuit, model and testbenches are those of this
+datasheet. Transistor figures come from the macro hf_lna extracted whole from
+its GDS (capacitance only), with the ESD pair, the rail, the decoupling and
+the enable switches, and with no estimated wire. NF and NF with gate
+resistance take 10 mismatch seeds a corner. The IIP3 rows are two-tone
+transients on the Verilog-A model, fitted at the same corner (section 11).
+The package rows are taken on the package bench (section 6), the rest with
+ideal supplies at the macro's pins.
 
 ===================================  ================  =========  =============  =================
 Row                                  Limit             Worst      Where          Source
 ===================================  ================  =========  =============  =================
-Tone gain after start-up, tt         at least 11 dB    17.41 dB   tt             extracted
-Tone gain after start-up             at least 11 dB    16.36 dB   ss_cold        extracted
-Voltage gain at 900 MHz              at least 11 dB    16.38 dB   ss_cold        extracted
-Gain at 900 MHz, tt target, stretch  at least 13 dB    17.43 dB   tt             extracted
-S11, 0.4 to 1.0 GHz                  at most -9 dB     -10.49 dB  ff_cold        extracted
-Rollett K, 10 MHz to 10 GHz          at least 1        20.75      ff_cold        extracted
-Output with no input, p-p            at most 5 mV      0.32 mV    ss_hot         extracted
-NF, 0.4 to 1.0 GHz, 10 seeds         at most 4.5 dB    4.06 dB    ss_hot seed 1  extracted
-M1 share of output noise             at most 25 %      14.2 %     ss_hot         extracted
-NF at 900 MHz, tt, stretch           at most 3.0 dB    2.95 dB    tt             extracted
+Tone gain after start-up, tt         at least 11 dB    17.37 dB   tt             extracted
+Tone gain after start-up             at least 11 dB    16.34 dB   ss_cold        extracted
+Voltage gain at 900 MHz              at least 11 dB    16.36 dB   ss_cold        extracted
+Gain at 900 MHz, tt target, stretch  at least 13 dB    17.39 dB   tt             extracted
+S11, 0.4 to 1.0 GHz                  at most -9 dB     -10.47 dB  ff_cold        extracted
+Rollett K, 10 MHz to 10 GHz          at least 1        20.87      ff_cold        extracted
+Output with no input, p-p            at most 5 mV      0.31 mV    ss_hot         extracted
+NF, 0.4 to 1.0 GHz, 10 seeds         at most 4.5 dB    3.97 dB    ss_hot seed 5  extracted
+M1 share of output noise             at most 25 %      14.3 %     ss_hot         extracted
+NF at 900 MHz, tt, stretch           at most 3.0 dB    2.96 dB    tt             extracted
 Noise budget against .noise          at most 0.5 dB    0.25 dB    tt             extracted
-Bias start-up, 10 us and 1 ms        0.95 to 1.05      0.999996   ss_cold 1 ms   extracted
-Supply power, tt                     at most 25 mW     24.41 mW   tt             extracted
-Model gain against transistors       at most 1 dB      0.31 dB    ff_cold        model, extracted
-Two-tone IIP3                        at least -10 dBm  -2.08 dBm  ss_cold        model
-Two-tone IIP3, stretch               at least -5 dBm   -2.08 dBm  ss_cold        model
+Bias start-up, 10 us and 1 ms        0.95 to 1.05      1.000      every corner   extracted
+Supply power, tt                     at most 25 mW     24.40 mW   tt             extracted
+Model gain against transistors       at most 1 dB      0.32 dB    ff_cold        model, extracted
+Two-tone IIP3                        at least -10 dBm  -2.14 dBm  ss_cold        model
+Two-tone IIP3, stretch               at least -5 dBm   -2.14 dBm  ss_cold        model
 M2 headroom (own row)                at least 0.2 V    0.49 V     ss_hot         extracted
-NF with gate resistance (own row)    at most 4.5 dB    4.35 dB    ss_hot seed 1  extracted
+NF with gate resistance (own row)    at most 4.5 dB    4.26 dB    ss_hot seed 5  extracted
 Down-swing (own row)                 at least 0.3 V    0.37 V     ss_hot         extracted
-Blocker desense (own row)            at most 1 dB      0.93 dB    ss_cold        extracted
-S11 margin, stretch (own row)        at most -10 dB    -10.49 dB  ff_cold        extracted
-NF margin, stretch (own row)         at most 4.2 dB    4.35 dB    ss_hot seed 1  extracted, missed
+Blocker desense (own row)            at most 1 dB      0.94 dB    ss_cold        extracted
+S11 margin, stretch (own row)        at most -10 dB    -10.47 dB  ff_cold        extracted
+NF margin, stretch (own row)         at most 4.2 dB    4.26 dB    ss_hot seed 5  extracted, missed
+Package K, 10 MHz to 10 GHz (own)    at least 1        1.36       ff_cold        extracted
+Package S11 (own row)                at most -9 dB     -14.07 dB  ff_cold        extracted
+Package gain (own row)               at least 11 dB    16.06 dB   ss_cold        extracted
+Package NF (own row)                 at most 4.5 dB    4.08 dB    ss_hot         extracted
+Package supply to rfout, stretch     at most -20 dB    -11.88 dB  tt             extracted, missed
+Die supply to rfout (own row)        at most -20 dB    -21.98 dB  ss_hot         extracted
+Gain with en low (own row)           at most -20 dB    -35.83 dB  ff_cold        extracted
+Turn-on from en (own row)            at most 3 us      1.23 us    ss_cold        extracted
+Tone gain 3 us after en (own row)    at most 1 dB      8e-7 dB    ss_hot         extracted
+Start-up with en after supply (own)  0.95 to 1.05      1.000      every corner   extracted
 ===================================  ================  =========  =============  =================
 
-One stretch row is missed and gates nothing. NF with the drawn gate
-resistances reads 4.35 dB at ss_hot against the 4.2 dB margin target, and is
-met at the other corners. It stands in signoff/pending. The blocker row
-applies a -60 dBm tone at 900 MHz and a -15 dBm continuous-wave blocker at
-1.7 GHz, both from the 50 ohm source, and gives the drop of the wanted tone
-at rfout. The down-swing is rfout less M5's VDSsat at the operating point
-(budget testbench).
+Two stretch rows are missed and gate nothing, and both stand in
+signoff/pending. NF with the drawn gate resistances reads 4.26 dB at ss_hot
+on the worst seed against the 4.2 dB margin target, and is met at the other
+corners. The gain from the package's supply to rfout reads -11.9 to -12.1 dB
+at the four corners against -20 dB (section 6). The blocker row applies a
+-60 dBm tone at 900 MHz and a -15 dBm continuous-wave blocker at 1.7 GHz,
+both from the 50 ohm source, and gives the drop of the wanted tone at rfout.
+The down-swing is rfout less M5's VDSsat at the operating point (budget
+testbench). The macro's own configuration adds the supply impedance's peak
+and the off current (sections 6 and 7).
 
 The figures below are taken at each corner from the same run. Gain and S11
 come from the ac testbench, NF from the noise testbench (nominal, and the
 worst of 10 seeds), NF with gate resistance from the budget testbench, supply
 power and rfout from the model testbench's operating point, and IIP3 from the
-model. The transistors' two-tone and input compression point come from
-``make twotone`` on the same extracted netlists, outside CI
-(doc/linearity.rst).
+model.
 
 ==============================  ==========  ==========  ==========  ==========
 Figure                          tt          ss_hot      ss_cold     ff_cold
 ==============================  ==========  ==========  ==========  ==========
-Gain at 900 MHz, dB             17.43       16.50       16.38       17.81
-Worst S11, dB                   -11.61      -11.47      -11.63      -10.49
-Worst NF, nominal, dB           3.00        3.88        2.89        2.41
-Worst NF, 10 seeds, dB          3.14        4.06        3.09        2.48
-NF with gate res., 10 seeds     3.36        4.35        3.31        2.64
-NF at 900 MHz, dB               2.95        3.81        2.84        2.18
-Supply power, mW                24.41       19.40       13.95       29.34
+Gain at 900 MHz, dB             17.39       16.46       16.36       17.78
+Worst S11, dB                   -11.58      -11.43      -11.58      -10.47
+Worst NF, nominal, dB           3.00        3.89        2.89        2.41
+Worst NF, 10 seeds, dB          3.07        3.97        2.98        2.44
+NF with gate res., nominal      3.23        4.18        3.12        2.58
+NF with gate res., 10 seeds     3.29        4.26        3.21        2.61
+NF at 900 MHz, dB               2.96        3.82        2.84        2.19
+Supply power, mW                24.40       19.39       13.95       29.33
 rfout, V                        0.571       0.546       0.589       0.604
 Down-swing, V                   0.420       0.369       0.485       0.487
-Blocker desense, dB             0.49        0.69        0.93        0.35
-IIP3, model, dBm                0.30        -1.44       -2.08       1.85
-IIP3, transistors, dBm          0.73        -1.46       -1.44       2.65
-Input P1dB, dBm                 -10.91      not given   -11.70      not given
+Blocker desense, dB             0.50        0.69        0.94        0.36
+IIP3, model, dBm                0.21        -1.53       -2.14       1.78
 ==============================  ==========  ==========  ==========  ==========
 
-The transistors' IIP3 is the two-tone at -36 dBm a tone. At -42 dBm a tone
-it reads 0.3 to 2.0 dB higher, and the slope of the products between the two
-levels was not isolated (doc/linearity.rst). The compression testbench gave
-no P1dB at ss_hot and ff_cold, where one level stopped on a time step too
-small at rfin, and both stand in signoff/pending. Every input power is the
-available power of the 50 ohm source.
+The transistors' two-tone and input compression point were taken by
+``make twotone`` (doc/linearity.rst) on the four blocks with estimated wires
+of revision 5ca1903, not on the macro, and are not repeated here: IIP3 from
+0.73 dBm at tt to -1.46 dBm at ss_hot at -36 dBm a tone, and P1dB -10.91 dBm
+at tt and -11.70 dBm at ss_cold, with none at ss_hot and ff_cold, where one
+level of the compression testbench stopped on a time step too small at rfin.
+Both stand in signoff/pending. Every input power is the available power of
+the 50 ohm source.
 
 5 Antenna port
 ==============
@@ -195,14 +218,17 @@ rfin's own 0 V, from an AC run at 900 MHz of the extracted diodes alone
 Figure                          tt          ss_hot      ss_cold     ff_cold
 ==============================  ==========  ==========  ==========  ==========
 Diode pair, AC run, fF          77.4        90.8        83.4        63.3
-rfin to vss in the model, fF    115.5       129.0       121.6       101.4
+rfin to vss in the model, fF    119.2       132.7       125.3       105.1
 ==============================  ==========  ==========  ==========  ==========
 
 The loading budget of the pair is 150 fF at 0 V, met at every corner.
 
 A pad adds its own capacitance at rfin. ``make padsweep`` (scripts/padsweep.sh,
-outside CI) runs the pad testbench with an added shunt capacitance at rfin on
-the extracted blocks, nominal, at tt and ss_hot. Its figures are given below.
+outside CI) runs the pad testbench with an added shunt capacitance at rfin,
+nominal, at tt and ss_hot. Its figures below are an older record, of the four
+extracted blocks with estimated wires of revision 5ca1903: the sweep was not
+run again on the macro, and stands in signoff/pending. The package bench
+(section 6) holds a 150 fF pad with its bond on the macro.
 
 ==========  ==================  ==================  ==================
 Corner      Pad, fF             Worst S11, dB       Worst NF, dB
@@ -215,43 +241,119 @@ ss_hot      150                 -10.80              3.97
 ss_hot      300                 -10.17              4.07
 ==========  ==================  ==================  ==================
 
-Each 150 fF costs 0.07 to 0.10 dB of NF and 0.6 to 0.7 dB of S11 at both
-corners. Adding the nominal run's increase at ss_hot to the worst seed of the
-sign-off run, an estimate and not a run, gives nf about 4.25 dB and nf_gate
-about 4.54 dB with 300 fF, over the 4.5 dB of the latter, so the chip's pad
-and its wiring should stay under about 200 fF.
+Each 150 fF cost 0.07 to 0.10 dB of NF and 0.6 to 0.7 dB of S11 at both
+corners in that record. Adding its increase at ss_hot to the worst seed of
+this revision's sign-off run, an estimate and not a run, gives nf about
+4.16 dB and nf_gate about 4.45 dB with 300 fF, so the chip's pad and its
+wiring should stay under about 300 fF.
 
-6 Supply power
+6 Package and supply rejection
+==============================
+
+The package bench (benches/package.sp) puts the macro behind rfin's 1 nH
+bond and 150 fF pad, with every supply and ground pin on its own 1 nH bond
+from an ideal supply or the board's ground, to which the 50 ohm source and
+the mixer load are referred (section 3). vss_in has two pins beside rfin,
+each with its own bond. K is taken from 10 MHz to 10 GHz with both ports in
+50 ohm, port 2 behind 10 nF on rfout, and the rest over the band with the
+mixer load alone. The same bench takes the die's supply rejection: ripple at
+the vdd pin of a second copy of the macro, every ground ideal, the port in
+50 ohm. The figures below are from the run of section 4, nominal, on the
+macro extracted whole.
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          ss_hot      ss_cold     ff_cold
+==================================  ==========  ==========  ==========  ==========
+Package K, least                    1.77        1.81        1.84        1.36
+Package S11, worst, dB              -15.69      -14.46      -15.00      -14.07
+Package gain, least, dB             16.99       16.20       16.06       17.33
+Package NF, worst, dB               3.30        4.08        3.10        2.55
+Package supply to rfout, dB         -11.88      -12.06      -12.10      -11.92
+Die vdd to rfout, worst, dB         -27.33      -21.98      -23.14      -24.12
+==================================  ==========  ==========  ==========  ==========
+
+K stays above 1 from 10 MHz to 10 GHz at every corner, so the packaged
+amplifier is unconditionally stable with these bonds. The package's supply
+reaches rfout at -11.9 to -12.1 dB, which misses the -20 dB stretch row: the
+ripple current of the decoupling returns through the vss bond, and the input
+stage's reference (vss_in) moves against the outside source's ground through
+its two bonds. With those two bonds ideal the schematic read -28.9 dB at tt
+(an earlier run, recorded in signoff/pending). The die alone rejects its
+supply by 22 to 27 dB, because the bleed's source sits on vddb, fed through
+40 ohm and held by about 135 pF (hf_rail).
+
+The macro's own configuration (signoff/hf_lna.toml) takes the supply
+impedance at the die, the magnitude of Z from vdd to vss from 10 MHz to 10 GHz with the same
+bonds (benches/hf_lna.sp). Above the corner of the bonds and the decoupling
+it settles at hf_decap's damping resistance, 7.6 ohm at tt, and its highest
+value lies 0.28 to 0.41 dB over that plateau at the five corners of that
+configuration, the highest at ss_hot (limit 1 dB, ``signoff run
+signoff/hf_lna.toml`` in the same run of ``.ci/run``), so the decoupling
+makes no peak in the band or out of it.
+
+7 Enable mode
+=============
+
+en is a 1.8 V CMOS input, high for on, driven in every bench through 1 kohm
+with 1 ns edges. A kit inverter in hf_bias makes its complement. With en low
+the bias core and its start-up injector are held off, vbp and vbb are pulled
+to vdd and vb4 and vbn to vss, so every stage is cut off and rfout falls to
+vss through the mixer's load. The model is a model of the on state only. The
+table below gives the modes from the run of section 4 and, for the off
+current, from the macro's own configuration in the same run.
+
+=====================================  ==========  ==========  ==========  ==========
+Figure                                 tt          ss_hot      ss_cold     ff_cold
+=====================================  ==========  ==========  ==========  ==========
+Supply current on, mA                  13.56       11.97       8.61        14.82
+Gain with en low, rfin to rfout, dB    -37.00      -38.25      -38.05      -35.83
+Turn-on from en rising, us             0.96        1.23        1.23        0.73
+Tone gain 3 us after en, error, dB     1.2e-7      7.9e-7      5.9e-7      2.2e-8
+Start-up with en after supply, ratio   1.000       1.000       1.000       1.000
+=====================================  ==========  ==========  ==========  ==========
+
+The supply current with en low is 0.011 uA at tt (limit 1 uA) and 0.061 uA at
+ff, 1.98 V, 85 C with low resistors (ff_hot, limit 10 uA), the mean of the
+last 0.5 ms of a 2 ms transient (benches/off.sp). Turn-on is the time from
+the en edge until the supply current is within 1% and every bias line, z and
+rfout within 10 mV of a copy started from the operating point. A 900 MHz
+tone that starts 3 us after the edge then gives the same gain as that copy.
+The start-up ratio is the bias current after en rises at 30 us, on a supply
+that ramped in 10 us with en low, over its value after a pulse start.
+
+8 Supply power
 ==============
 
 Supply power follows the constant-gm currents, which follow the bias resistor
 as about 1/R squared, and the specification bounds it at tt only. The table
-below gives it from the startup testbench at the four sign-off corners
-(``.ci/run``) and at three crossings (``make crossings``), all on the
-extracted blocks.
+below gives it at the four sign-off corners from the run of section 4 on the
+macro (the startup testbench at tt, the model testbench's operating point at
+the other three), and at three crossings from ``make crossings``, an older
+record on the four extracted blocks with estimated wires of revision 5ca1903,
+not run again on the macro (signoff/pending).
 
-==========================================  ==========
-Condition                                   Power, mW
-==========================================  ==========
-tt, 1.8 V, 27 C                             24.41
-tt, high resistors                          20.42
-tt, low resistors                           30.73
-ss_hot                                      19.40
-ss_cold                                     13.95
-ff_cold, 1.98 V                             29.34
-ff, 1.98 V, 85 C, low resistors             40.27
-==========================================  ==========
+==========================================  ==========  ==================
+Condition                                   Power, mW   Source
+==========================================  ==========  ==================
+tt, 1.8 V, 27 C                             24.40       macro
+ss_hot                                      19.39       macro
+ss_cold                                     13.95       macro
+ff_cold, 1.98 V                             29.33       macro
+tt, high resistors                          20.42       blocks, 5ca1903
+tt, low resistors                           30.73       blocks, 5ca1903
+ff, 1.98 V, 85 C, low resistors             40.27       blocks, 5ca1903
+==========================================  ==========  ==================
 
 The power aimed at for tt was 22.5 mW, and it is not met. The output sink
 carries 3.2 mA at tt, because it must carry 2.1 mA at ss_cold to follow a
 1.7 GHz blocker into the mixer load (doc/failures.rst, section 18).
 
-7 Typical curves
+9 Typical curves
 ================
 
 Figure 1 gives the voltage gain from the port to rfout and S11 over the band
-at every corner, and figure 2 the noise figure, both from the extracted layout
-in the same run.
+at every corner, and figure 2 the noise figure, both from the macro extracted
+whole in the run of section 4 (``make datasheet`` reads that run).
 
 .. figure:: figures/gain_s11.png
 
@@ -270,52 +372,68 @@ at the intercept.
 
    Figure 3. Two-tone output of the model at tt, 900 and 910 MHz.
 
-The crossing of the lines (0.51 dBm, ``make datasheet``) sits 0.2 dB above
-the model's IIP3 row figure (0.30 dBm), which is the worse side of one
+The crossing of the lines (0.43 dBm, ``make datasheet``) sits 0.2 dB above
+the model's IIP3 row figure (0.21 dBm), which is the worse side of one
 two-tone 35 dB under the fitted intercept.
 
-8 Layout
-========
+10 Layout
+=========
 
-Each block is drawn in Magic from the kit's device generators and passes DRC
-(KLayout and Magic), LVS (netgen) and its own row alone (doc/layout.rst), and
-every supply path meets the kit's average current limits at the highest
-current of the corners and crossings (``make density``, worst ratio 0.80).
-The top level is not drawn, and the blocks are placed on paper as in the
-layout document. The sizes are given below.
+The macro hf_lna is drawn by layout/hf_lna.tcl from the six drawn blocks,
+with the wires between them, the metal5 supply straps and the pins on the
+macro's edge, and is 494.02 by 249.75 um (123,381 um2). ``make layout``
+writes its GDS and a LEF written by Magic into build/. It passes DRC (KLayout
+and Magic), LVS (netgen) against ip/hf_lna.spice, extraction and its LEF
+check in its own configuration (signoff/hf_lna.toml), and every bench of this
+datasheet runs the macro extracted whole. The input side is marked as its own
+substrate with the kit's isolation layer, so vss and vss_in stay apart in the
+extraction. Each block passes DRC, LVS and its own rows alone, and every
+supply path, the macro's straps and vias included, meets the kit's average
+current limits at the highest current of the corners and crossings
+(``make density``, worst ratio 0.80). The floorplan and the pins are in the
+layout document. The sizes printed by the layout scripts are given below.
 
 ==========  ===============  ===========================================
 Block       Width x height   Contents
             um
 ==========  ===============  ===========================================
-hf_match    190.9 x 135.9    ESD pair, Cin in its tap ring, M1 with its
+hf_lna      494.02 x 249.75  the six blocks, straps, pins
+hf_match    190.90 x 135.90  ESD pair, Cin in its tap ring, M1 with its
                              dummies, Rf, Mp
-hf_cancel   96.0 x 75.9      M2 fingers around M3 in its deep n-well,
+hf_cancel   96.00 x 75.90    M2 fingers around M3 in its deep n-well,
                              Cc3, the bleed under its coupling capacitor,
                              the capacitor at z
-hf_outbuf   104.0 x 54.0     M4 in its deep n-well, M5, gate filters
-hf_bias     189.1 x 54.9     beta multiplier, start-up, four references,
-                             level diode
+hf_rail     302.40 x 75.66   24 resistor units (40 ohm) and about 135 pF
+                             of MOS capacitance for vddb
+hf_outbuf   103.96 x 54.00   M4 in its deep n-well, M5, gate filters
+hf_bias     189.12 x 57.92   beta multiplier, start-up, four references,
+                             level diode, enable inverter and switches
+hf_decap    178.27 x 97.53   about 103 pF of MOS capacitance behind
+                             7.6 ohm
 ==========  ===============  ===========================================
+
+.. figure:: figures/hf_lna_layout.png
+
+   Figure 4. The macro hf_lna.
 
 .. figure:: figures/hf_match_layout.png
 
-   Figure 4. hf_match.
+   Figure 5. hf_match.
 
 .. figure:: figures/hf_cancel_layout.png
 
-   Figure 5. hf_cancel.
+   Figure 6. hf_cancel.
 
 .. figure:: figures/hf_outbuf_layout.png
 
-   Figure 6. hf_outbuf.
+   Figure 7. hf_outbuf.
 
 .. figure:: figures/hf_bias_layout.png
 
-   Figure 7. hf_bias.
+   Figure 8. hf_bias.
 
-9 Model
-=======
+11 Model
+========
 
 model/hf_lna.va is the amplifier's small-signal node equations at x, y, z and
 rfout with one cubic, compiled by OpenVAF (``make model`` writes
@@ -354,43 +472,43 @@ rf        ohm     384.8       436.4       436.4       329.9       feedback resis
 gm1       mS      27.74       23.16       23.31       33.83       M1 transconductance
 gds1      mS      0.7320      0.7515      0.7533      0.9480      M1 output conductance
 gdsp      mS      0.1820      0.1945      0.1361      0.1766      Mp output conductance
-gm2       mS      80.54       64.03       64.56       103.1       M2 transconductance
-gds2      mS      2.135       2.310       2.178       2.670       M2 output conductance
-gmb       mS      13.11       11.36       11.23       15.24       bleed transconductance, from x
-agb               0.9624      0.9666      0.9662      0.9574      coupling of x to the gate of the bleed
-gbz       mS      0.7592      0.6304      0.5535      0.8965      bleed output conductance at z
-gm3       mS      16.78       13.94       16.23       20.51       M3 transconductance
-gs3       mS      1.256       0.8954      0.9241      1.761       M3 output and body conductance at z
+gm2       mS      80.52       63.99       64.58       103.1       M2 transconductance
+gds2      mS      2.136       2.312       2.178       2.670       M2 output conductance
+gmb       mS      13.02       11.24       11.30       15.23       bleed transconductance, from x
+agb               0.9621      0.9663      0.9659      0.9571      coupling of x to the gate of the bleed
+gbz       mS      0.8032      0.6648      0.5783      0.9533      bleed output conductance at z
+gm3       mS      16.79       13.96       16.21       20.51       M3 transconductance
+gs3       mS      1.258       0.8984      0.9221      1.761       M3 output and body conductance at z
 ag3               0.9928      0.9936      0.9936      0.9919      coupling of y to the gate of M3
 gm4       mS      48.16       40.79       42.47       69.34       M4 transconductance
-ag4               0.9577      0.9629      0.9628      0.9516      coupling of z to the gate of M4
+ag4               0.9570      0.9622      0.9622      0.9509      coupling of z to the gate of M4
 gds4      mS      1.898       1.242       1.396       2.623       M4 output conductance
 gds5      mS      0.8537      0.7735      0.5935      0.9376      M5 output conductance
-k3        A/V3    -5.785      -5.427      -7.577      -14.66      cubic on the signal of M4
-cr        fF      115.5       129.0       121.6       101.4       rfin to vss, the ESD pair and wiring
-cx        fF      1203.4      1192.5      1205.3      1215.7      x to vss
-cxy       fF      39.18       37.30       37.28       40.86       x to y
-cxz       fF      119.7       114.5       114.3       124.5       x to z
-cy        fF      252.0       267.7       262.2       235.7       y to vss
-cyz       fF      40.47       39.65       39.68       41.34       y to z
-cz        fF      1082.7      1192.2      1182.1      977.2       z to vss
+k3        A/V3    -5.953      -5.600      -7.707      -15.03      cubic on the signal of M4
+cr        fF      119.2       132.7       125.3       105.1       rfin to vss, the ESD pair and wiring
+cx        fF      1211.0      1199.9      1213.0      1223.5      x to vss
+cxy       fF      39.28       37.39       37.38       40.95       x to y
+cxz       fF      119.7       114.5       114.3       124.4       x to z
+cy        fF      252.1       267.8       262.3       235.8       y to vss
+cyz       fF      40.47       39.66       39.68       41.34       y to z
+cz        fF      1085.8      1195.1      1185.5      980.6       z to vss
 czo       fF      253.9       253.9       259.0       248.8       z to rfout
-co        fF      335.8       363.9       356.1       306.7       rfout to vss, without the load
+co        fF      335.7       363.7       356.0       306.5       rfout to vss, without the load
 n1        mS      54.60       48.55       44.38       63.23       M1 noise, gamma gm
 np        mS      12.09       10.71       10.41       13.76       Mp noise, gamma gm
-n2        mS      158.5       134.3       122.5       194.4       M2 noise, gamma gm
-nb        mS      13.65       12.39       11.36       14.93       bleed noise, gamma gm
-n3        mS      22.96       20.21       22.10       29.55       M3 noise, gamma gm
+n2        mS      158.5       134.2       122.5       194.4       M2 noise, gamma gm
+nb        mS      13.40       12.11       11.30       14.75       bleed noise, gamma gm
+n3        mS      22.99       20.22       22.08       29.55       M3 noise, gamma gm
 n4        mS      82.09       73.88       74.82       124.7       M4 noise, gamma gm
 n5        mS      63.29       55.36       54.51       74.31       M5 noise, gamma gm
 vx0       V       0.8289      0.8190      0.8340      0.8303      x and y at the operating point
-vz0       V       0.8196      0.6315      0.6959      1.022       z at the operating point
+vz0       V       0.8184      0.6292      0.6969      1.022       z at the operating point
 vo0       V       0.5709      0.5456      0.5895      0.6036      rfout at the operating point
 id1       mA      2.370       2.150       1.502       2.505       M1 and Mp current
-id2       mA      6.875       5.840       4.071       7.797       M2 current, M3 and bleed together
+id2       mA      6.873       5.834       4.073       7.797       M2 current, M3 and bleed together
 id4       mA      3.760       3.477       2.678       3.932       M4 current
 id5       mA      3.189       2.932       2.088       3.329       M5 current
-idd       mA      13.56       11.98       8.612       14.82       supply current
+idd       mA      13.56       11.97       8.614       14.82       supply current
 ========  ======  ==========  ==========  ==========  ==========  ========================================
 
 The high pass that feeds the cubic (tw, 10 ns) is left at its default. k3
@@ -403,21 +521,23 @@ of that run as below. Gain is taken from the port to rfout at 900 MHz, NF at
 =========================  ==========  ==========  ==========  ==========
 Check                      tt          ss_hot      ss_cold     ff_cold
 =========================  ==========  ==========  ==========  ==========
-Gain, model, dB            17.62       16.55       16.60       18.13
-Gain, transistors, dB      17.43       16.50       16.38       17.81
-NF, model, dB              2.86        3.73        2.78        2.07
-NF, transistors, dB        2.95        3.81        2.84        2.18
-IIP3 of the fit, dBm       0.46        -1.32       -1.95       2.11
-IIP3, model two-tone, dBm  0.30        -1.44       -2.08       1.85
+Gain, model, dB            17.58       16.51       16.58       18.10
+Gain, transistors, dB      17.39       16.46       16.36       17.78
+NF, model, dB              2.87        3.74        2.78        2.07
+NF, transistors, dB        2.96        3.82        2.84        2.19
+IIP3 of the fit, dBm       0.37        -1.41       -2.00       2.03
+IIP3, model two-tone, dBm  0.21        -1.53       -2.14       1.78
 Fit levels kept            5 of 5      5 of 5      5 of 5      5 of 5
 Fit top level, dBm         -20.5       -20.5       -20.5       -20.5
-Fit residual, dB           0.0003      0.0009      0.0006      0.0005
+Fit residual, dB           0.0005      0.0009      0.0006      0.0006
 =========================  ==========  ==========  ==========  ==========
 
-The model's NF is 0.06 to 0.11 dB under the transistors'. It leaves out the
+The model's NF is 0.06 to 0.12 dB under the transistors'. It leaves out the
 noise of the bias lines and of the gate return resistors, and takes the gates
 of M3, M4 and the bleed as fixed fractions of y, z and x. The model's
 two-tone follows the closed form of its fit within 0.26 dB. Every level of
 the fit now stays inside the output's swing, because rfout sits 0.37 to
-0.49 V above M5's VDSsat. Against the transistors' two-tone at -36 dBm a tone the model is
-0.02 dB over to 0.80 dB under at the four corners (doc/linearity.rst).
+0.49 V above M5's VDSsat. The transistors' two-tone at -36 dBm a tone, an
+older record on the four blocks with estimated wires (revision 5ca1903,
+doc/linearity.rst), lies 0.07 to 0.87 dB over this model's two-tone
+at the four corners; it was not run again on the macro.

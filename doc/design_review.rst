@@ -244,14 +244,14 @@ results from the extracted layout unless a row says otherwise.
 ====================================
 
 The signed-off amplifier was reviewed once more, for the circuit with its
-testbenches and for the drawn blocks, and the plan for the product around it
-after that. The table below gives each finding of both that this revision
-covers, with the test or run that covers it and what it gave. C and L are
-the review of the amplifier, P2 the review of the plan for the product. The
-findings C2, P1, P3 and P4 belong to the macro, the package and the enable
-mode, which are not built yet and stand in signoff/pending. Runs named
-``signoff sim`` are single benches of signoff/haulfront.toml at one corner on
-the four extracted blocks of this revision.
+testbenches and for the drawn blocks, then the plan for the product around
+it, and then the re-centred amplifier. The table below gives each finding of
+those reviews that this revision covers, with the test or run that covers it
+and what it gave. C1 to C6 and L1 to L3 are the reviews of the amplifier, P1
+to P4 the review of the plan for the product. Runs named ``signoff sim`` are
+single benches of signoff/haulfront.toml at one corner; "the whole run" is
+``.ci/run`` in a fresh clone of revision e18366d. Both run the macro hf_lna
+extracted whole from its GDS, with no estimated wire.
 
 .. list-table::
    :header-rows: 1
@@ -271,16 +271,27 @@ the four extracted blocks of this revision.
        row. The margin is re-centred for them (C4, C5, P2).
      - Model bench, AC run of the extracted diodes alone at 0 V: 77.4 fF at
        tt, with 31.5 fF of rfin's extracted wiring. Every row on the
-       extracted blocks with the diodes: nf 4.06 dB and nf_gate 4.35 dB at
-       ss_hot, sample 1 (``signoff sim``). nf_margin (4.2 dB, stretch) is
-       missed there and listed. ``make padsweep`` gives S11 and NF with 0,
-       150 and 300 fF more at rfin (datasheet, section 5).
+       extracted macro with the diodes: nf 3.97 dB and nf_gate 4.26 dB at
+       ss_hot, sample 5 (whole run). nf_margin (4.2 dB, stretch) is missed
+       there and listed. ``make padsweep`` gave S11 and NF with 0, 150 and
+       300 fF more at rfin on the four blocks of revision 5ca1903 (datasheet,
+       section 5), and was not run again on the macro.
    * - C2
      - high
      - No decoupling and an ideal supply in every testbench.
-     - Not built yet: the decoupling and the package bench come with the
-       drawn macro.
-     - None yet, listed in signoff/pending (package_bench).
+     - hf_decap, about 103 pF of MOS capacitance behind 7.6 ohm (17 resistor
+       units), drawn in the macro beside the vdd and vss pins and damped for
+       the 2 nH loop of the vdd and vss bonds at every corner
+       (doc/failures.rst, section 25). A package bench with a bond on every
+       pin (P1, P4).
+     - Own row supply_peak of the macro's configuration (the magnitude of Z at the die, 10 MHz
+       to 10 GHz, highest value over the damping plateau, at most 1 dB):
+       0.30 dB at tt, 0.41 dB at ss_hot, 0.38 dB at ss_cold, 0.32 dB at
+       ff_cold and 0.28 dB at ff_hot (whole run, ``signoff run signoff/hf_lna.toml``). Package rows
+       in the whole run, worst over the four corners: K 1.36 (ff_cold), S11
+       -14.07 dB (ff_cold), gain 16.06 dB (ss_cold), NF 4.08 dB (ss_hot), all
+       met. The stretch row package_supply reads -11.88 dB at worst (tt)
+       against -20 dB, missed and listed in signoff/pending.
    * - C3
      - high
      - rfout sat 0.16 V above M5's VDSsat at ss_cold, and a -15 dBm blocker
@@ -290,10 +301,11 @@ the four extracted blocks of this revision.
        0.25 um (doc/failures.rst, sections 17 and 18).
      - Own row downswing (at least 0.3 V): 0.369 V at ss_hot, 0.420 V at tt,
        0.485 V at ss_cold, 0.487 V at ff_cold. Own row blocker_desense (at
-       most 1 dB, blocker testbench): 0.49 dB at tt, 0.69 dB at ss_hot,
-       0.93 dB at ss_cold, 0.35 dB at ff_cold (``signoff sim``).
-       ``make crossings`` gives the down-swing at the nine crossings, 0.331 V
-       at the least (sf_hot_low, doc/crossings.rst).
+       most 1 dB, blocker testbench): 0.50 dB at tt, 0.69 dB at ss_hot,
+       0.94 dB at ss_cold, 0.36 dB at ff_cold (whole run).
+       ``make crossings`` gave the down-swing at the nine crossings, 0.331 V
+       at the least (sf_hot_low, doc/crossings.rst), on the four blocks of
+       revision 5ca1903, and was not run again on the macro.
    * - C4
      - medium
      - Power follows the resistor as about 1/R squared, so a sheet 1.8% low
@@ -301,9 +313,10 @@ the four extracted blocks of this revision.
      - The aim of 22.5 mW at tt is not reached, because the sink needs its
        current at tt for the blocker at ss_cold. The datasheet gives power at
        tt with both resistor corners.
-     - power row: 24.41 mW at tt (startup bench, ``signoff sim``), met.
-       ``make crossings`` gives 20.42 mW at tt with high resistors and
-       30.73 mW with low ones (datasheet, section 6).
+     - power row: 24.40 mW at tt (startup bench, whole run), met.
+       ``make crossings`` gave 20.42 mW at tt with high resistors and
+       30.73 mW with low ones on the four blocks of revision 5ca1903
+       (datasheet, section 8).
    * - C5
      - medium
      - nf_gate took the poly sheet and contact at their typical values at
@@ -316,6 +329,24 @@ the four extracted blocks of this revision.
        kit's cards), layout-poly-low-cold and layout-gate-corner. The budget
        bench prints 58.63 ohm/sq and 240.1 ohm at ss_hot, where M2's gate
        reads 4.4 ohm.
+   * - C6
+     - high
+     - With the bleed as a second common-source device whose source sat on
+       vdd, supply ripple turned into current at z: vdd to rfout read -5.5 dB
+       at 900 MHz at tt.
+     - The bleed's source moves onto its own rail, vddb, fed from vdd through
+       24 resistor units (40 ohm) and held by about 135 pF of MOS capacitance
+       to vss_in (hf_rail). One unit of the same resistor degenerates the
+       bleed's reference in hf_bias, so the mirror ratio holds at DC. 100 pF
+       was too little at ff_cold (doc/failures.rst, section 23).
+     - Own row die_supply (ripple at the die's vdd pin, ideal grounds, at most
+       -20 dB over the band): -27.33 dB at tt, -21.98 dB at ss_hot, -23.14 dB
+       at ss_cold, -24.12 dB at ff_cold (whole run). NF, gain and the
+       blocker row ran again in the same run: nf 3.97 dB and nf_gate 4.26 dB
+       at ss_hot (sample 5), gain 16.36 dB at ss_cold, blocker desense
+       0.94 dB at ss_cold, all met; m2_headroom 0.49 V at ss_hot. hf_rail's
+       own row (vdd to vddb at 0.4 GHz with the bleed's current as load, at
+       most -20 dB): -21.40 dB at ff_cold, the worst corner (whole run).
    * - L1
      - high
      - M3's drain reached vdd through six via2 cuts at 0.96 mA a cut.
@@ -339,6 +370,23 @@ the four extracted blocks of this revision.
      - Whole-amplifier runs with hf_match extracted in each orientation
        (doc/layout.rst): the flipped array costs 0.12 dB of S11 at ff_cold
        and saves at most 0.02 dB of NF, so the top plates stay on rfin.
+   * - P1
+     - high
+     - A supply-to-output row at -20 dB could not be met with one vss bond:
+       with damped decoupling the ripple current of the decoupling returned
+       through the vss bond and read +5.9 to +6.7 dB.
+     - The input stage returns on its own pins, vss_in, two of them beside
+       rfin, each with its own bond (doc/failures.rst, section 22): the
+       source's ground, the lower ESD diode, Cin's tap ring, M1, M2 and the
+       rail capacitor. The decoupling, the output stage and the bias return
+       on vss. The input side is its own substrate region (section 27 of the
+       same document). The die's supply rejection is its own row (C6), and
+       the package figure a stretch row.
+     - Whole run: die_supply met at every corner (C6). package_supply reads
+       -11.88 to -12.10 dB over the four corners, missed (stretch) and listed
+       in signoff/pending with its cause, the ripple on vss_in's two bonds.
+       LVS of the macro (``signoff run signoff/hf_lna.toml``) keeps vss and
+       vss_in apart.
    * - P2
      - high
      - The diodes and the new device took S11 at ff_cold from -11.3 to
@@ -348,8 +396,33 @@ the four extracted blocks of this revision.
        its overlap to z), and it is 120 rather than 240 um wide
        (doc/failures.rst, section 16). 0.6 pF at z lowers the Miller
        capacitance at x.
-     - s11 row: -10.49 dB at ff_cold, the worst corner (``signoff sim``, ac).
+     - s11 row: -10.47 dB at ff_cold, the worst corner (whole run, ac).
        Own stretch row s11_margin (at most -10 dB) is met at every corner.
+   * - P3
+     - medium
+     - A tone followed through 3 us after en rises is about 300,000 steps, and
+       the en fault would rerun it at every corner.
+     - Turn-on is taken with steps of up to 5 ns on the bias currents, every
+       bias line and the z and rfout levels, then a 40 ns tone window at 3 us
+       against a copy started from the operating point. The en fault
+       (en_crossed) is aimed at the off bench of the macro's configuration.
+     - Each new bench timed once at every corner in the whole run, with 8 runs
+       at once on 8 cores, from the writing of its deck to its post log:
+       package 15 to 16 s, off 5 to 6 s, turnon 451 to 461 s, startup with
+       en after the supply 43 to 53 s. turnon 0.96 us at tt and 1.23 us at
+       ss_cold; turnon_gain at most 8e-7 dB. en_crossed caught by
+       off_current: 88.0 uA at tt. The whole of ``.ci/run`` took 40 min 14 s (README).
+   * - P4
+     - high
+     - With 1 nH on rfin, vdd and vss and a 150 fF pad, K fell to 0.32 at
+       3 GHz at ff_cold: the amplifier was potentially unstable in a package.
+     - Every ground pin on its own bond, vss_in on two (P1), and the damped
+       decoupling (C2). One vss_in bond put M1's and M2's current into its
+       inductance and raised NF at 900 MHz to 3.72 dB at tt, and two bonds
+       gave K of 1.8 (doc/failures.rst, section 22).
+     - Own row package_stability (K above 1 from 10 MHz to 10 GHz, package
+       bench, nominal): 1.77 at tt, 1.81 at ss_hot, 1.84 at ss_cold, 1.36 at
+       ff_cold (whole run).
 
 3 Review of the plan for the receive mixer pair
 ===============================================

@@ -310,7 +310,7 @@ sqrt(2 nH / 100 pF). At ff_cold the resistor is 15% low, and the supply
 impedance at the die rose to 5.88 ohm at 513 MHz over a plateau of 5.17 ohm,
 a peak of 1.1 dB (signoff sim of the macro's configuration, supply bench,
 extracted). With 17 units (7.6 ohm at tt) the highest rise over the plateau
-is 0.42 dB, at ss_hot. The first row on this bench also held |Z| to at most
+is 0.42 dB, at ss_hot. The first row on this bench also held the magnitude of Z to at most
 6 ohm, which sat below the damping resistance that sets the plateau, so no
 damping could meet it. The row now holds the peak above the plateau, which is
 what the damping is for.

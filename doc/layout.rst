@@ -102,7 +102,9 @@ Block       Width x height  Area         Deep n-well pocket
 hf_match    190.9 x 135.9   25,943       none
 hf_cancel   96.0 x 75.9     7,286        M3, p-well tapped to z
 hf_outbuf   104.0 x 54.0    5,614        M4, p-well tapped to rfout
-hf_bias     189.1 x 54.9    10,377       XM12, p-well tapped to level
+hf_bias     189.1 x 57.9    10,955       XM12, p-well tapped to level
+hf_rail     302.4 x 75.7    22,880       none
+hf_decap    178.3 x 97.5    17,387       none
 ==========  ==============  ===========  ===============================
 
 Every pocket is a dnwell region with an n-well ring on its edge, tied to vdd.
@@ -571,49 +573,62 @@ rfout_line       metal3  1.00 um   0.580        6.800      0.09
 
 Each block has its own configuration of kind analog (signoff/BLOCK.toml), which
 runs DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen,
-capacitance extraction, and one row on the block alone at the four corners.
-The rows of the first four block configurations are given in the table below, from ``signoff run
-signoff/BLOCK.toml`` of each block after ``make layout`` in a clone of revision
-5ca1903, whose circuit and drawing are those of this revision.
+capacitance extraction, and its own rows on the block alone at the four
+corners. The rows are given in the table below, from ``signoff run
+signoff/BLOCK.toml`` of each block in the run of ``.ci/run`` in a fresh clone
+of revision e18366d, whose circuit and drawing are those of this revision.
 
-==========  ================  ====================================  ===================
-Block       Row               Limit                                 Worst, extracted
-==========  ================  ====================================  ===================
-hf_match    s11_alone         worst S11 of the stage alone with an  -10.71 dB, ff_cold
-                              M2 stand-in, at most -10 dB
-hf_cancel   follower_share    I3/I2 from 0.55 to 0.80               0.628 to 0.712
-hf_outbuf   follower_gain     gain from z to rfout at 900 MHz, at   -1.21 dB, tt
-                              least -1.5 dB
-hf_bias     startup_release   injector current after a 10 us        6.98e-4 uA, ff_cold
-                              ramp, at most 1 uA
-==========  ================  ====================================  ===================
+==========  =================  ====================================  ===================
+Block       Row                Limit                                 Worst, extracted
+==========  =================  ====================================  ===================
+hf_match    s11_alone          worst S11 of the stage alone with an  -10.71 dB, ff_cold
+                               M2 stand-in, at most -10 dB
+hf_cancel   follower_share     I3/I2 from 0.55 to 0.80               0.632 to 0.710
+hf_outbuf   follower_gain      gain from z to rfout at 900 MHz, at   -1.21 dB, tt
+                               least -1.5 dB
+hf_bias     startup_release    injector current after a 10 us        6.98e-4 uA, ff_cold
+                               ramp, at most 1 uA
+hf_bias     enable_release     injector current 40 us after en       6.98e-4 uA, ff_cold
+                               rises, at most 1 uA
+hf_rail     rail_attenuation   vdd to vddb at 0.4 GHz with the       -21.40 dB, ff_cold
+                               bleed's current as load, at most
+                               -20 dB
+hf_decap    decap_capacitance  vdd to vss at 100 MHz, at least       102.24 pF, ss_hot
+                               90 pF
+==========  =================  ====================================  ===================
 
-The follower_share row reads 0.669 at tt, 0.628 at ss_hot, 0.635 at ss_cold
-and 0.712 at ff_cold, and follower_gain lies between -1.06 dB (ss_cold) and
--1.21 dB (tt).
+The follower_share row reads 0.671 at tt, 0.632 at ss_hot, 0.632 at ss_cold
+and 0.710 at ff_cold, and follower_gain lies between -1.06 dB (ss_cold) and
+-1.21 dB (tt). rail_attenuation reads -22.77 dB at tt, -23.92 dB at ss_hot
+and -23.60 dB at ss_cold.
 Every block passes DRC in both decks and LVS in the same runs, and the planted
 fault m3_pocket_left_out is caught by LVS. The extracted wiring capacitance of
-each block is given in the table below, with the nodes that load the signal
-path most.
+each block is given in the table below (signoff's ``CELL.wiring_fF`` of the
+same runs), with the nodes that load the signal path most. The node figures
+were read from the extraction of revision 5ca1903 and not read again; since
+then hf_cancel's bleed source moved onto vddb (11 fF more wiring) and
+hf_bias gained its enable switches.
 
 ==========  ==========  ================================================
 Block       Wiring, fF  Nodes
 ==========  ==========  ================================================
 hf_match    2120        rfin 31.5 fF and x 331.9 fF to vss
-hf_cancel   693         x 51.1 fF to vss and 15.9 fF to z
+hf_cancel   704         x 51.1 fF to vss and 15.9 fF to z
 hf_outbuf   561         rfout 146 fF in all
-hf_bias     1041
+hf_bias     1185
+hf_rail     2327
+hf_decap    1789
 ==========  ==========  ================================================
 
 The macro has its own configuration, signoff/hf_lna.toml, with the block
 corners and ff_hot (ff, 1.98 V, 85 C, low resistors). It runs DRC in both
 decks, LVS of the flat extraction against ip/hf_lna.spice and the block files,
 capacitance extraction, the check of build/lef/hf_lna.lef, and three rows.
-supply_peak takes |Z| from vdd to vss at the die, from 10 MHz to 10 GHz, with
+supply_peak takes the magnitude of Z from vdd to vss at the die, from 10 MHz to 10 GHz, with
 1 nH bonds on vdd and vss, two on vss_in, rfin through 1 nH into 50 ohm, the
 mixer load on rfout and en high through 1 kohm (benches/hf_lna.sp), and holds
 its highest value to at most 1 dB over its value at 10 GHz. Above the corner
-of the bonds and the decoupling, |Z| settles at hf_decap's damping
+of the bonds and the decoupling, the magnitude of Z settles at hf_decap's damping
 resistance, 17 units of 129 ohm in parallel at tt (7.6 ohm), so a peak above
 that plateau is a resonance that the damping does not hold. off_current and
 off_current_hot hold the supply current with en low to 1 uA at tt and 10 uA
@@ -622,8 +637,8 @@ Gear integration). The planted fault en_crossed ties the gate of the enable
 inverter's pull-down to its own output, in hf_bias's schematic and drawing
 alike, and must fail off_current.
 
-``signoff run signoff/hf_lna.toml`` after ``make layout`` on this drawing ends
-in SIGNOFF PASS. DRC is clean in both decks, LVS matches 171 devices and the
+``signoff run signoff/hf_lna.toml`` in the same run of ``.ci/run`` ends in
+SIGNOFF PASS. DRC is clean in both decks, LVS matches 171 devices and the
 six ports, the extracted wiring is 8977 fF, and the LEF passes signoff's check
 of size, pins and cover. supply_peak reads 0.28 to 0.41 dB over the five
 corners, the highest at ss_hot. The off current is 0.011 uA at tt and 0.061 uA

@@ -62,81 +62,106 @@ doc/layout.rst. The macro has the ports below.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/haulfront.toml`,
-from the run of `.ci/run` in a fresh clone of revision 5ca1903, whose
+from the run of `.ci/run` in a fresh clone of revision e18366d, whose
 circuit, model and testbenches are those of this revision. Every transistor
-figure comes from the extracted layout of all four blocks (capacitance only),
-with the ESD pair at rfin and the estimated wires between the blocks, at the
-corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C), and NF with 10 mismatch samples a corner. The model
-rows run the Verilog-A model, fitted at the same corner on the same netlists.
+figure comes from the macro hf_lna extracted whole from its GDS (capacitance
+only), with the ESD pair at rfin, the rail, the decoupling and the enable
+switches, and no estimated wire, at the corners tt (1.8 V, 27 C), ss_hot
+(1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and NF
+with 10 mismatch samples a corner. The model rows run the Verilog-A model,
+fitted at the same corner on the same netlists. The package rows put the
+macro behind 1 nH bonds on every pin and a 150 fF pad (benches/package.sp).
 
 | Row                                                   | Limit            | Worst     | Where            | Status             |
 |-------------------------------------------------------|------------------|-----------|------------------|--------------------|
-| Tone gain after start-up, typical (function_tt)       | at least 11 dB   | 17.41 dB  | tt               | met                |
-| Tone gain after start-up (function)                   | at least 11 dB   | 16.36 dB  | ss_cold          | met                |
-| Voltage gain at 900 MHz (gain)                        | at least 11 dB   | 16.38 dB  | ss_cold          | met                |
-| Gain at 900 MHz, typical target (gain_target)         | at least 13 dB   | 17.43 dB  | tt               | met, stretch       |
-| Worst S11, 0.4 to 1.0 GHz (s11)                       | at most -9 dB    | -10.49 dB | ff_cold          | met                |
-| Least Rollett K, 10 MHz to 10 GHz (stability)         | at least 1       | 20.75     | ff_cold          | met                |
-| Output peak-to-peak with no input (quiet)             | at most 5 mV     | 0.32 mV   | ss_hot           | met                |
-| Worst NF, 0.4 to 1.0 GHz, 10 seeds a corner (nf)      | at most 4.5 dB   | 4.06 dB   | ss_hot, sample 1 | met                |
-| M1 share of output noise at 900 MHz                   | at most 25 %     | 14.2 %    | ss_hot           | met                |
-| NF at 900 MHz, typical (nf_stretch)                   | at most 3 dB     | 2.95 dB   | tt               | met, stretch       |
+| Tone gain after start-up, typical (function_tt)       | at least 11 dB   | 17.37 dB  | tt               | met                |
+| Tone gain after start-up (function)                   | at least 11 dB   | 16.34 dB  | ss_cold          | met                |
+| Voltage gain at 900 MHz (gain)                        | at least 11 dB   | 16.36 dB  | ss_cold          | met                |
+| Gain at 900 MHz, typical target (gain_target)         | at least 13 dB   | 17.39 dB  | tt               | met, stretch       |
+| Worst S11, 0.4 to 1.0 GHz (s11)                       | at most -9 dB    | -10.47 dB | ff_cold          | met                |
+| Least Rollett K, 10 MHz to 10 GHz (stability)         | at least 1       | 20.87     | ff_cold          | met                |
+| Output peak-to-peak with no input (quiet)             | at most 5 mV     | 0.31 mV   | ss_hot           | met                |
+| Worst NF, 0.4 to 1.0 GHz, 10 seeds a corner (nf)      | at most 4.5 dB   | 3.97 dB   | ss_hot, sample 5 | met                |
+| M1 share of output noise at 900 MHz                   | at most 25 %     | 14.3 %    | ss_hot           | met                |
+| NF at 900 MHz, typical (nf_stretch)                   | at most 3 dB     | 2.96 dB   | tt               | met, stretch       |
 | Noise budget against .noise (noise_budget)            | at most 0.5 dB   | 0.25 dB   | tt               | met                |
-| Bias start-up ratio, 10 us and 1 ms ramps             | 0.95 to 1.05     | 0.999996  | ss_cold, 1 ms    | met                |
-| Supply power, typical (power)                         | at most 25 mW    | 24.41 mW  | tt               | met                |
-| Model gain against transistors (model_gain)           | at most 1 dB     | 0.31 dB   | ff_cold          | met                |
-| Two-tone IIP3, model (iip3)                           | at least -10 dBm | -2.08 dBm | ss_cold          | met                |
-| Two-tone IIP3, model (iip3_stretch)                   | at least -5 dBm  | -2.08 dBm | ss_cold          | met, stretch       |
+| Bias start-up ratio, 10 us and 1 ms ramps             | 0.95 to 1.05     | 1.000     | every corner     | met                |
+| Supply power, typical (power)                         | at most 25 mW    | 24.40 mW  | tt               | met                |
+| Model gain against transistors (model_gain)           | at most 1 dB     | 0.32 dB   | ff_cold          | met                |
+| Two-tone IIP3, model (iip3)                           | at least -10 dBm | -2.14 dBm | ss_cold          | met                |
+| Two-tone IIP3, model (iip3_stretch)                   | at least -5 dBm  | -2.14 dBm | ss_cold          | met, stretch       |
 | M2 headroom, own row (m2_headroom)                    | at least 0.2 V   | 0.49 V    | ss_hot           | met                |
-| NF with drawn gate resistance, own row (nf_gate)      | at most 4.5 dB   | 4.35 dB   | ss_hot, sample 1 | met                |
+| NF with drawn gate resistance, own row (nf_gate)      | at most 4.5 dB   | 4.26 dB   | ss_hot, sample 5 | met                |
 | rfout down-swing over M5's VDSsat, own row (downswing)| at least 0.3 V   | 0.37 V    | ss_hot           | met                |
-| Desense under a -15 dBm blocker at 1.7 GHz, own row (blocker_desense) | at most 1 dB | 0.93 dB | ss_cold | met          |
-| S11 margin, own row (s11_margin)                      | at most -10 dB   | -10.49 dB | ff_cold          | met, stretch       |
-| NF with gate resistance, margin, own row (nf_margin)  | at most 4.2 dB   | 4.35 dB   | ss_hot, sample 1 | missed, stretch    |
+| Desense under a -15 dBm blocker at 1.7 GHz, own row (blocker_desense) | at most 1 dB | 0.94 dB | ss_cold | met          |
+| S11 margin, own row (s11_margin)                      | at most -10 dB   | -10.47 dB | ff_cold          | met, stretch       |
+| NF with gate resistance, margin, own row (nf_margin)  | at most 4.2 dB   | 4.26 dB   | ss_hot, sample 5 | missed, stretch    |
+| Package K, 10 MHz to 10 GHz, own row (package_stability) | at least 1    | 1.36      | ff_cold          | met                |
+| Package S11, own row (package_s11)                    | at most -9 dB    | -14.07 dB | ff_cold          | met                |
+| Package gain, own row (package_gain)                  | at least 11 dB   | 16.06 dB  | ss_cold          | met                |
+| Package NF, own row (package_nf)                      | at most 4.5 dB   | 4.08 dB   | ss_hot           | met                |
+| Package supply to rfout, own row (package_supply)     | at most -20 dB   | -11.88 dB | tt               | missed, stretch    |
+| Die supply to rfout, own row (die_supply)             | at most -20 dB   | -21.98 dB | ss_hot           | met                |
+| Gain with en low, own row (off_isolation)             | at most -20 dB   | -35.83 dB | ff_cold          | met                |
+| Turn-on from en, own row (turnon)                     | at most 3 us     | 1.23 us   | ss_cold          | met                |
+| Tone gain 3 us after en, own row (turnon_gain)        | at most 1 dB     | 8e-7 dB   | ss_hot           | met                |
+| Start-up with en after the supply, own row (startup_en) | 0.95 to 1.05   | 1.000     | every corner     | met                |
 
-`signoff run signoff/haulfront.toml` ends in SIGNOFF PASS. One stretch row
-is missed and gates nothing: NF with the drawn gate resistances reads
-4.35 dB at ss_hot on the worst seed against the 4.2 dB margin target, and it
-is listed in signoff/pending. Supply power reaches 29.3 mW at ff_cold
-(1.98 V) in the same run, and 24.41 mW at tt is above the 22.5 mW aimed at
-(signoff/pending). The ESD pair loads rfin with 77 fF at tt (90.8 fF at
-ss_hot) from an AC run of the extracted diodes. No ESD test was run and no
-protection class is claimed.
+`signoff run signoff/haulfront.toml` ends in SIGNOFF PASS. Two stretch rows
+are missed and gate nothing, and both are listed in signoff/pending. NF with
+the drawn gate resistances reads 4.26 dB at ss_hot on the worst seed against
+the 4.2 dB margin target. The gain from the package's supply to rfout reads
+-11.9 to -12.1 dB against -20 dB, because the decoupling's ripple current
+and the input's two vss_in bonds move the input's reference against the
+source's ground; the die alone reads -22.0 to -27.3 dB. Supply power reaches
+29.3 mW at ff_cold (1.98 V) in the same run, and 24.40 mW at tt is above the
+22.5 mW aimed at (signoff/pending). The ESD pair loads rfin with 77 fF at tt
+(90.8 fF at ss_hot) from an AC run of the extracted diodes. No ESD test was
+run and no protection class is claimed.
 
-Each drawn block has its own configuration, which runs DRC in the kit's KLayout
-deck and in Magic's rules, LVS in netgen, extraction and one row on the block
-alone. All four ended in SIGNOFF PASS in the same run, as given below, and
-`make density` (run before sign-off) put every supply path of every block at
+The macro and each drawn block have their own configuration, which runs DRC
+in the kit's KLayout deck and in Magic's rules, LVS in netgen, extraction and
+its own rows; the macro's also checks its LEF. All seven ended in SIGNOFF
+PASS in the same run, as given below, and `make density` (run before
+sign-off) put every supply path of every block and of the macro's straps at
 most 0.80 of the kit's average current limit at the highest current of the
 corners and crossings.
 
-| Block     | Size, um      | Row                                               | Worst              |
-|-----------|---------------|---------------------------------------------------|--------------------|
-| hf_match  | 190.9 x 135.9 | S11 of the stage alone, at most -10 dB            | -10.71 dB, ff_cold |
-| hf_cancel | 96.0 x 75.9   | I3/I2 from 0.55 to 0.80                           | 0.628 to 0.712     |
-| hf_outbuf | 104.0 x 54.0  | gain from z to rfout at 900 MHz, at least -1.5 dB | -1.21 dB, tt       |
-| hf_bias   | 189.1 x 54.9  | start-up injector current, at most 1 uA           | 7.0e-4 uA, ff_cold |
+| Cell      | Size, um        | Row                                               | Worst              |
+|-----------|-----------------|---------------------------------------------------|--------------------|
+| hf_lna    | 494.0 x 249.8   | supply impedance peak over its plateau, at most 1 dB | 0.41 dB, ss_hot |
+| hf_lna    |                 | supply current with en low, at most 1 uA at tt    | 0.011 uA, tt       |
+| hf_lna    |                 | supply current with en low, at most 10 uA at ff_hot | 0.061 uA, ff_hot |
+| hf_match  | 190.9 x 135.9   | S11 of the stage alone, at most -10 dB            | -10.71 dB, ff_cold |
+| hf_cancel | 96.0 x 75.9     | I3/I2 from 0.55 to 0.80                           | 0.632 to 0.710     |
+| hf_rail   | 302.4 x 75.7    | vdd to vddb at 0.4 GHz with the bleed as load, at most -20 dB | -21.40 dB, ff_cold |
+| hf_outbuf | 104.0 x 54.0    | gain from z to rfout at 900 MHz, at least -1.5 dB | -1.21 dB, tt       |
+| hf_bias   | 189.1 x 57.9    | start-up injector current, at most 1 uA, after a ramp and after en | 7.0e-4 uA, ff_cold |
+| hf_decap  | 178.3 x 97.5    | vdd to vss capacitance at 100 MHz, at least 90 pF | 102.2 pF, ss_hot   |
 
-Four planted faults were caught in that run. Three are circuit slips: Cc3 on
-x (fails the gain row at every corner, 7.86 dB at ss_cold) and the start-up
+Five planted faults were caught in that run. Four are circuit slips: Cc3 on x
+(fails the gain row at every corner, 7.59 dB at ss_cold) and the start-up
 injector's gate on vdd (fails the startup row), both made in the schematic
-and the drawing alike, and M5's sink line wired to the bleed's line at the
-top level, which starves the output follower and fails the model's IIP3 row
-(-11.08 dBm at ss_cold). The fourth is a layout slip (M3's deep n-well
-pocket left out, which fails LVS of hf_cancel). The whole of `.ci/run` took
-13 min 42 s on 8 cores.
+and the drawing alike; M5's sink line wired to the bleed's line, in the
+macro's schematic and drawing, which starves the output follower and fails
+the model's IIP3 row (-11.06 dBm at ss_cold); and en and its complement
+crossed at the enable inverter's pull-down, which fails the off current
+(88.0 uA at tt). The fifth is a layout slip (M3's deep n-well pocket left
+out, which fails LVS of hf_cancel). The whole of `.ci/run` took 40 min 14 s
+on 8 cores with 23 GB of memory, above the 30 minutes aimed at; the
+haulfront configuration's benches took 1232 s and its faults 891 s.
 
 The datasheet, doc/datasheet.rst, gives every row with its corner figures,
-the antenna port and its pad sweep, power over the resistor corners, the
-curves, the layout and the model with its parameters at each corner.
-Everything that is not met or not built yet is listed in signoff/pending,
-which the test command prints. The noise budget and the gate resistance are
-written in doc/noise_budget.rst, the linearity against the model in
-doc/linearity.rst, the layout and its current densities in doc/layout.rst,
-the bias generator in doc/hf_bias.rst, the review of the plan in
-doc/design_review.rst, each design failure in doc/failures.rst and the runs
-at the crossings of the ranges in doc/crossings.rst.
+the antenna port and its pad sweep, the package and the supply rejection,
+the enable mode, power over the resistor corners, the curves, the layout and
+the model with its parameters at each corner. Everything that is not met or
+not built yet is listed in signoff/pending, which the test command prints.
+The noise budget and the gate resistance are written in doc/noise_budget.rst,
+the linearity against the model in doc/linearity.rst, the layout and its
+current densities in doc/layout.rst, the bias generator in doc/hf_bias.rst,
+the reviews in doc/design_review.rst, each design failure in
+doc/failures.rst and the runs at the crossings of the ranges in
+doc/crossings.rst.
 
 ## 3 Use
 
