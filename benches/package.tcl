@@ -70,17 +70,18 @@ hfmeas::emit die_psr_max_db      [lindex [hfmeas::worst max $die] 0]
 # with both ports in 50 ohm each time
 set fwd [plot package_forward.raw]
 set rev [plot package_reverse.raw]
-set k {}
-foreach ea [hfmeas::raw::vector $fwd v(src)] v1a [hfmeas::raw::vector $fwd v(port)] \
-        v2a [hfmeas::raw::vector $fwd v(out)] eb [hfmeas::raw::vector $rev v(vt)] \
-        v1b [hfmeas::raw::vector $rev v(port)] v2b [hfmeas::raw::vector $rev v(out)] {
-    if {$eb eq "" || $ea eq ""} {
-        fail "the forward and reverse runs differ in length"
+set wide {}
+foreach {plot name} [list $fwd v(src) $fwd v(port) $fwd v(out) $rev v(vt) $rev v(port) $rev v(out)] {
+    set vector [hfmeas::raw::vector $plot $name]
+    if {[llength $vector] != 151} {
+        fail "$name has [llength $vector] of the 151 points from 10 MHz to 10 GHz"
     }
-    lappend k [hfmeas::rollett_k_copies $ea $v1a $v2a $eb $v1b $v2b]
+    lappend wide $vector
 }
-if {[llength $k] != 151} {
-    fail "K has [llength $k] of the 151 points from 10 MHz to 10 GHz"
+set k {}
+foreach ea [lindex $wide 0] v1a [lindex $wide 1] v2a [lindex $wide 2] \
+        eb [lindex $wide 3] v1b [lindex $wide 4] v2b [lindex $wide 5] {
+    lappend k [hfmeas::rollett_k_copies $ea $v1a $v2a $eb $v1b $v2b]
 }
 hfmeas::emit package_k_min [lindex [hfmeas::worst min $k] 0]
 
