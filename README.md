@@ -62,8 +62,9 @@ doc/layout.rst. The macro has the ports below.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/haulfront.toml`,
-from the run of `.ci/run` in a fresh clone of revision e18366d, whose
-circuit, model and testbenches are those of this revision. Every transistor
+from the run of `.ci/run` in a fresh clone of revision e18366d. A second
+run, in a fresh clone of revision a1c2809, whose circuit, model and
+testbenches are those of this revision, printed the same table. Every transistor
 figure comes from the macro hf_lna extracted whole from its GDS (capacitance
 only), with the ESD pair at rfin, the rail, the decoupling and the enable
 switches, and no estimated wire, at the corners tt (1.8 V, 27 C), ss_hot
@@ -148,7 +149,8 @@ the model's IIP3 row (-11.06 dBm at ss_cold); and en and its complement
 crossed at the enable inverter's pull-down, which fails the off current
 (88.0 uA at tt). The fifth is a layout slip (M3's deep n-well pocket left
 out, which fails LVS of hf_cancel). The whole of `.ci/run` took 40 min 14 s
-on 8 cores with 23 GB of memory, above the 30 minutes aimed at; the
+(38 min 59 s for a1c2809) on 8 cores with 23 GB of memory, above the 30
+minutes aimed at; the
 haulfront configuration's benches took 1232 s and its faults 891 s.
 
 The datasheet, doc/datasheet.rst, gives every row with its corner figures,
